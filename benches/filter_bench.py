@@ -31,6 +31,7 @@ CIRCUIT = """\
 .include {root}/cells/filter.spice
 .include {root}/cells/biquad1.spice
 .include {root}/cells/biquad2.spice
+.include {root}/cells/opamp.spice
 
 vsup vdd 0 {{vdd}}
 vref_src vref_src 0 1.2

@@ -1,4 +1,5 @@
 op-amp differential loop in place
+.include cells/opamp.spice
 vsupply vdd 0 {vdd}
 vsupply_buffer vdd_buffer 0 {vdd}
 vsupply_off vdd_off 0 {vdd}

@@ -1,4 +1,5 @@
 op-amp common-mode loop and start-up
+.include cells/opamp.spice
 vsupply vdd 0 dc {vdd} pwl 0 0 1u 0 11u {vdd}
 vground vss 0 0
 

@@ -1,5 +1,6 @@
 replica integrator crossings against code
 .include cells/replica.spice
+.include cells/opamp.spice
 
 vdd vdd 0 {vdd}
 

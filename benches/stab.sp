@@ -2,6 +2,7 @@ stab: differential and common-mode loop gain of each op-amp in place
 .include cells/biquad1.spice
 .include cells/biquad2.spice
 .include cells/replica.spice
+.include cells/opamp.spice
 .param code=0 rst_state=0
 
 vsup vdd 0 {vdd}

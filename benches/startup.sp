@@ -4,6 +4,8 @@ startup: output common modes after a supply ramp, from outputs held at a rail an
 .include cells/biquad1.spice
 .include cells/biquad2.spice
 .include cells/replica.spice
+.include cells/opamp.spice
+.include cells/drivers.spice
 .param ramp=10u hold_high=1 hold_on=1
 
 * supply, reference, bias current and logic levels ramp together

@@ -3,6 +3,8 @@
 .include cells/biquad1.spice
 .include cells/biquad2.spice
 .include cells/replica.spice
+.include cells/opamp.spice
+.include cells/drivers.spice
 
 * supply, reference and bias current ramp up together
 vsup vsup 0 pwl 0 0 10u {vdd}
