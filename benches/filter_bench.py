@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from sundew.measure import (  # noqa: E402
     MeasureError,
     cutoff_from_ac,
+    harmonic_ratios,
     im3_dbc,
     integrated_noise,
     thd_db,
@@ -130,13 +131,28 @@ wrdata im3.txt vin vout
 }
 
 
+def tone_scale():
+    """Tone level against the specification's, from `--at tone_db=N` (0 dB in CI)."""
+    text = os.environ.get("SIGNOFF_TONE_DB", "0")
+    try:
+        level = float(text)
+    except ValueError:
+        raise SystemExit(f"tone_db must be a number of dB, not {text!r}")
+    if not -40 <= level <= 20:
+        raise SystemExit(f"tone_db {level} is outside -40 to 20 dB")
+    if level:
+        print(f"note: tones {level:+.1f} dB from the specification's level")
+    return 10 ** (level / 20)
+
+
 def deck(mode, header, netlist):
     control = SEARCH.format(target=TARGET_HZ)
     if mode == "thd":
         # the tone's amplitude follows from the gain at the chosen code, for 0.6 Vpp differential out
-        control += MODES["thd"].format(peak=THD_OUT_PEAK, freq=THD_TONE_HZ)
+        control += MODES["thd"].format(peak=THD_OUT_PEAK * tone_scale(), freq=THD_TONE_HZ)
     elif mode == "im3":
-        control += MODES["im3"].format(amp=IM3_TONE_PEAK, f1=IM3_TONES_HZ[0], f2=IM3_TONES_HZ[1])
+        amp = IM3_TONE_PEAK * tone_scale()
+        control += MODES["im3"].format(amp=amp, f1=IM3_TONES_HZ[0], f2=IM3_TONES_HZ[1])
     else:
         control += MODES[mode]
     return (
@@ -202,6 +218,9 @@ def main(mode):
             print(f"vn_in_uvrms = {vn * 1e6:.2f}")
         elif mode == "thd":
             data = np.loadtxt(work / "thd.txt")
+            ratios = harmonic_ratios(data[:, 0], data[:, 1], THD_TONE_HZ, cycles=4)
+            levels = ", ".join(f"hd{k} {20 * np.log10(max(ratios[k], 1e-15)):.1f}" for k in (2, 3, 5))
+            print(f"note: harmonics against the tone (dB): {levels}")
             print(f"thd_db = {thd_db(data[:, 0], data[:, 1], THD_TONE_HZ, cycles=4):.2f}")
         elif mode == "im3":
             data = np.loadtxt(work / "im3.txt")

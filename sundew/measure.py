@@ -101,8 +101,8 @@ def _tone_amplitudes(t, v, period, cycles, points_per_cycle=256):
     return np.abs(spectrum)
 
 
-def thd_db(t, v, f0, cycles=4, harmonics=9):
-    """Total harmonic distortion in dB of a tone at f0 over the last `cycles` periods of the record."""
+def harmonic_ratios(t, v, f0, cycles=4, harmonics=9):
+    """Amplitudes of harmonics 2 to `harmonics` against the fundamental, over the last `cycles` periods."""
     if f0 <= 0 or cycles < 1:
         raise MeasureError("bad tone frequency or cycle count")
     amplitude = _tone_amplitudes(t, v, 1.0 / f0, cycles)
@@ -112,8 +112,14 @@ def thd_db(t, v, f0, cycles=4, harmonics=9):
     bins = [k * cycles for k in range(2, harmonics + 1) if k * cycles < amplitude.size]
     if len(bins) < harmonics - 1:
         raise MeasureError("too few samples for the harmonics asked")
-    power = float(np.sum(amplitude[bins] ** 2))
-    return float(10 * np.log10(power / fundamental ** 2)) if power > 0 else float("-inf")
+    return {k: float(amplitude[k * cycles] / fundamental) for k in range(2, harmonics + 1)}
+
+
+def thd_db(t, v, f0, cycles=4, harmonics=9):
+    """Total harmonic distortion in dB of a tone at f0 over the last `cycles` periods of the record."""
+    ratios = harmonic_ratios(t, v, f0, cycles, harmonics)
+    power = sum(r ** 2 for r in ratios.values())
+    return float(10 * np.log10(power)) if power > 0 else float("-inf")
 
 
 def tone_amplitude(t, v, frequency, base):

@@ -116,6 +116,37 @@ def test_thd_factor_of_two_in_harmonic():
     assert two - one == pytest.approx(6.02, abs=0.05)
 
 
+def test_harmonics_each_in_place():
+    f0 = 20e3
+    t = np.linspace(0, 300e-6, 60001)
+    v = tone(t, [(f0, 0.3, 0.2), (2 * f0, 0.3e-4, 1.0), (3 * f0, 0.6e-3, 0.5), (5 * f0, 0.3e-5, 2.0)])
+    ratios = measure.harmonic_ratios(t, v, f0)
+    assert sorted(ratios) == list(range(2, 10))
+    assert ratios[2] == pytest.approx(1e-4, rel=0.01)
+    assert ratios[3] == pytest.approx(2e-3, rel=0.01)
+    assert ratios[5] == pytest.approx(1e-5, rel=0.02)
+    assert ratios[4] < 1e-7 and ratios[7] < 1e-7
+
+
+def test_harmonics_sign_of_tone_does_not_matter():
+    f0 = 20e3
+    t = np.linspace(0, 300e-6, 60001)
+    v = tone(t, [(f0, 0.3, 0), (3 * f0, 0.3e-3, 0)])
+    assert measure.harmonic_ratios(t, -v, f0)[3] == pytest.approx(1e-3, rel=0.01)
+
+
+def test_harmonics_garbled():
+    t = np.linspace(0, 300e-6, 6001)
+    v = np.sin(2 * np.pi * 20e3 * t)
+    with pytest.raises(measure.MeasureError, match="length"):
+        measure.harmonic_ratios(t, v[:-1], 20e3)
+    v[100] = np.nan
+    with pytest.raises(measure.MeasureError, match="nan"):
+        measure.harmonic_ratios(t, v, 20e3)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_ratios([], [], 20e3)
+
+
 def test_thd_short_record():
     t = np.linspace(0, 100e-6, 1001)
     with pytest.raises(measure.MeasureError, match="shorter"):
