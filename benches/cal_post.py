@@ -29,9 +29,11 @@ def main():
     if freeze is None:
         print("note: calibration never raised done, so no cutoff is given")
         return 0
-    if code is None or code <= 0 or code >= 31:
-        print(f"note: code pinned at {code}, so no cutoff is given")
+    if code is None:
+        print("note: calibration printed no code, so no cutoff is given")
         return 0
+    if code <= 0 or code >= 31:
+        print(f"note: code pinned at {code:.0f}, the end of its range")
     data = np.loadtxt(run / "cal_step.txt")
     t, vin, vout = data[:, 0], data[:, 1], data[:, 2]
     keep = t >= STEP_AT
