@@ -100,6 +100,7 @@ let hmag = abs(h)
 wrdata ac.txt hmag
 """
 
+# a 10 ns step for thd, 1 ns for im3 and reltol 1e-5 moved the figures by 0.12 dB at most
 MODES = {
     "ac": "",
     "noise": """\

@@ -49,11 +49,13 @@ and fast_hot (ff, 1.98 V, 85 C, passives low).
 The filter benches (ac, noise, thd, im3) first search, in the same ngspice session, for the code
 whose cutoff is nearest 100 kHz. They chose the same code as calibration at each corner. Phase
 margins are the lower of codes 0 and 31, and for the replica the lower of its reset and ramp
-states. The THD figures are near the floor that the 50 ns steps of the transient set (of the order of
--105 dB, estimated from the interpolation error), so they show only that the distortion is below
-about -100 dB. The 97.68 kHz sample of the mismatch run is the
-one sample of 16 that rounded to code 14. Rows not yet met or not yet measured, and parts not yet
-built, are listed in `signoff/pending`, which CI prints.
+states. The THD and IM3 figures are the circuit's own distortion and not a limit of the
+transient's accuracy. With the tones 6 dB larger, HD3 rose by 13.9 dB and IM3 by 11.9 dB against
+the tone, as third-order products do, and a run with a five times smaller step and reltol of 1e-5
+moved neither figure by more than 0.12 dB (see the design notes). HD3 sets the THD figure at every
+corner. IM3 at slow_cold and fast_hot, outside CI, is -134.2 and -140.1 dBc. The 97.68 kHz sample
+of the mismatch run is the one sample of 16 that rounded to code 14. Rows not yet met or not yet
+measured, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -97,6 +99,11 @@ in `signoff/pending` the verdict is SIGNOFF OPEN.
 The main job, the whole circuit calibrating itself at the typical corner:
 
     python3 -m pip install -r requirements.txt && make cal
+
+The thd and im3 benches take a tone level in dB against the specification's, for checking how
+the distortion grows (0 dB in CI):
+
+    signoff sim signoff/sundew.toml thd --corner tt --samples 0 --at tone_db=6
 
 The tests, as CI runs them (unit tests, a smoke run of the logic, then `signoff run` whole on each
 configuration in signoff/):

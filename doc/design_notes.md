@@ -86,3 +86,34 @@ The kit's sky130_fd_sc_hd transistor netlists carry no drain and source areas, s
 between the logic and the switch gates are simulated without their junction capacitance. The wire
 estimates at the driver outputs are kept generous for that reason, and the point stays open until
 the drivers are drawn and extracted.
+
+## THD and IM3 near the transient's accuracy
+
+At tt the thd bench read -108.7 dB and the im3 bench -137.3 dBc, close to what the 50 ns and
+5 ns steps of their transients were thought to allow. A floor of the solver would stay put or
+grow in step with the tone, while a third-order product grows by 12 dB against the tone (18 dB
+absolute) for 6 dB more tone. Both benches were therefore run at tt with the tones 6 dB larger
+(`--at tone_db=6`), and once more at 6 dB smaller, with the harmonics of the thd record taken
+apart.
+
+| Tones | THD (dB) | HD2 (dB) | HD3 (dB) | HD5 (dB) | IM3 (dBc) |
+|---|---|---|---|---|---|
+| -6 dB | -121.1 | -154.2 | -121.1 | -167.7 | -149.0 |
+| specification's level | -108.7 | -148.2 | -108.7 | -143.0 | -137.3 |
+| +6 dB | -94.7 | -141.9 | -94.8 | -114.7 | -125.3 |
+
+IM3 grew by 11.7 and 11.9 dB against the tone (17.9 dB absolute for the second step), which is a
+clean third-order law. HD3 grew by 12.4 and then 13.9 dB (19.9 dB absolute), and HD5 by 24.7 and
+28 dB. The small excess at the larger swing comes from fifth-order terms setting in, and growth
+faster than a third-order law rules out a floor, which would make it slower. HD3 sets the THD
+figure at every corner (fast_hot at +6 dB: -106.4 to -92.4 dB).
+
+The bench's own decks, with the code fixed at 13, were then run with the steps and tolerances
+tightened. For thd, a 10 ns maximum step, reltol 1e-5, abstol 1e-14, vntol 1e-9 and chgtol 1e-17,
+with a 600 us record analysed over its last 8 periods, gave -108.68 dB at the specification's
+level and -94.74 dB at +6 dB, equal to the CI settings within 0.01 dB. Gear integration gave the
+same. For im3, a 1 ns step with the same tolerances gave -137.37 and -125.36 dBc, within 0.12 dB,
+and windows of 1, 2 and 4 periods of 50 kHz agree within 0.01 dB. The tight runs took 30 s (thd)
+and 71 s (im3) of ngspice time against 4.6 s and 15 s, for no change in the figures, so the CI
+settings are kept. Both benches now take the tone level as `tone_db` (0 dB in CI), and the thd
+bench prints HD2, HD3 and HD5 beside its figure.
