@@ -4,7 +4,7 @@ RTL := rtl/sundew_cal.sv rtl/sundew_cal_cosim.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl smoke cal test clean
+.PHONY: all rtl smoke cal test clean crossings crossings-blocks crossings-cal crossings-doc
 
 all: rtl
 
@@ -31,6 +31,48 @@ cal: rtl
 test: rtl smoke
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# crossings of the specification's ranges, outside CI: a corner and a move of it each
+JOBS ?= 4
+CROSSINGS_CONFIG := crossings/sundew.toml
+CROSSINGS_OUT := $(BUILD)/crossings
+CROSSINGS_CASES := ss_1v62_85c ff_1v62_85c ff_1v98_m20c ff_passives_high ss_passives_low tt_1v62 tt_1v98
+CROSSINGS_BENCHES := opamp comparator refdiv bias capbank replica ac stab startup
+ss_1v62_85c.corner := slow_cold --at temp=85
+ff_1v62_85c.corner := fast_hot --at vdd=1.62
+ff_1v98_m20c.corner := fast_hot --at temp=-20
+ff_passives_high.corner := fast_passives_high
+ss_passives_low.corner := slow_passives_low
+tt_1v62.corner := tt --at vdd=1.62
+tt_1v98.corner := tt --at vdd=1.98
+
+# one out folder a case and bench; a bench runs its cases one after another, and cal runs
+# alone on every job for its mismatch samples
+define crossing
+$(CROSSINGS_OUT)/$(1)/$(2).done: | $(if $(3),$(CROSSINGS_OUT)/$(3)/$(2).done)
+	mkdir -p $(CROSSINGS_OUT)/$(1)
+	signoff sim $(CROSSINGS_CONFIG) $(2) --corner $($(1).corner) -j $(4) --out $(CROSSINGS_OUT)/$(1)/$(2) \
+		> $(CROSSINGS_OUT)/$(1)/$(2).printed 2>&1; echo $$$$? > $(CROSSINGS_OUT)/$(1)/$(2).status
+	mkdir -p $(CROSSINGS_OUT)/$(1)/$(2)
+	mv $(CROSSINGS_OUT)/$(1)/$(2).printed $(CROSSINGS_OUT)/$(1)/$(2).status $(CROSSINGS_OUT)/$(1)/$(2)/
+	touch $$@
+endef
+crossing_before = $(word $(words $(wordlist 1,$(1),x $(CROSSINGS_CASES))),x $(CROSSINGS_CASES))
+$(foreach bench,$(CROSSINGS_BENCHES) cal,$(foreach index,$(shell seq $(words $(CROSSINGS_CASES))),\
+	$(eval $(call crossing,$(word $(index),$(CROSSINGS_CASES)),$(bench),$(filter-out x,$(call crossing_before,$(index))),$(if $(filter cal,$(bench)),$(JOBS),1)))))
+
+crossings-blocks: $(foreach case,$(CROSSINGS_CASES),$(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_OUT)/$(case)/$(bench).done))
+
+crossings-cal: $(foreach case,$(CROSSINGS_CASES),$(CROSSINGS_OUT)/$(case)/cal.done)
+
+crossings-doc:
+	python3 -m sundew.crossings $(CROSSINGS_OUT) doc/crossings.md $(CROSSINGS_CASES)
+
+crossings: rtl
+	rm -rf $(CROSSINGS_OUT)
+	$(MAKE) -j$(JOBS) crossings-blocks
+	$(MAKE) crossings-cal
+	$(MAKE) crossings-doc
 
 clean:
 	rm -rf $(BUILD)
