@@ -23,7 +23,7 @@ not built yet, and every such test has a line in ``signoff/pending``.
      - vcm is vref/2 at every supply. The replica is precharged to the threshold in reset, and a
        StrongARM with one pair judges the sign of outp - outn at vcm.
      - row ``cutoff`` at slow_cold and fast_hot (bench ``cal``); the crossings at 1.62 V and
-       1.98 V are pending
+       1.98 V in ``doc/crossings.md`` (``make crossings``, on the op-amp's schematic)
    * - F2
      - Offsets were under-counted: with the integrator shorted in reset the op-amp offset entered
        twice, and with the comparator the random error reached 6.5 % (RSS) against 6 %.
@@ -45,7 +45,8 @@ not built yet, and every such test has a line in ``signoff/pending``.
      - major
      - Nominal code 13 (29 units); the replica holds 15.5 + D units, so the search rounds to the
        nearest code.
-     - rows ``cutoff``; the crossings and ``model_mc`` are pending
+     - rows ``cutoff``; the crossings in ``doc/crossings.md`` (codes 5 to 27, on the op-amp's
+       schematic); ``model_mc`` is pending
    * - F5
      - The second biquad had a second stable state with its outputs at a rail and its input pair
        cut off, held by a common-mode amplifier that could only remove current.

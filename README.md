@@ -30,7 +30,7 @@ and fast_hot (ff, 1.98 V, 85 C, passives low).
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Cutoff after calibration | 94 to 106 kHz | 101.00 | 100.54 | 100.24 | cal |
-| Cutoff, 16 mismatch samples at tt | 94 to 106 kHz | 97.68 to 101.27 | | | cal |
+| Cutoff, 16 mismatch samples | 94 to 106 kHz | 97.68 to 101.27 | 100.40 to 100.81 | 100.11 to 100.51 | cal |
 | Code found by calibration | | 13 | 7 | 22 | cal |
 | Code frozen after reset release | at most 40 us | 26.50 | 26.50 | 26.50 | cal |
 | Supply current after calibration | at most 180 uA | 66.9 | | | cal |
@@ -51,8 +51,12 @@ whose cutoff is nearest 100 kHz. They chose the same code as calibration at each
 margins are the lower of codes 0 and 31, and for the replica the lower of its reset and ramp
 states. The THD figures are near the floor that the 50 ns steps of the transient set (of the order of
 -105 dB, estimated from the interpolation error), so they show only that the distortion is below
-about -100 dB. The 97.68 kHz sample of the mismatch run is the
-one sample of 16 that rounded to code 14. Rows not yet met or not yet measured, and parts not yet
+about -100 dB. The 97.68 kHz sample of the mismatch run at tt is the
+one sample of 16 that rounded to code 14. At slow_cold and fast_hot every sample kept the nominal
+code (7 and 22), and the mismatch figures there come from `signoff sim signoff/sundew.toml cal
+--corner slow_cold` and `--corner fast_hot`. The same benches were also run at the crossings of
+the supply, temperature, process and passive ranges, and `doc/crossings.md` gives every figure.
+Rows not yet met or not yet measured, and parts not yet
 built, are listed in `signoff/pending`, which CI prints.
 
 ## Pins
@@ -103,6 +107,18 @@ configuration in signoff/):
 
     bash .ci/run
 
+The crossings of the specification's ranges (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at
+1.98 V and -20 C, ff with high passives, ss with low passives, and tt at 1.62 V and 1.98 V) are run
+outside CI. The target runs the block benches and the benches cal (with its 16 mismatch samples),
+ac, stab and startup at each case, saves each run under build/crossings, and writes
+`doc/crossings.md`:
+
+    make crossings JOBS=4
+
+The two cases with mixed passives are corners of their own in `crossings/sundew.toml`, which
+includes `signoff/sundew.toml`. The same command simulates the op-amp's extraction once its layout
+key is given in `signoff/sundew.toml`.
+
 ## Run time
 
 CPU time of one run of each bench at tt, measured with `/usr/bin/time` around
@@ -119,10 +135,14 @@ CPU time of one run of each bench at tt, measured with `/usr/bin/time` around
 | noise | 7.7 |
 | ac | 7.4 |
 
-A whole `signoff run signoff/sundew.toml` runs 19 cal runs (three corners and 16 mismatch
-samples) and every other bench at three corners. The whole CI job, `bash .ci/run` on a clean
-clone with an empty HOME, took 94 s of wall time and 683 s of CPU time (user and system) on this
-machine, which offers 8 processors to the run.
+A whole `signoff run signoff/sundew.toml` runs 51 cal runs (three corners and 16 mismatch
+samples at each) and every other bench at three corners. The whole CI job, `bash .ci/run` on a
+clean clone with an empty HOME, took 94 s of wall time and 683 s of CPU time (user and system) on
+this machine, which offers 8 processors to the run. That time was measured before the mismatch
+samples at slow_cold and fast_hot were added. Those two runs of cal (nominal and 16 samples, 4
+jobs) took 507 s and 544 s of CPU time, and the whole CI job has not been timed since.
+
+`make crossings JOBS=4` took 19.3 minutes of wall time and 3797 s of CPU time (user and system).
 
 ## Repository
 
@@ -131,7 +151,8 @@ machine, which offers 8 processors to the run.
 | cells/ | one SPICE subcircuit a block: opamp, capbank2, capbank7, capbank14, capbank_rep, biquad1, biquad2, filter, replica, comparator, refdiv, bias, drivers, sundew |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks and bench scripts |
-| sundew/ | measurements: cutoff, THD, IM3, integrated noise |
+| sundew/ | measurements: cutoff, THD, IM3, integrated noise; the crossings report |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurements, and the logic's smoke run |
-| doc/ | design review and design notes |
+| crossings/ | configuration of the crossings, with the corners of mixed passives |
+| tests/ | unit tests of the measurements and the crossings report, and the logic's smoke run |
+| doc/ | design review, design notes and the crossings report |
