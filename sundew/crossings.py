@@ -353,6 +353,10 @@ def write(cases, rows, command):
     views = {opamp_view(case) for case in cases}
     if views == {"schematic"}:
         lines += ["", "The op-amp (opamp_core and opamp_sense) was simulated as its schematic at every case, so no figure here is from its extraction."]
+    elif len(views) == 1:
+        lines += ["", f"The op-amp (opamp_core and opamp_sense) was simulated as its {views.pop()} at every case."]
+    else:
+        lines += ["", "The op-amp was not simulated as the same view at every case, as the last column shows."]
     lines += ["", summary(cases)]
     statuses = {verdict[0] for case in cases for bench in case["benches"].values() for verdict in bench["verdicts"].values()}
     if statuses and all(status.endswith(" on the schematic") for status in statuses):
