@@ -118,16 +118,23 @@ class Cell:
     def head_bridge(self, xa, xb, end, sign):
         self.box("li", min(xa, xb) - 0.175, end - sign * 0.08, max(xa, xb) + 0.175, end + sign * HEAD)
 
-    # array of unit MIM cells (capm over a shared met3 bottom plate), corner at x0, y0
+    # array of unit MIM cells (capm over a shared met3 bottom plate), corner at x0, y0;
+    # met4 (under 3 um, clear of the wide-metal rules) covers each cell and joins its neighbours by narrow straps, so that little met4
+    # lies over the bottom plate outside the cells
     def mim_array(self, x0, y0, columns, rows):
         for c in range(columns):
             for r in range(rows):
                 x = x0 + c * MIM_PITCH
                 y = y0 + r * MIM_PITCH
                 self.box("capm", x, y, x + MIM, y + MIM)
-                for i in range(8):
-                    for j in range(8):
-                        self.square("via3", x + 0.35 + i * 0.4, y + 0.35 + j * 0.4, 0.2)
+                self.box("met4", x + 0.35, y + 0.35, x + MIM - 0.35, y + MIM - 0.35)
+                for i in range(7):
+                    for j in range(7):
+                        self.square("via3", x + 0.55 + i * 0.4, y + 0.55 + j * 0.4, 0.2)
+                if c + 1 < columns:
+                    self.box("met4", x + MIM - 0.35, y + MIM / 2 - 0.25, x + MIM_PITCH + 0.35, y + MIM / 2 + 0.25)
+                if r + 1 < rows and c == 0:
+                    self.box("met4", x + MIM / 2 - 0.25, y + MIM - 0.35, x + MIM / 2 + 0.25, y + MIM_PITCH + 0.35)
         width = columns * MIM_PITCH - 0.84
         height = rows * MIM_PITCH - 0.84
         return width, height
@@ -185,7 +192,7 @@ class Devices:
             pd = sum(d[1] for d, _ in fingers) / m
             as_ = sum(s[0] for _, s in fingers) / m
             ps = sum(s[1] for _, s in fingers) / m
-            rows.append(f"{name} m={m} ad={ad:.3g} as={as_:.3g} pd={pd:.3g} ps={ps:.3g}")
+            rows.append(f"{name} m={m} ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
         return rows
 
 
@@ -225,12 +232,12 @@ def mos(cell, devices, x0, y0, width, length, strips, gates, names, drains, pmos
         cell.mcon(x, gate_y)
     cell.box("npc", gate_x[0] - 0.185, gate_y - 0.185, gate_x[-1] + 0.185, gate_y + 0.185)
 
-    # junctions: a strip's area and outer edges shared by the fingers beside it
+    # junctions as Magic counts them: a strip's area and whole perimeter, shared by its fingers
     for i, name in enumerate(names):
         sides = []
         for j in (i, i + 1):
             users = (1 if j in (0, count) else 2)
-            perimeter = 2 * STRIP + (width if j in (0, count) else 0)
+            perimeter = 2 * (STRIP + width)
             sides.append((strips[j], STRIP * width / users, perimeter / users))
         drain = [side for side in sides if side[0] == drains[name]] or sides[:1]
         source = [side for side in sides if side is not drain[0]]
@@ -401,7 +408,7 @@ def core_cell(layout):
     rows.append(mirror2)
 
     y = mirror2.top() + 1.0 + 0.55 + 0.75 + TRACK
-    mirror1 = Row(cell, devices, y, 8.0, ["ib"], ["first_p", "first_n", "outp", "outn", "ib", "vdd"], True)
+    mirror1 = Row(cell, devices, y, 8.0, ["ib"], ["first_p", "first_n", "vdd", "outp", "outn", "ib"], True)
     strips = ["first_p", "vdd"] + ["outp", "vdd"] * 5 + ["ib", "vdd"] + ["outn", "vdd"] * 5 + ["first_n"]
     names = ["xpull_p"] + ["xsource_p"] * 10 + ["xbias"] * 2 + ["xsource_n"] * 10 + ["xpull_n"]
     w = island_width(24, 4.0)
@@ -415,9 +422,10 @@ def core_cell(layout):
     cell.box("nwell", left, pair1.y0 - 1.0, right, mirror1.y0 + 8.0 + 1.3)
 
     # risers on met3 joining the tracks of one net across rows
-    risers = [("tail", 0.0), ("inp", -1.0), ("inn", 1.0), ("first_p", -2.0), ("first_n", 2.0),
-              ("outp", -3.0), ("outn", 3.0), ("ib", -4.0), ("ib", 4.0),
-              ("cm_feedback", -5.0), ("cm_sink", 5.0), ("vdd", -6.0), ("vdd", 6.0),
+    # first-stage risers kept apart from the output ones
+    risers = [("tail", 0.0), ("inp", -1.0), ("inn", 1.0), ("vdd", -2.0), ("vdd", 2.0),
+              ("first_p", -3.0), ("first_n", 3.0), ("ib", -4.0), ("ib", 4.0),
+              ("outp", -5.0), ("outn", 5.0), ("cm_feedback", -6.0), ("cm_sink", 6.0),
               ("vss", -7.0), ("vss", 7.0)]
     for net, x in risers:
         ys = []
@@ -435,13 +443,12 @@ def core_cell(layout):
     width = columns * MIM_PITCH - 0.84
     height = rows_mim * MIM_PITCH - 0.84
     for side, first, out, zero in ((-1, "first_p", "outp", "zero_p"), (1, "first_n", "outn", "zero_n")):
-        near = side * 4.54
-        far = side * (4.54 + width)
+        near = side * 5.0
+        far = side * (5.0 + width)
         x0 = min(near, far)
         cell.mim_array(x0, 0.0, columns, rows_mim)
         cell.box("met3", x0 - 0.2 - (0.6 if side < 0 else 0), -0.2,
                  x0 + width + 0.2 + (0.6 if side > 0 else 0), height + 0.2)
-        cell.box("met4", x0, 0.0, x0 + width, height)
 
         # bottom plate to the output track
         link = far + side * 0.5
@@ -458,10 +465,10 @@ def core_cell(layout):
         cell.resistor_marks(res_y - 0.175, res_y + 0.175, min(inner, outer), max(inner, outer), along="x")
         head = inner - side * 1.0
         cell.via1(head, res_y)
-        cell.hwire("met2", res_y, head, side * 2.0)
-        cell.via2(side * 2.0, res_y)
+        cell.hwire("met2", res_y, head, side * 3.0)
+        cell.via2(side * 3.0, res_y)
         head = outer + side * 1.0
-        cell.box("met4", head - 0.3, height, head + 0.3, res_y - 0.5)
+        cell.box("met4", head - 0.3, height - 1.0, head + 0.3, res_y - 0.5)
         cell.box("met3", head - 0.3, res_y - 1.3, head + 0.3, res_y - 0.1)
         cell.via3(head, res_y - 1.0)
         cell.via2(head, res_y - 0.4)
@@ -525,24 +532,24 @@ def sense_cell(layout):
     width = columns * MIM_PITCH - 0.84
     x0 = -width / 2
     y0 = top + HEAD + 0.2 + 2.0
-    _, height = cell.mim_array(x0, y0, columns, rows)
+    half = 4 * MIM_PITCH - 0.84
+    _, height = cell.mim_array(x0, y0, 4, rows)
+    cell.mim_array(x0 + 4 * MIM_PITCH, y0, 4, rows)
     cell.box("met3", x0 - 0.2, y0 - 0.8, x0 + width + 0.2, y0 + height + 0.2)
     cell.via2(0.0, y0 - 0.5)
     cell.vwire("met2", 0.0, top + 1.0, y0 - 0.5)
     cell.pin("met2", "sense", -0.16, top + 1.5, 0.16, top + 2.5)
-    half = 4 * MIM_PITCH - 0.84
     for side, net in ((-1, "outp"), (1, "outn")):
-        near = side * (width / 2 - half)
         far = side * width / 2
-        cell.box("met4", near, y0, far, y0 + height)
         # top plate down to met2 beside the bottom plate
         island = side * (width / 2 + 0.2 + 1.2 + 0.3)
-        cell.box("met4", far, y0 + height / 2 - 0.3, island, y0 + height / 2 + 0.3)
-        cell.box("met3", island - 0.3, y0 + height / 2 - 1.0, island + 0.3, y0 + height / 2 + 0.3)
-        cell.via3(island, y0 + height / 2)
-        cell.via2(island, y0 + height / 2 - 0.7)
+        level = y0 + MIM_PITCH + MIM / 2
+        cell.box("met4", far - side * 1.0, level - 0.25, island, level + 0.25)
+        cell.box("met3", island - 0.3, level - 1.0, island + 0.3, level + 0.3)
+        cell.via3(island, level)
+        cell.via2(island, level - 0.7)
         head = top + 1.5
-        cell.vwire("met2", island, head, y0 + height / 2 - 0.7)
+        cell.vwire("met2", island, head, level - 0.7)
         cell.hwire("met2", head, island, side * outer)
         cell.via1(side * outer, head)
         cell.pin("met2", net, island - 0.16, head + 1.0, island + 0.16, head + 2.0)
