@@ -4,9 +4,9 @@ RTL := rtl/sundew_cal.sv rtl/sundew_cal_cosim.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl smoke cal test clean
+.PHONY: all rtl gds smoke cal test clean
 
-all: rtl
+all: rtl gds
 
 rtl: $(BUILD)/rtl/sundew_cal
 
@@ -14,6 +14,16 @@ rtl: $(BUILD)/rtl/sundew_cal
 $(BUILD)/rtl/sundew_cal: $(RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -s sundew_cal_cosim $(RTL)
+
+# op-amp layout, drawn by script; quick, so always redrawn
+PYTHON_EXE ?= python3
+GDS := $(BUILD)/gds/opamp_core.gds $(BUILD)/gds/opamp_sense.gds
+
+gds:
+	$(PYTHON_EXE) sundew/opamp_layout.py $(BUILD)/gds
+
+doc/opamp_layout.png: gds sundew/layout_plot.py
+	$(PYTHON_EXE) sundew/layout_plot.py $@ $(GDS)
 
 smoke: $(BUILD)/rtl/smoke_cal.vvp
 	vvp -n $< | tee $(BUILD)/rtl/smoke.log
@@ -28,7 +38,7 @@ cal: rtl
 	signoff sim signoff/sundew.toml cal --corner tt
 
 # unit tests, then every sign-off configuration whole
-test: rtl smoke
+test: rtl gds smoke
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
