@@ -22,7 +22,9 @@ every corner. The whole IP draws under 180 uA after calibration.
 ## Results
 
 Every figure below is from the schematic, with the kit's models, junction areas on every own
-transistor and estimated wire loads. None is from an extracted layout yet. Each comes from
+transistor and estimated wire loads, and was taken before the op-amp was drawn. signoff/sundew.toml
+now simulates the op-amp's extracted layout, and the figures run on it so far are given under
+Op-amp layout. Each figure in this table comes from
 `signoff run signoff/sundew.toml` (the run that CI makes), bench named in the table, at the corners
 of the specification's Rows section: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, passives high)
 and fast_hot (ff, 1.98 V, 85 C, passives low).
@@ -54,6 +56,55 @@ states. The THD figures are near the floor that the 50 ns steps of the transient
 about -100 dB. The 97.68 kHz sample of the mismatch run is the
 one sample of 16 that rounded to code 14. Rows not yet met or not yet measured, and parts not yet
 built, are listed in `signoff/pending`, which CI prints.
+
+## Op-amp layout
+
+The op-amp is drawn by one klayout.db script, sundew/opamp_layout.py, as its two leaf cells:
+opamp_core (amplifier and common-mode amplifier) and opamp_sense (sense resistors and bypass
+capacitors). `make gds` writes build/gds/opamp_core.gds and build/gds/opamp_sense.gds, and
+`make doc/opamp_layout.png` draws both cells from them (doc/opamp_layout.png, core on the left).
+
+![op-amp layout](doc/opamp_layout.png)
+
+The pfet_01v8_lvt input pair is common-centroid in two rows, ABBA over BAAB, with an off dummy at
+each end of each row. The halves of the tail sit beside the first row and the common-mode amplifier
+beside the second. The first-stage loads, the common-mode amplifier and its loads are mirrored about
+the pair's axis, and the output current sources with the bias diode fill the two rows above. The
+output drivers share one source strip below the loads, between the two Miller arrays (30 unit
+cap_mim_m3_1 cells each) and their straight res_high_po nulling resistors. Each sense resistor is
+12 straight segments in series, below the 2 bypass arrays of 16 unit cells. Wiring is met2 tracks above and
+below each row, met1 risers to them, and met3 risers that join the rows.
+
+`signoff run signoff/opamp.toml` (kind analog, the three corners of the locked limits) gave
+SIGNOFF PASS:
+
+| Check | opamp_core | opamp_sense |
+|---|---|---|
+| DRC, kit KLayout deck and Magic full rules | no violation | no violation |
+| LVS, Magic and netgen | 23 devices and 9 ports match | 26 devices and 4 ports match |
+| Area | 12,140 um2 | 3,891 um2 |
+| Extracted wiring | 1,515 fF | 79.6 fF |
+| Planted fault (a pair gate on the wrong input track) | caught by LVS | |
+
+Figures of bench `opamp` on the extraction, from the same run (the row is the phase margin):
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Differential loop phase margin in place | at least 60 deg | 74.6 | 83.2 | 64.7 |
+| GBW | | 8.41 MHz | 8.06 MHz | 8.83 MHz |
+| A0 | | 64.3 dB | 65.9 dB | 62.2 dB |
+| Supply current | | 32.0 uA | 31.9 uA | 32.1 uA |
+
+With the extraction in place, `signoff sim signoff/sundew.toml BENCH --corner C --samples 0` gave
+the lowest loop margins below (bench `stab`, lower of codes 0 and 31) and, for bench `cal` at tt,
+code 13, a cutoff of 100.92 kHz, a freeze time of 26.50 us and 66.9 uA. No other bench has been run
+on the extraction yet. The cal run at tt took 77 s of CPU time on the extraction.
+
+| Lowest phase margin (deg) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| biquad1 DM / CM | 104.3 / 77.4 | 93.5 / 84.9 | 96.8 / 70.2 |
+| biquad2 DM / CM | 79.5 / 66.9 | 85.1 / 75.3 | 70.7 / 58.4 |
+| replica DM / CM | 71.9 / 76.8 | 77.3 / 85.2 | 61.5 / 68.3 |
 
 ## Pins
 
@@ -89,7 +140,8 @@ trials the code is held, done rises, and the replica, comparator and ramp string
 
 ## Running
 
-The project needs ngspice (with d_cosim), Icarus Verilog, Python 3 and the SKY130 kit under
+The project needs ngspice (with d_cosim), Icarus Verilog, Python 3 with the klayout module, Magic
+and netgen (through signoff), and the SKY130 kit under
 PDK_ROOT. It also needs `signoff`, the project's sign-off command, which judges every row of the
 specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stay
 in `signoff/pending` the verdict is SIGNOFF OPEN.
@@ -131,7 +183,7 @@ machine, which offers 8 processors to the run.
 | cells/ | one SPICE subcircuit a block: opamp, capbank2, capbank7, capbank14, capbank_rep, biquad1, biquad2, filter, replica, comparator, refdiv, bias, drivers, sundew |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks and bench scripts |
-| sundew/ | measurements: cutoff, THD, IM3, integrated noise |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurements, and the logic's smoke run |
-| doc/ | design review and design notes |
+| sundew/ | measurements (cutoff, THD, IM3, integrated noise), the op-amp layout script and its plot |
+| signoff/ | sign-off configurations (sundew.toml, and opamp.toml for the drawn op-amp), the locked limits and the pending list |
+| tests/ | unit tests of the measurements, the logic's smoke run, and planted faults (tests/faults/) |
+| doc/ | design review, design notes and the op-amp layout plot |

@@ -86,3 +86,51 @@ The kit's sky130_fd_sc_hd transistor netlists carry no drain and source areas, s
 between the logic and the switch gates are simulated without their junction capacitance. The wire
 estimates at the driver outputs are kept generous for that reason, and the point stays open until
 the drivers are drawn and extracted.
+
+## Op-amp layout: taps too far from the long rows
+
+The first drawing had well and substrate taps only at the ends of each row. Magic's full rules
+flagged 54 pfet fingers over 15 um from an n-tap (LU.3) and the middle of the load row over 15 um
+from a p-tap (LU.2), because the output current-source rows are 105 um long. Every island now has a
+tap bar along its top edge, tied in li to the supply strips below it, and Magic finds no violation.
+
+## Op-amp layout: tap bar implants against the row-end taps
+
+The new tap bars' nsdm and psdm stopped 0.15 um short of the implant of the tap column at the row
+end (nsdm.1 and psdm.1 need 0.38 um), the li of an end strip met the bar's li in a sliver under
+0.17 um (li.1), and the n-well ended 0.09 um above the top tap bar (diff/tap.10 needs 0.18 um). The
+bars now start 0.3 um inside the island, their li runs the island's full length, and the n-well
+reaches 1.3 um above the top row.
+
+## Op-amp layout: resistors extracted with the 0.35 um model
+
+Magic extracts a drawn 0.35 um res_high_po as sky130_fd_pr__res_high_po_0p35, whose model gives
+1.11 kOhm/um and 0.69 kOhm of heads, where the generic model with w=0.35 gives 0.91 kOhm/um. At the
+schematic's lengths the sense resistors would have been 13 % higher in the extraction than in the
+schematic. The schematics of opamp_core and opamp_sense now name the 0p35 model, and the lengths keep
+the former values at tt: 12 segments of 78.12 um a side for the 1.05 MOhm sense resistor and
+26.46 um for the 30.1 kOhm nulling resistor.
+
+## Op-amp layout: bandwidth lost to wiring across the Miller capacitor
+
+With a full met4 sheet over each Miller array, the extraction added 45.6 fF from outp to zero_p and
+11 fF from first_p to outp, and GBW fell from 8.46 MHz (schematic) to 7.97 MHz at slow_cold. The top
+plate is now met4 over each unit cell joined by 0.5 um straps, and the first-stage risers and tracks
+sit apart from the output ones, with a vdd track between them in the top channel. The coupling is
+now 42.5 fF and 2.8 fF (most of the first term lies over the cells themselves), and GBW at
+slow_cold is 8.06 MHz.
+
+## Op-amp layout: wide-metal rules on the MIM top plates
+
+The first unit cells had 3.2 um met4 squares, over the 3 um that makes met4 wide, and Magic
+applied its wide-metal spacing to every strap beside them (met4.5a and met4.5b). Each cell now has
+a 2.8 um met4 square over a 7 by 7 via3 array. In the same change the strap from the top plate to
+the nulling resistor began 0.15 um above the cell's met4, which left the Miller capacitor open:
+LVS failed and the op-amp bench found no crossover at slow_cold. The strap now overlaps the cell.
+
+## Op-amp layout: junction perimeters as Magic counts them
+
+The first junction table from the layout script left the gate edges out of the perimeters, so pd
+and ps were about half of what Magic extracts. Magic gives each source or drain strip its whole
+perimeter, gate edges included, shared among the fingers beside it. The script now counts them the
+same way (`sundew/opamp_layout.py --junctions` prints the table), and the schematic carries them.
