@@ -9,9 +9,9 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "rpm": (86, 20), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44), "boundary": (235, 4),
+    "lvtn": (125, 44),
 }
-PINS = {"met1": (68, 16, 5), "met2": (69, 16, 5), "met3": (70, 16, 5)}
+PINS = {"met1": (68, 16, 5), "met2": (69, 16, 5)}
 
 # res_high_po head: poly past the body holding one 0.19 x 2.0 um contact slot
 HEAD = 2.08
@@ -118,9 +118,9 @@ class Cell:
     def head_bridge(self, xa, xb, end, sign):
         self.box("li", min(xa, xb) - 0.175, end - sign * 0.08, max(xa, xb) + 0.175, end + sign * HEAD)
 
-    # array of unit MIM cells (capm over a shared met3 bottom plate), corner at x0, y0;
-    # met4 (under 3 um, clear of the wide-metal rules) covers each cell and joins its neighbours by narrow straps, so that little met4
-    # lies over the bottom plate outside the cells
+    # unit MIM cells over one met3 bottom plate, corner at x0, y0. The met4 squares stay under
+    # 3 um to keep clear of the wide-metal rules, and narrow straps join them, so that little
+    # met4 lies over the bottom plate between the cells.
     def mim_array(self, x0, y0, columns, rows):
         for c in range(columns):
             for r in range(rows):
@@ -257,7 +257,6 @@ def tap_column(cell, x, y1, y2, well):
     for y in mcons:
         cell.square("mcon", x, y, 0.17)
     cell.box("met1", x - 0.16, mcons[0] - 0.145, x + 0.16, mcons[-1] + 0.145)
-    return mcons[0] - 0.145
 
 
 class Row:
@@ -310,9 +309,6 @@ class Row:
     def top(self):
         return max(self.strips.tracks.values())
 
-    def bottom(self):
-        return min(self.gates.tracks.values())
-
 
 def symmetric(width, gap):
     """Left edge of the left island of a mirrored pair around x = 0."""
@@ -324,7 +320,6 @@ def island_width(count, length):
 
 
 def core_cell(layout):
-    """Amplifier and common-mode amplifier; ports inp inn outp outn sense vcm ib vdd vss."""
     cell = Cell(layout, "opamp_core")
     devices = Devices()
     rows = []
@@ -497,7 +492,6 @@ NULL_LENGTH = 26.46
 
 
 def sense_cell(layout):
-    """1 MOhm sense resistor a side and the bypass MIM cells; ports outp outn sense vss."""
     cell = Cell(layout, "opamp_sense")
     pitch = 1.4
     segments = 12
