@@ -9,6 +9,7 @@ x3 c3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_4
 x2 c2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_4
 x1 c1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_4
 x0 c0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_4
+* wire to the banks only; the buffers bring their own junctions
 cwire_d4 d4 vss 40f
 cwire_d3 d3 vss 40f
 cwire_d2 d2 vss 40f
