@@ -4,9 +4,9 @@ RTL := rtl/sundew_cal.sv rtl/sundew_cal_cosim.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds smoke cal test clean crossings crossings-blocks crossings-cal crossings-doc
+.PHONY: all rtl gds extract smoke cal test clean crossings crossings-blocks crossings-cal crossings-doc
 
-all: rtl gds
+all: rtl gds extract
 
 rtl: $(BUILD)/rtl/sundew_cal
 
@@ -21,6 +21,14 @@ GDS := $(BUILD)/gds/opamp_core.gds $(BUILD)/gds/opamp_sense.gds
 
 gds:
 	$(PYTHON_EXE) sundew/opamp_layout.py $(BUILD)/gds
+
+# Magic's extraction, each finger and unit cell an instance, then parallel devices merged so
+# that the whole-circuit runs carry a third of the instances
+extract: gds
+	signoff extract signoff/opamp.toml opamp_core opamp_sense
+	for cell in opamp_core opamp_sense; do \
+		python3 -m sundew.parallel $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
+	done
 
 doc/opamp_layout.png: gds sundew/layout_plot.py
 	$(PYTHON_EXE) sundew/layout_plot.py $@ $(GDS)
@@ -38,7 +46,7 @@ cal: rtl
 	signoff sim signoff/sundew.toml cal --corner tt
 
 # unit tests, then every sign-off configuration whole
-test: rtl gds smoke
+test: rtl gds extract smoke
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

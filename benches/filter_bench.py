@@ -18,6 +18,7 @@ from sundew.measure import (  # noqa: E402
     integrated_noise,
     thd_db,
 )
+from sundew.netlist import NetlistError, require_extracted  # noqa: E402
 
 TARGET_HZ = 100e3
 CM_LIMIT_V = 0.010
@@ -25,6 +26,7 @@ THD_TONE_HZ = 20e3
 THD_OUT_PEAK = 0.3
 IM3_TONES_HZ = (400e3, 750e3)
 IM3_TONE_PEAK = 0.1
+DRAWN = ("opamp_core", "opamp_sense")
 
 CIRCUIT = """\
 * filter with its bias and common-mode reference
@@ -202,6 +204,13 @@ def main(mode):
     work = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    # the op-amp's rows are judged on its extraction, so a netlist with its schematic is refused
+    cells = Path(netlist).read_text()
+    for cell in DRAWN:
+        try:
+            require_extracted(cells, cell, (ROOT / "cells" / f"{cell}.spice").read_text())
+        except NetlistError as error:
+            raise SystemExit(f"{mode}: {error}; this bench measures the extracted op-amp only")
     log = run_ngspice(work, mode, deck(mode, header, netlist))
     code = chosen(log)
     freq, mag = ac_response(work)
