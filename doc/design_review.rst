@@ -85,3 +85,33 @@ not built yet, and every such test has a line in ``signoff/pending``.
      - rows ``pm_rep_dm`` and ``pm_rep_cm`` (bench ``stab``); the reset state gives the
        lower differential margin in five of the six corner and code cases (65.5 degrees at
        fast_hot, code 0, against 76.4 in the ramp)
+
+Later work
+----------
+
+The plan for the layout, the model and the logic's bench and flow was reviewed in the same way
+before that work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L3
+     - With the op-amp drawn as opamp_core and opamp_sense, command benches that still list the
+       parent ``opamp`` get the schematic halves in their netlist, so attenuation, noise and IM3
+       would be judged on the schematic while their rows name the extraction. A file holding the
+       parent and its halves brings the schematic back too, since ngspice keeps the first
+       definition it reads.
+     - major
+     - The parent ``opamp`` stands alone in ``cells/opamp.spice``. The filter benches list
+       ``opamp_core`` and ``opamp_sense`` and include the parent after the netlist that signoff
+       writes, and each refuses to measure when that netlist holds either half's schematic.
+     - the guard in ``benches/filter_bench.py`` (``sundew/netlist.py``, tests in
+       ``tests/test_netlist.py``); a run of ``ac`` at tt with ``--schematic`` stopped with "the
+       netlist holds the schematic of opamp_core, not its extraction"; rows ``attenuation_1m``,
+       ``noise`` and ``im3`` on the extraction

@@ -85,7 +85,10 @@ def read_bench(folder, bench):
     netlists = {}
     for path in sorted((folder / "netlists").glob("*.spice")):
         cell, _, kind = path.name.removesuffix(".spice").partition(".")
-        netlists[cell] = kind or "kit"
+        if not kind:
+            first = path.read_text(errors="replace").partition("\n")[0]
+            kind = first.partition("extracted by ")[2].strip() or "unlabelled netlist"
+        netlists[cell] = kind
     return {
         "status": int(status.read_text().strip() or -1),
         "runs": runs,
@@ -188,7 +191,9 @@ def opamp_view(case):
                 kinds.add(bench["netlists"][cell])
     if not kinds:
         return "not reached"
-    return " and ".join("schematic" if kind == "schematic" else f"extraction ({kind})" for kind in sorted(kinds))
+    names = {"schematic": "schematic", "Magic": "extraction (Magic)",
+             "the project": "extraction (Magic's, parallel fingers merged by make extract)"}
+    return " and ".join(names.get(kind, f"extraction ({kind})") for kind in sorted(kinds))
 
 
 def figure_table(bench, cases, rows, found_misses):
@@ -360,7 +365,8 @@ def write(cases, rows, command):
     lines += ["", summary(cases)]
     statuses = {verdict[0] for case in cases for bench in case["benches"].values() for verdict in bench["verdicts"].values()}
     if statuses and all(status.endswith(" on the schematic") for status in statuses):
-        lines[-1] += " Every verdict that signoff printed was given on the schematic."
+        lines[-1] += (" signoff printed every verdict as given on the schematic, because the blocks"
+                      " other than the op-amp are not drawn.")
     failed = [(case["name"], name) for case in cases for name, bench in case["benches"].items() if bench["status"] != 0]
     lines += ["", "## Calibration", "",
               "Code, cutoff, freeze time and supply current of the nominal run of cal, and the cutoff and",
@@ -394,7 +400,7 @@ def main(argv=None):
     parser.add_argument("doc", type=Path)
     parser.add_argument("cases", nargs="+")
     parser.add_argument("--config", default="crossings/sundew.toml")
-    parser.add_argument("--command", default="make crossings JOBS=4")
+    parser.add_argument("--command", default="make crossings")
     args = parser.parse_args(argv)
     corners, rows = load_config(args.config)
     cases = []

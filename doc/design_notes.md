@@ -168,3 +168,14 @@ The first junction table from the layout script left the gate edges out of the p
 and ps were about half of what Magic extracts. Magic gives each source or drain strip its whole
 perimeter, gate edges included, shared among the fingers beside it. The script now counts them the
 same way (`sundew/opamp_layout.py --junctions` prints the table), and the schematic carries them.
+
+## Whole-circuit runs slowed by the extraction
+
+With the op-amp's extraction in place, a cal run at tt took 79 s of CPU against 28 s on the
+schematic. Magic writes every finger and every MIM unit cell as an instance of its own, so each
+op-amp grew from 23 instances with m to 100 transistors and 92 capacitors, and the three op-amps
+dominate the run. Fingers that share all nets, model and size are one device to the simulator, so
+`make extract` now merges each such group into one instance with m and mult (sundew/parallel.py),
+averaging the drain and source areas so that their sums stay, and keeps every extracted wiring
+capacitor. mult keeps the kit's mismatch scaling for the merged device. cal at tt gave the same
+cutoff on both netlists (100.92 kHz at code 13) and now takes 28.5 s.
