@@ -26,10 +26,10 @@ xdrive_n outn first_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=7.2 as=3.6 pd=
 xsource_p outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=20 mult=20 ad=1.44 as=1.512 pd=8.36 ps=8.778
 xsource_n outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 m=20 mult=20 ad=1.44 as=1.512 pd=8.36 ps=8.778
 
-* miller compensation, 0.8 pF and 30 kOhm
-* Magic extracts the drawn 0.35 um segment as res_high_po_0p35, so the schematic uses that model.
-xnull_p first_p zero_p vss sky130_fd_pr__res_high_po_0p35 l=26.46
-xnull_n first_n zero_n vss sky130_fd_pr__res_high_po_0p35 l=26.46
+* miller compensation, 0.8 pF and 31 kOhm
+* named as Magic extracts a drawn 0.35 um res_high_po
+xnull_p first_p zero_p vss sky130_fd_pr__res_high_po_0p35 l=30
+xnull_n first_n zero_n vss sky130_fd_pr__res_high_po_0p35 l=30
 xmiller_p zero_p outp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=30 mult=30
 xmiller_n zero_n outn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=30 mult=30
 

@@ -487,8 +487,8 @@ def core_cell(layout):
     return cell, devices
 
 
-# nulling resistor, 0p35 model: 30.1 kOhm as the former 30 um generic segment
-NULL_LENGTH = 26.46
+# nulling resistor, 30.8 kOhm at tt
+NULL_LENGTH = 30.0
 
 
 def sense_cell(layout):
@@ -550,9 +550,9 @@ def sense_cell(layout):
     return cell
 
 
-# Magic extracts a 0.35 um res_high_po as res_high_po_0p35, 1.11 kOhm/um plus 0.69 kOhm of
-# heads, so 12 segments of 78.12 um give the 1.05 MOhm of the former 1080 um segment at tt
-SENSE_SEGMENT = 78.12
+# 12 segments of 89.11 um give the 1.08 MOhm of one 1080 um segment at tt (0.995 kOhm/um and
+# about 1 kOhm of heads a segment)
+SENSE_SEGMENT = 89.11
 
 
 def main(out_dir):
