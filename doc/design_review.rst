@@ -22,15 +22,19 @@ not built yet, and every such test has a line in ``signoff/pending``.
      - blocker
      - vcm is vref/2 at every supply. The replica is precharged to the threshold in reset, and a
        StrongARM with one pair judges the sign of outp - outn at vcm.
-     - row ``cutoff`` at slow_cold and fast_hot (bench ``cal``); the crossings at 1.62 V and
-       1.98 V in ``doc/crossings.md`` (``make crossings``, on the op-amp's schematic)
+     - row ``cutoff`` at slow_cold and fast_hot (bench ``cal``); the recorded crossings in
+       ``doc/crossings.md`` (``make crossings``, extracted op-amp), where calibration at tt with
+       1.62 V and 1.98 V gave code 13 (100.88 and 100.94 kHz) and the ss and ff cases at 1.62 V
+       gave 99.21 to 100.09 kHz
    * - F2
      - Offsets were under-counted: with the integrator shorted in reset the op-amp offset entered
        twice, and with the comparator the random error reached 6.5 % (RSS) against 6 %.
      - blocker
      - The precharge stores the op-amp offset with the threshold, so it enters once. The ramp is
        twice the threshold. The comparator pair is sized for 0.9 mV.
-     - row ``cutoff_mismatch`` (16 samples of ``cal``); stretch row ``model_mc`` pending
+     - row ``cutoff_mismatch`` (16 samples of ``cal`` at tt) and the project rows
+       ``cutoff_mismatch_slow_cold`` and ``cutoff_mismatch_fast_hot`` (16 samples each); stretch
+       row ``model_mc`` pending
    * - F3
      - The edge that strobed the comparator also started the next reset, which collapsed the ramp
        while the StrongARM was still deciding: codes biased low, cutoff 1 to 2.5 % high.
@@ -45,8 +49,9 @@ not built yet, and every such test has a line in ``signoff/pending``.
      - major
      - Nominal code 13 (29 units); the replica holds 15.5 + D units, so the search rounds to the
        nearest code.
-     - rows ``cutoff``; the crossings in ``doc/crossings.md`` (codes 5 to 27, on the op-amp's
-       schematic); ``model_mc`` is pending
+     - rows ``cutoff``; the recorded crossings in ``doc/crossings.md`` (``make crossings``,
+       extracted op-amp), where calibration used codes 4 to 27 and every cutoff, mismatch samples
+       included, lay between 97.11 and 102.12 kHz; ``model_mc`` is pending
    * - F5
      - The second biquad had a second stable state with its outputs at a rail and its input pair
        cut off, held by a common-mode amplifier that could only remove current.

@@ -23,7 +23,7 @@ block benches have no rows, so their figures are given for reading.
 
 The op-amp (opamp_core and opamp_sense) was simulated as its extraction (Magic's, parallel fingers merged by make extract) at every case.
 
-Calibration gave 99.23 kHz (ss_1v62_85c) to 101.98 kHz (ff_passives_high), at codes 4 to 27, and the mismatch samples 97.11 kHz (ff_passives_high) to 102.14 kHz (ff_passives_high). The lowest phase margin was 59.4 degrees (pm_bq2_cm_deg, code 0, ff_1v62_85c), and the output common modes settled within 1.63 us (ff_passives_high) after the supply ramp. signoff printed every verdict as given on the schematic, because the blocks other than the op-amp are not drawn.
+Calibration gave 99.21 kHz (ss_1v62_85c) to 101.96 kHz (ff_passives_high), at codes 4 to 27, and the mismatch samples 97.11 kHz (ff_passives_high) to 102.12 kHz (ff_passives_high). The lowest phase margin was 61.4 degrees (pm_bq2_cm_deg, code 0, ff_1v62_85c), and the output common modes settled within 1.81 us (ff_passives_high) after the supply ramp. signoff printed every verdict as given on the schematic, because the blocks other than the op-amp are not drawn.
 
 ## Calibration
 
@@ -33,13 +33,13 @@ nearest 100 kHz by its own search at the same case.
 
 | Case | Code | Filter's nearest code (ac) | Cutoff (kHz) | Freeze (us) | Supply current (uA) | Mismatch cutoff (kHz) | Spread (kHz) | Sigma (kHz) | Mismatch codes |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_1v62_85c | 6 | 6 | 99.23 | 26.503 | 66.626 | 99.1 to 99.387 | 0.287 | 0.0746 | 6 |
-| ff_1v62_85c | 22 | 22 | 100.1 | 26.504 | 67.079 | 99.956 to 100.25 | 0.293 | 0.0739 | 22 |
-| ff_1v98_m20c | 24 | 24 | 100.67 | 26.504 | 67.37 | 100.52 to 100.83 | 0.301 | 0.0756 | 24 |
-| ff_passives_high | 4 | 4 | 101.98 | 26.502 | 66.911 | 97.111 to 102.14 | 5.03 | 2.37 | 4, 5 |
-| ss_passives_low | 27 | 27 | 100.09 | 26.503 | 65.965 | 99.939 to 100.24 | 0.3 | 0.0753 | 27 |
-| tt_1v62 | 13 | 13 | 100.89 | 26.504 | 66.393 | 100.75 to 101.04 | 0.295 | 0.0764 | 13 |
-| tt_1v98 | 13 | 13 | 100.95 | 26.502 | 67.441 | 100.81 to 101.11 | 0.296 | 0.0764 | 13 |
+| ss_1v62_85c | 6 | 6 | 99.214 | 26.503 | 66.626 | 99.084 to 99.37 | 0.286 | 0.0748 | 6 |
+| ff_1v62_85c | 22 | 22 | 100.09 | 26.503 | 67.079 | 99.951 to 100.25 | 0.294 | 0.0741 | 22 |
+| ff_1v98_m20c | 24 | 24 | 100.67 | 26.503 | 67.37 | 98.167 to 100.82 | 2.66 | 0.609 | 24, 25 |
+| ff_passives_high | 4 | 4 | 101.96 | 26.503 | 66.911 | 97.107 to 102.12 | 5.01 | 2.36 | 4, 5 |
+| ss_passives_low | 27 | 27 | 100.09 | 26.504 | 65.965 | 99.936 to 100.24 | 0.301 | 0.0756 | 27 |
+| tt_1v62 | 13 | 13 | 100.88 | 26.504 | 66.393 | 97.473 to 101.03 | 3.56 | 0.826 | 13, 14 |
+| tt_1v98 | 13 | 13 | 100.94 | 26.502 | 67.441 | 97.534 to 101.1 | 3.57 | 0.826 | 13, 14 |
 
 ## Rows
 
@@ -48,97 +48,97 @@ verdict other than met is in bold.
 
 | Row | ss_1v62_85c | ff_1v62_85c | ff_1v98_m20c | ff_passives_high | ss_passives_low | tt_1v62 | tt_1v98 |
 |---|---|---|---|---|---|---|---|
-| function_tt | 99.23 kHz, held at tt alone | 100.099 kHz, held at tt alone | 100.674 kHz, held at tt alone | 101.981 kHz, held at tt alone | 100.09 kHz, held at tt alone | 100.886 kHz, met | 100.95 kHz, met |
-| cutoff | 99.23 kHz, met | 100.099 kHz, met | 100.674 kHz, met | 101.981 kHz, met | 100.09 kHz, met | 100.886 kHz, met | 100.95 kHz, met |
-| cutoff_mismatch | 99.1 kHz, met | 100.249 kHz, met | 100.825 kHz, met | 97.111 kHz, met | 100.239 kHz, met | 101.044 kHz, met | 101.108 kHz, met |
-| freeze | 26.5034 us, met | 26.5042 us, met | 26.5042 us, met | 26.5022 us, met | 26.5032 us, met | 26.5042 us, met | 26.5022 us, met |
+| function_tt | 99.214 kHz, held at tt alone | 100.095 kHz, held at tt alone | 100.67 kHz, held at tt alone | 101.96 kHz, held at tt alone | 100.087 kHz, held at tt alone | 100.877 kHz, met | 100.941 kHz, met |
+| cutoff | 99.214 kHz, met | 100.095 kHz, met | 100.67 kHz, met | 101.96 kHz, met | 100.087 kHz, met | 100.877 kHz, met | 100.941 kHz, met |
+| cutoff_mismatch | 99.084 kHz, met | 100.245 kHz, met | 98.167 kHz, met | 97.107 kHz, met | 100.237 kHz, met | 97.473 kHz, met | 97.534 kHz, met |
+| freeze | 26.5034 us, met | 26.5032 us, met | 26.5027 us, met | 26.5026 us, met | 26.5038 us, met | 26.5038 us, met | 26.5022 us, met |
 | supply_current | 66.6261 uA, held at tt alone | 67.0795 uA, held at tt alone | 67.3695 uA, held at tt alone | 66.911 uA, held at tt alone | 65.9653 uA, held at tt alone | 66.3931 uA, met | 67.441 uA, met |
-| cutoff_mismatch_slow_cold | 99.1 kHz, met | 100.249 kHz, held at slow_cold alone | 100.825 kHz, held at slow_cold alone | 97.111 kHz, held at slow_cold alone | 100.239 kHz, held at slow_cold alone | 101.044 kHz, held at slow_cold alone | 101.108 kHz, held at slow_cold alone |
-| cutoff_mismatch_fast_hot | 99.1 kHz, held at fast_hot alone | 100.249 kHz, met | 100.825 kHz, met | 97.111 kHz, held at fast_hot alone | 100.239 kHz, held at fast_hot alone | 101.044 kHz, held at fast_hot alone | 101.108 kHz, held at fast_hot alone |
-| gain_10k | 12.012 dB, met | 11.997 dB, met | 12 dB, met | 12.013 dB, met | 11.996 dB, met | 12.006 dB, met | 12.006 dB, met |
-| attenuation_1m | 81.81 dB, met | 80.91 dB, met | 80.62 dB, met | 80.97 dB, met | 80.8 dB, met | 80.88 dB, met | 80.82 dB, met |
-| pm_bq1_dm | 105.66 deg, met | 95.88 deg, met | 101.3 deg, met | 103.61 deg, met | 99.65 deg, met | 104.13 deg, met | 104.29 deg, met |
-| pm_bq1_cm | 81.32 deg, met | 70.82 deg, met | 72.44 deg, met | 82.63 deg, met | 72 deg, met | 77.84 deg, met | 77.14 deg, met |
-| pm_bq2_dm | 82.99 deg, met | 70.36 deg, met | 74.35 deg, met | 83.95 deg, met | 72.98 deg, met | 79.31 deg, met | 79.61 deg, met |
-| pm_bq2_cm | 71.99 deg, met | 59.43 deg, met | 60.41 deg, met | 73.51 deg, met | 60.1 deg, met | 67.51 deg, met | 66.41 deg, met |
-| pm_rep_dm | 73.53 deg, met | 59.56 deg, met | 67.4 deg, met | 74.74 deg, met | 63.83 deg, met | 70.24 deg, met | 72.55 deg, met |
-| pm_rep_cm | 81.21 deg, met | 68.4 deg, met | 71.32 deg, met | 82.61 deg, met | 70.86 deg, met | 76.99 deg, met | 76.93 deg, met |
-| startup | 1.549 us, met | 1.049 us, met | 1 us, met | 1.629 us, met | 1.029 us, met | 1.209 us, met | 1.25 us, met |
+| cutoff_mismatch_slow_cold | 99.084 kHz, met | 100.245 kHz, held at slow_cold alone | 98.167 kHz, held at slow_cold alone | 97.107 kHz, held at slow_cold alone | 100.237 kHz, held at slow_cold alone | 97.473 kHz, held at slow_cold alone | 97.534 kHz, held at slow_cold alone |
+| cutoff_mismatch_fast_hot | 99.084 kHz, held at fast_hot alone | 100.245 kHz, met | 98.167 kHz, met | 97.107 kHz, held at fast_hot alone | 100.237 kHz, held at fast_hot alone | 97.473 kHz, held at fast_hot alone | 97.534 kHz, held at fast_hot alone |
+| gain_10k | 12.013 dB, met | 11.998 dB, met | 12 dB, met | 12.014 dB, met | 11.997 dB, met | 12.007 dB, met | 12.007 dB, met |
+| attenuation_1m | 81.87 dB, met | 80.95 dB, met | 80.64 dB, met | 81.03 dB, met | 80.83 dB, met | 80.92 dB, met | 80.86 dB, met |
+| pm_bq1_dm | 96.87 deg, met | 98.68 deg, met | 99.24 deg, met | 85.01 deg, met | 101.69 deg, met | 100.92 deg, met | 96.63 deg, met |
+| pm_bq1_cm | 84.07 deg, met | 72.97 deg, met | 74.93 deg, met | 85.46 deg, met | 74.34 deg, met | 80.43 deg, met | 79.82 deg, met |
+| pm_bq2_dm | 83.9 deg, met | 72.65 deg, met | 76 deg, met | 83.78 deg, met | 75.08 deg, met | 80.76 deg, met | 80.76 deg, met |
+| pm_bq2_cm | 74.54 deg, met | 61.39 deg, met | 62.62 deg, met | 76.11 deg, met | 62.2 deg, met | 69.87 deg, met | 68.84 deg, met |
+| pm_rep_dm | 74.04 deg, met | 61.68 deg, met | 68.09 deg, met | 73.98 deg, met | 65.55 deg, met | 70.94 deg, met | 72.7 deg, met |
+| pm_rep_cm | 83.91 deg, met | 70.47 deg, met | 73.75 deg, met | 85.39 deg, met | 73.13 deg, met | 79.51 deg, met | 79.57 deg, met |
+| startup | 1.729 us, met | 1.129 us, met | 1.11 us, met | 1.809 us, met | 1.109 us, met | 1.329 us, met | 1.41 us, met |
 
 ## Bench cal
 
 | Figure | ss_1v62_85c | ff_1v62_85c | ff_1v98_m20c | ff_passives_high | ss_passives_low | tt_1v62 | tt_1v98 |
 |---|---|---|---|---|---|---|---|
 | t_release | 3.0003e-05 | 3.0003e-05 | 3.0003e-05 | 3.0003e-05 | 3.0003e-05 | 3.0003e-05 | 3.0003e-05 |
-| t_done | 5.6506e-05 | 5.6507e-05 | 5.6507e-05 | 5.6505e-05 | 5.6506e-05 | 5.6507e-05 | 5.6505e-05 |
-| freeze_us | 26.503 | 26.504 | 26.504 | 26.502 | 26.503 | 26.504 | 26.502 |
+| t_done | 5.6506e-05 | 5.6506e-05 | 5.6505e-05 | 5.6505e-05 | 5.6506e-05 | 5.6506e-05 | 5.6505e-05 |
+| freeze_us | 26.503 | 26.503 | 26.503 | 26.503 | 26.504 | 26.504 | 26.502 |
 | i_supply | -6.4096e-05 | -6.4408e-05 | -6.4672e-05 | -6.4407e-05 | -6.322e-05 | -6.3791e-05 | -6.4838e-05 |
-| i_ref | -5.3017e-07 | -6.7194e-07 | -6.9743e-07 | -5.0355e-07 | -7.4575e-07 | -6.026e-07 | -6.0264e-07 |
+| i_ref | -5.3018e-07 | -6.7195e-07 | -6.9743e-07 | -5.0356e-07 | -7.4575e-07 | -6.026e-07 | -6.0265e-07 |
 | idd_ua | 66.626 | 67.079 | 67.37 | 66.911 | 65.965 | 66.393 | 67.441 |
 | code_v | 6 | 22 | 24 | 4 | 27 | 13 | 13 |
 | code | 6 | 22 | 24 | 4 | 27 | 13 | 13 |
 | vcm_v | 0.59996 | 0.59995 | 0.59996 | 0.59996 | 0.59996 | 0.59996 | 0.59996 |
-| fc_khz | 99.23 | 100.1 | 100.67 | 101.98 | 100.09 | 100.89 | 100.95 |
+| fc_khz | 99.214 | 100.09 | 100.67 | 101.96 | 100.09 | 100.88 | 100.94 |
 
 ## Bench ac
 
 | Figure | ss_1v62_85c | ff_1v62_85c | ff_1v98_m20c | ff_passives_high | ss_passives_low | tt_1v62 | tt_1v98 |
 |---|---|---|---|---|---|---|---|
-| fc_khz | 99.164 | 100.12 | 100.65 | 101.85 | 100.12 | 100.84 | 100.9 |
-| gain_10k_db | 12.012 | 11.997 | 12 | 12.013 | 11.996 | 12.006 | 12.006 |
-| atten_1m_db | 81.81 | 80.91 | 80.62 | 80.97 | 80.8 | 80.88 | 80.82 |
+| fc_khz | 99.146 | 100.12 | 100.65 | 101.83 | 100.12 | 100.83 | 100.89 |
+| gain_10k_db | 12.013 | 11.998 | 12 | 12.014 | 11.997 | 12.007 | 12.007 |
+| atten_1m_db | 81.87 | 80.95 | 80.64 | 81.03 | 80.83 | 80.92 | 80.86 |
 | code | 6 | 22 | 24 | 4 | 27 | 13 | 13 |
 
 ## Bench stab
 
 | Figure | ss_1v62_85c | ff_1v62_85c | ff_1v98_m20c | ff_passives_high | ss_passives_low | tt_1v62 | tt_1v98 |
 |---|---|---|---|---|---|---|---|
-| f_unity (code 0) | 2.1154e+06 to 7.0954e+06 | 2.5701e+06 to 7.6672e+06 | 3.4356e+06 to 1.1136e+07 | 2.0631e+06 to 7.509e+06 | 3.2928e+06 to 9.8932e+06 | 2.5993e+06 to 8.5866e+06 | 2.7878e+06 to 9.3408e+06 |
-| ph_unity (code 0) | -108.01 to -71.57 | -120.57 to -79.329 | -119.59 to -77.681 | -106.49 to -71.883 | -119.9 to -75.976 | -112.49 to -73.745 | -113.59 to -74.856 |
-| pm_bq1_dm_deg (code 0) | 108.43 | 100.67 | 102.32 | 108.12 | 104.02 | 106.25 | 105.14 |
-| pm_bq1_cm_deg (code 0) | 81.32 | 70.82 | 72.44 | 82.63 | 72 | 77.84 | 77.14 |
-| pm_bq2_dm_deg (code 0) | 88.82 | 78.47 | 80.06 | 89.04 | 81.24 | 85.48 | 84.39 |
-| pm_bq2_cm_deg (code 0) | 71.99 | 59.43 | 60.41 | 73.51 | 60.1 | 67.51 | 66.41 |
-| pm_rep_dm_deg (code 0) | 73.53 | 59.56 | 67.4 | 74.74 | 63.83 | 70.24 | 72.55 |
-| pm_rep_cm_deg (code 0) | 81.47 | 70.39 | 72.1 | 82.65 | 71.54 | 77.83 | 77.01 |
-| f_unity (code 31) | 2.0849e+06 to 8.8497e+06 | 2.5831e+06 to 7.6618e+06 | 3.4477e+06 to 1.2397e+07 | 2.0213e+06 to 1.0327e+07 | 3.32e+06 to 1.0292e+07 | 2.5768e+06 to 9.7576e+06 | 2.7661e+06 to 1.1099e+07 |
-| ph_unity (code 31) | -103.86 to -74.34 | -120.1 to -84.117 | -115.43 to -78.697 | -101.32 to -76.387 | -117.67 to -80.35 | -108.73 to -75.871 | -108.83 to -75.707 |
-| pm_bq1_dm_deg (code 31) | 105.66 | 95.88 | 101.3 | 103.61 | 99.65 | 104.13 | 104.29 |
-| pm_bq1_cm_deg (code 31) | 87.2 | 76.26 | 78.95 | 89.42 | 76.34 | 83.44 | 84.01 |
-| pm_bq2_dm_deg (code 31) | 82.99 | 70.36 | 74.35 | 83.95 | 72.98 | 79.31 | 79.61 |
-| pm_bq2_cm_deg (code 31) | 76.14 | 62.81 | 64.57 | 78.68 | 62.33 | 71.27 | 71.17 |
-| pm_rep_dm_deg (code 31) | 78.45 | 59.9 | 69.3 | 79.69 | 69.2 | 73.94 | 75.68 |
-| pm_rep_cm_deg (code 31) | 81.21 | 68.4 | 71.32 | 82.61 | 70.86 | 76.99 | 76.93 |
+| f_unity (code 0) | 2.1437e+06 to 7.9044e+06 | 2.5841e+06 to 8.086e+06 | 3.4734e+06 to 1.2152e+07 | 2.0959e+06 to 8.4824e+06 | 3.3195e+06 to 1.06e+07 | 2.63e+06 to 9.4491e+06 | 2.8251e+06 to 1.037e+07 |
+| ph_unity (code 0) | -105.96 to -68.048 | -118.61 to -76.869 | -117.38 to -74.746 | -106.02 to -68.399 | -117.8 to -73.156 | -110.13 to -70.514 | -111.16 to -71.637 |
+| pm_bq1_dm_deg (code 0) | 111.95 | 103.13 | 105.25 | 111.6 | 106.84 | 109.49 | 108.36 |
+| pm_bq1_cm_deg (code 0) | 84.07 | 72.97 | 74.93 | 85.46 | 74.34 | 80.43 | 79.82 |
+| pm_bq2_dm_deg (code 0) | 91.79 | 80.66 | 82.52 | 92 | 83.6 | 88.21 | 87.12 |
+| pm_bq2_cm_deg (code 0) | 74.54 | 61.39 | 62.62 | 76.11 | 62.2 | 69.87 | 68.84 |
+| pm_rep_dm_deg (code 0) | 74.04 | 61.68 | 68.09 | 73.98 | 65.55 | 70.94 | 72.7 |
+| pm_rep_cm_deg (code 0) | 84.27 | 72.57 | 74.63 | 85.52 | 73.98 | 80.46 | 79.74 |
+| f_unity (code 31) | 2.1106e+06 to 1.2807e+07 | 2.5951e+06 to 8.4257e+06 | 3.4824e+06 to 1.5787e+07 | 2.051e+06 to 1.581e+07 | 3.3441e+06 to 1.1848e+07 | 2.6044e+06 to 1.298e+07 | 2.7993e+06 to 1.5624e+07 |
+| ph_unity (code 31) | -101.17 to -83.133 | -117.22 to -81.315 | -113.1 to -80.757 | -98.544 to -87.041 | -115.47 to -78.305 | -106.24 to -79.083 | -106.24 to -83.367 |
+| pm_bq1_dm_deg (code 31) | 96.87 | 98.68 | 99.24 | 85.01 | 101.69 | 100.92 | 96.63 |
+| pm_bq1_cm_deg (code 31) | 90.18 | 78.55 | 81.65 | 92.5 | 78.85 | 86.23 | 86.95 |
+| pm_bq2_dm_deg (code 31) | 83.9 | 72.65 | 76 | 83.78 | 75.08 | 80.76 | 80.76 |
+| pm_bq2_cm_deg (code 31) | 78.83 | 64.89 | 66.9 | 81.46 | 64.53 | 73.76 | 73.76 |
+| pm_rep_dm_deg (code 31) | 82.07 | 62.78 | 72.21 | 82.95 | 72.31 | 77.25 | 78.85 |
+| pm_rep_cm_deg (code 31) | 83.91 | 70.47 | 73.75 | 85.39 | 73.13 | 79.51 | 79.57 |
 
 ## Bench startup
 
 | Figure | ss_1v62_85c | ff_1v62_85c | ff_1v98_m20c | ff_passives_high | ss_passives_low | tt_1v62 | tt_1v98 |
 |---|---|---|---|---|---|---|---|
-| settle_us | 1.549 | 1.049 | 1 | 1.629 | 1.029 | 1.209 | 1.25 |
+| settle_us | 1.729 | 1.129 | 1.11 | 1.809 | 1.109 | 1.329 | 1.41 |
 
 ## Bench opamp
 
 | Figure | ss_1v62_85c | ff_1v62_85c | ff_1v98_m20c | ff_passives_high | ss_passives_low | tt_1v62 | tt_1v98 |
 |---|---|---|---|---|---|---|---|
-| idd_off_na | 0.23225 | 0.25236 | 0.29088 | 0.25236 | 0.10194 | 0.1621 | 0.34819 |
-| gain_low | 64.252 | 61.882 | 64.128 | 64.127 | 63.687 | 64.216 | 64.366 |
-| gain_200k | 32.805 | 42.971 | 55.236 | 32.243 | 53.795 | 41.349 | 42.646 |
-| a0_db | 64.252 | 61.882 | 64.128 | 64.127 | 63.687 | 64.216 | 64.366 |
-| gbw_mhz | 6.561 | 8.5941 | 11.047 | 6.4485 | 10.759 | 8.2698 | 8.5292 |
-| loop_20k | 44.428 | 46.62 | 48.78 | 44.275 | 48.542 | 46.387 | 46.647 |
-| cross_stage | 5.6169e+06 | 5.9669e+06 | 8.6043e+06 | 5.7952e+06 | 7.9076e+06 | 6.7515e+06 | 7.1472e+06 |
-| phase_stage | -97.352 | -105.32 | -101.35 | -96.286 | -102.47 | -98.747 | -98.585 |
-| margin_stage | -19.868 | -19.785 | -20.217 | -18.641 | -21.233 | -19.722 | -20.148 |
-| cross_buffer | 5.9774e+06 | 7.0421e+06 | 9.5616e+06 | 6.1317e+06 | 9.0151e+06 | 7.4269e+06 | 7.6748e+06 |
-| phase_buffer | -104.08 | -116.28 | -108.13 | -102.55 | -110.57 | -105.94 | -104.9 |
-| margin_buffer | -19.421 | -19.441 | -19.658 | -18.387 | -20.461 | -19.219 | -19.682 |
-| loop_20k_db | 44.428 | 46.62 | 48.78 | 44.275 | 48.542 | 46.387 | 46.647 |
-| crossover_mhz | 5.617 | 5.9669 | 8.6043 | 5.7952 | 7.9076 | 6.7515 | 7.1472 |
-| crossover_buffer_mhz | 5.9774 | 7.0421 | 9.5617 | 6.1317 | 9.0151 | 7.4269 | 7.6748 |
-| pm_dm_stage_deg | 82.648 | 74.678 | 78.65 | 83.714 | 77.525 | 81.253 | 81.415 |
-| pm_dm_buffer_deg | 75.918 | 63.723 | 71.873 | 77.446 | 69.427 | 74.063 | 75.099 |
-| pm_dm_deg | 75.918 | 63.723 | 71.873 | 77.446 | 69.427 | 74.063 | 75.099 |
-| gain_margin_db | 19.421 | 19.441 | 19.658 | 18.387 | 20.461 | 19.219 | 19.682 |
+| idd_off_na | 0.2323 | 0.25236 | 0.29088 | 0.25235 | 0.10194 | 0.16212 | 0.34818 |
+| gain_low | 64.35 | 61.983 | 64.227 | 64.225 | 63.787 | 64.315 | 64.465 |
+| gain_200k | 32.831 | 43.009 | 55.278 | 32.268 | 53.839 | 41.38 | 42.678 |
+| a0_db | 64.35 | 61.983 | 64.227 | 64.225 | 63.787 | 64.315 | 64.465 |
+| gbw_mhz | 6.5663 | 8.6019 | 11.056 | 6.4536 | 10.768 | 8.2761 | 8.5356 |
+| loop_20k | 44.438 | 46.637 | 48.796 | 44.285 | 48.559 | 46.399 | 46.659 |
+| cross_stage | 6.2048e+06 | 6.2482e+06 | 9.3157e+06 | 6.4975e+06 | 8.4311e+06 | 7.3757e+06 | 7.8547e+06 |
+| phase_stage | -95.964 | -102.93 | -99.699 | -95.667 | -100.34 | -97.134 | -97.233 |
+| margin_stage | -18.73 | -18.681 | -19.118 | -17.514 | -20.131 | -18.603 | -19.028 |
+| cross_buffer | 6.4598e+06 | 7.3754e+06 | 1.0215e+07 | 6.7022e+06 | 9.541e+06 | 7.9752e+06 | 8.2777e+06 |
+| phase_buffer | -101.4 | -113.56 | -105.54 | -100.29 | -107.81 | -103.33 | -102.3 |
+| margin_buffer | -18.842 | -18.74 | -19.061 | -17.826 | -19.832 | -18.628 | -19.107 |
+| loop_20k_db | 44.438 | 46.637 | 48.796 | 44.285 | 48.559 | 46.399 | 46.659 |
+| crossover_mhz | 6.2048 | 6.2482 | 9.3157 | 6.4975 | 8.4311 | 7.3757 | 7.8547 |
+| crossover_buffer_mhz | 6.4598 | 7.3754 | 10.215 | 6.7022 | 9.541 | 7.9752 | 8.2777 |
+| pm_dm_stage_deg | 84.036 | 77.07 | 80.301 | 84.333 | 79.655 | 82.865 | 82.767 |
+| pm_dm_buffer_deg | 78.596 | 66.444 | 74.457 | 79.706 | 72.192 | 76.665 | 77.704 |
+| pm_dm_deg | 78.596 | 66.444 | 74.457 | 79.706 | 72.192 | 76.665 | 77.704 |
+| gain_margin_db | 18.73 | 18.681 | 19.061 | 17.514 | 19.832 | 18.603 | 19.028 |
 | supply_mean | -3.194e-05 | -3.198e-05 | -3.1997e-05 | -3.198e-05 | -3.1857e-05 | -3.192e-05 | -3.201e-05 |
 | idd_ua | 31.94 | 31.98 | 31.997 | 31.98 | 31.857 | 31.92 | 32.01 |
 
@@ -234,24 +234,24 @@ verdict other than met is in bold.
 | Figure | ss_1v62_85c | ff_1v62_85c | ff_1v98_m20c | ff_passives_high | ss_passives_low | tt_1v62 | tt_1v98 |
 |---|---|---|---|---|---|---|---|
 | ramp_start | 5.0002e-06 | 5.0002e-06 | 5.0002e-06 | 5.0002e-06 | 5.0002e-06 | 5.0002e-06 | 5.0002e-06 |
-| cross13 | 1.0193e-05 | 8.0024e-06 | 7.8412e-06 | 1.0555e-05 | 7.6571e-06 | 8.8927e-06 | 8.8926e-06 |
-| early13 | -0.32605 | -0.30146 | -0.29773 | -0.32846 | -0.29286 | -0.3147 | -0.31478 |
-| late13 | -0.25662 | -0.18099 | -0.17056 | -0.26353 | -0.15721 | -0.22196 | -0.22201 |
+| cross13 | 1.0193e-05 | 8.0025e-06 | 7.8414e-06 | 1.0555e-05 | 7.6573e-06 | 8.8928e-06 | 8.8927e-06 |
+| early13 | -0.32607 | -0.30148 | -0.29776 | -0.32846 | -0.29288 | -0.31471 | -0.3148 |
+| late13 | -0.25664 | -0.18101 | -0.17058 | -0.26354 | -0.15723 | -0.22197 | -0.22202 |
 | drive13 | 0.71875 | 0.71845 | 0.71837 | 0.71883 | 0.71826 | 0.71859 | 0.71859 |
-| cross0 | 7.8436e-06 | 6.6512e-06 | 6.5588e-06 | 8.042e-06 | 6.4586e-06 | 7.1341e-06 | 7.1335e-06 |
-| early0 | -0.2987 | -0.25431 | -0.24702 | -0.30307 | -0.23857 | -0.27805 | -0.27809 |
-| late0 | -0.17131 | -0.033376 | -0.013668 | -0.18392 | 0.010365 | -0.10791 | -0.10784 |
+| cross0 | 7.8437e-06 | 6.6513e-06 | 6.5588e-06 | 8.0421e-06 | 6.4587e-06 | 7.1341e-06 | 7.1335e-06 |
+| early0 | -0.29871 | -0.25433 | -0.24704 | -0.30307 | -0.23859 | -0.27807 | -0.2781 |
+| late0 | -0.17133 | -0.033384 | -0.013682 | -0.18394 | 0.010353 | -0.10793 | -0.10785 |
 | drive0 | 0.71875 | 0.71846 | 0.71837 | 0.71883 | 0.71826 | 0.71859 | 0.71859 |
-| cross31 | 1.3454e-05 | 9.8797e-06 | 9.6214e-06 | 1.404e-05 | 9.3219e-06 | 1.1333e-05 | 1.1333e-05 |
-| early31 | -0.33901 | -0.32377 | -0.32155 | -0.34046 | -0.31853 | -0.33199 | -0.33206 |
-| late31 | -0.29644 | -0.24985 | -0.24353 | -0.30064 | -0.23524 | -0.27509 | -0.27514 |
+| cross31 | 1.3454e-05 | 9.8799e-06 | 9.6216e-06 | 1.4041e-05 | 9.3221e-06 | 1.1334e-05 | 1.1334e-05 |
+| early31 | -0.33903 | -0.32379 | -0.32158 | -0.34047 | -0.31855 | -0.33201 | -0.33207 |
+| late31 | -0.29646 | -0.24987 | -0.24355 | -0.30066 | -0.23526 | -0.27511 | -0.27515 |
 | drive31 | 0.71875 | 0.71845 | 0.71837 | 0.71883 | 0.71825 | 0.71859 | 0.71859 |
-| t_cross_us_d13 | 5.1928 | 3.0023 | 2.8411 | 5.5545 | 2.657 | 3.8925 | 3.8925 |
-| t_cross_us_d0 | 2.8434 | 1.651 | 1.5586 | 3.0418 | 1.4584 | 2.1339 | 2.1333 |
-| t_cross_us_d31 | 8.4534 | 4.8795 | 4.6212 | 9.0403 | 4.3217 | 6.3332 | 6.3333 |
-| v_start_mv | -360.77 | -361.7 | -361.32 | -360.92 | -360.69 | -361.06 | -361.17 |
-| tau_us_d13 | 10.352 | 5.9638 | 5.6485 | 11.071 | 5.2948 | 7.7486 | 7.7454 |
-| tau_ratio | 2.9919 | 2.9886 | 2.9907 | 2.9925 | 2.9889 | 2.9902 | 2.9912 |
+| t_cross_us_d13 | 5.193 | 3.0024 | 2.8412 | 5.5547 | 2.6571 | 3.8926 | 3.8926 |
+| t_cross_us_d0 | 2.8435 | 1.6511 | 1.5587 | 3.0419 | 1.4585 | 2.134 | 2.1334 |
+| t_cross_us_d31 | 8.454 | 4.8797 | 4.6215 | 9.0408 | 4.3219 | 6.3335 | 6.3335 |
+| v_start_mv | -360.78 | -361.71 | -361.35 | -360.92 | -360.71 | -361.08 | -361.18 |
+| tau_us_d13 | 10.352 | 5.9637 | 5.6484 | 11.073 | 5.2947 | 7.7485 | 7.7453 |
+| tau_ratio | 2.9923 | 2.9886 | 2.9908 | 2.9929 | 2.989 | 2.9903 | 2.9912 |
 
 ## Misses
 

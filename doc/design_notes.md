@@ -136,14 +136,18 @@ end (nsdm.1 and psdm.1 need 0.38 um), the li of an end strip met the bar's li in
 bars now start 0.3 um inside the island, their li runs the island's full length, and the n-well
 reaches 1.3 um above the top row.
 
-## Op-amp layout: resistors extracted with the 0.35 um model
+## Op-amp layout: resistor model names and lengths
 
-Magic extracts a drawn 0.35 um res_high_po as sky130_fd_pr__res_high_po_0p35, whose model gives
-1.11 kOhm/um and 0.69 kOhm of heads, where the generic model with w=0.35 gives 0.91 kOhm/um. At the
-schematic's lengths the sense resistors would have been 13 % higher in the extraction than in the
-schematic. The schematics of opamp_core and opamp_sense now name the 0p35 model, and the lengths keep
-the former values at tt: 12 segments of 78.12 um a side for the 1.05 MOhm sense resistor and
-26.46 um for the 30.1 kOhm nulling resistor.
+Magic extracts a drawn 0.35 um res_high_po under the name of the kit's 0.35 um model,
+sky130_fd_pr__res_high_po_0p35, and LVS compares model names, so the schematics of opamp_core and
+opamp_sense name that model. The first drawing also shortened the resistors, to 26.46 um for the
+nulling resistor and 12 segments of 78.12 um for each sense resistor, on a reading of the model
+file that put the 0.35 um model 13 % above the generic one. An operating point at tt with the
+signoff header showed the two models equal at this width (54.69 kOhm for 54 um, 1.0755 MOhm for
+1080 um), so the shortening had set the nulling resistor at 27.3 kOhm and each sense resistor at
+0.944 MOhm. The lengths are back at the first values: 30 um (30.8 kOhm) and 12 segments of
+89.11 um (1.075 MOhm). The lowest loop margin, biquad2's common mode at fast_hot and code 0, went
+from 58.4 to 60.5 degrees, and the op-amp bench's margin at fast_hot from 64.7 to 67.4 degrees.
 
 ## Op-amp layout: bandwidth lost to wiring across the Miller capacitor
 
