@@ -21,53 +21,62 @@ every corner. The whole IP draws under 180 uA after calibration.
 
 ## Results
 
-Every figure below is from the schematic, with the kit's models, junction areas on every own
-transistor and estimated wire loads, and was taken before the op-amp was drawn. signoff/sundew.toml
-now simulates the op-amp's extracted layout, and the figures run on it so far are given under
-Op-amp layout. Each figure in this table comes from
-`signoff run signoff/sundew.toml` (the run that CI makes), bench named in the table, at the corners
-of the specification's Rows section: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, passives high)
-and fast_hot (ff, 1.98 V, 85 C, passives low).
+The figures below come from the final CI run, `bash .ci/run` on a clean clone, which makes
+`signoff run signoff/sundew.toml` and `signoff run signoff/opamp.toml`. In every bench the three
+op-amps (both biquads and the replica) are the extraction of the drawn op-amp, and the other
+blocks are schematics with the kit's models, junction areas on every transistor and estimated wire
+loads. The kit's buffers of the drivers are simulated from the kit's own layout, extracted. signoff
+marks these verdicts "on the schematic" because the blocks other than the op-amp are not drawn.
+The corners are those of the specification's Rows section: tt (1.8 V, 27 C), slow_cold (ss,
+1.62 V, -20 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Cutoff after calibration | 94 to 106 kHz | 101.00 | 100.54 | 100.24 | cal |
-| Cutoff, 16 mismatch samples | 94 to 106 kHz | 97.68 to 101.27 | 100.40 to 100.81 | 100.11 to 100.51 | cal |
+| Cutoff after calibration | 94 to 106 kHz | 100.91 | 100.46 | 100.15 | cal |
+| Cutoff, 16 mismatch samples | 94 to 106 kHz | 97.51 to 101.07 | 100.33 to 100.62 | 100.00 to 100.30 | cal |
 | Code found by calibration | | 13 | 7 | 22 | cal |
 | Code frozen after reset release | at most 40 us | 26.50 | 26.50 | 26.50 | cal |
 | Supply current after calibration | at most 180 uA | 66.9 | | | cal |
 | Gain at 10 kHz | 11 to 13 dB | 12.01 | 12.01 | 12.00 | ac |
-| Attenuation at 1 MHz | at least 40 dB | 80.8 | 81.2 | 80.8 | ac |
-| Input-referred noise, 1 to 100 kHz | at most 150 uVrms | 85.2 | 80.6 | 90.4 | noise |
-| THD, 20 kHz, 0.6 Vpp differential out | at most -55 dB | -108.7 | -110.3 | -106.4 | thd |
-| IM3, 400 and 750 kHz tones (stretch) | at most -60 dBc | -137.3 | | | im3 |
-| Lowest phase margin, biquad1 DM / CM | at least 55 deg | 101.8 / 80.3 | 74.8 / 88.2 | 101.3 / 72.7 | stab |
-| Lowest phase margin, biquad2 DM / CM | at least 55 deg | 82.4 / 69.5 | 85.5 / 78.4 | 73.7 / 60.7 | stab |
-| Lowest phase margin, replica DM / CM | at least 55 deg | 75.0 / 79.6 | 78.4 / 88.5 | 65.5 / 70.7 | stab |
-| Output common modes settled after the supply ramp | at most 20 us | 1.31 | 1.63 | 1.11 | startup |
+| Attenuation at 1 MHz | at least 40 dB | 80.9 | 81.3 | 80.9 | ac |
+| Input-referred noise, 1 to 100 kHz | at most 150 uVrms | 85.2 | 80.7 | 90.5 | noise |
+| THD, 20 kHz, 0.6 Vpp differential out | at most -55 dB | -108.1 | -109.8 | -105.8 | thd |
+| IM3, 400 and 750 kHz tones (stretch) | at most -60 dBc | -136.1 | | | im3 |
+| Lowest phase margin, biquad1 DM / CM | at least 55 deg | 99.0 / 80.1 | 73.1 / 88.0 | 99.5 / 72.4 | stab |
+| Lowest phase margin, biquad2 DM / CM | at least 55 deg | 80.8 / 69.3 | 82.7 / 78.1 | 73.0 / 60.5 | stab |
+| Lowest phase margin, replica DM / CM | at least 55 deg | 72.3 / 79.4 | 74.5 / 88.4 | 63.7 / 70.4 | stab |
+| Output common modes settled after the supply ramp | at most 20 us | 1.37 | 1.73 | 1.17 | startup |
 | Code change on recalibration after a 20 us reset | 0 codes | 0 | 0 | 0 | recal |
 | Code frozen after the second reset release | at most 40 us | 26.50 | 26.50 | 26.50 | recal |
 
 The filter benches (ac, noise, thd, im3) first search, in the same ngspice session, for the code
-whose cutoff is nearest 100 kHz. They chose the same code as calibration at each corner. Phase
-margins are the lower of codes 0 and 31, and for the replica the lower of its reset and ramp
-states. The THD and IM3 figures are the circuit's own distortion and not a limit of the
-transient's accuracy. With the tones 6 dB larger, HD3 rose by 13.9 dB and IM3 by 11.9 dB against
-the tone, as third-order products do, and a run with a five times smaller step and reltol of 1e-5
-moved neither figure by more than 0.12 dB (see the design notes). HD3 sets the THD figure at every
-corner. IM3 at slow_cold and fast_hot, outside CI, is -134.2 and -140.1 dBc. The 97.68 kHz sample
-of the mismatch run at tt is the one sample of 16 that rounded to code 14. At slow_cold and
-fast_hot every sample kept the nominal code (7 and 22). The same benches were also run at the
-crossings of the supply, temperature, process and passive ranges, and `doc/crossings.md` gives
-every figure. Rows not yet met or not yet measured, and parts not yet built, are listed in
-`signoff/pending`, which CI prints.
+whose cutoff is nearest 100 kHz. They chose the same code as calibration at each corner. Each of
+them stops with an error when the netlist that signoff gives it holds the op-amp's schematic
+instead of its extraction. Phase margins are the lower of codes 0 and 31, and for the replica the
+lower of its reset and ramp states. The mismatch rows at slow_cold and fast_hot are the project's
+own, beside the specification's row at tt. The 97.51 kHz sample at tt is the one sample of 16 that
+rounded to code 14, and at slow_cold and fast_hot every sample kept the nominal code.
+
+The THD and IM3 figures are the circuit's own distortion and not a limit of the transient's
+accuracy. With the tones 6 dB larger, HD3 rose by 13.9 dB and IM3 by 11.9 dB against the tone, as
+third-order products do, and a run with a five times smaller step and reltol of 1e-5 moved neither
+figure by more than 0.12 dB (see the design notes). Those runs were made on the op-amp's schematic
+at tt. HD3 sets the THD figure at every corner.
+
+The same benches and every block's shortest bench were run at the crossings of the supply,
+temperature, process and passive ranges, on the extracted op-amp, and `doc/crossings.md` gives
+every figure. Every row held there, with cutoffs from 97.11 to 102.12 kHz over codes 4 to 27 and
+the lowest loop margin 61.4 degrees. The op-amp's GBW falls to 6.5 MHz at 85 C with slow devices or
+high passives, under the 8 MHz of the plan's budget, while its margin and every row still hold.
+Rows not yet met or not yet measured, and parts not yet built, are listed in `signoff/pending`,
+which CI prints.
 
 ## Op-amp layout
 
 The op-amp is drawn by one klayout.db script, sundew/opamp_layout.py, as its two leaf cells:
 opamp_core (amplifier and common-mode amplifier) and opamp_sense (sense resistors and bypass
 capacitors). `make gds` writes build/gds/opamp_core.gds and build/gds/opamp_sense.gds, and
-`make doc/opamp_layout.png` draws both cells from them (doc/opamp_layout.png, core on the left).
+`make doc/opamp_layout.png` draws both cells from them (core on the left).
 
 ![op-amp layout](doc/opamp_layout.png)
 
@@ -77,39 +86,34 @@ beside the second. The first-stage loads, the common-mode amplifier and its load
 the pair's axis, and the output current sources with the bias diode fill the two rows above. The
 output drivers share one source strip below the loads, between the two Miller arrays (30 unit
 cap_mim_m3_1 cells each) and their straight res_high_po nulling resistors. Each sense resistor is
-12 straight segments in series, below the 2 bypass arrays of 16 unit cells. Wiring is met2 tracks above and
-below each row, met1 risers to them, and met3 risers that join the rows.
+12 straight segments in series, below the two bypass arrays of 16 unit cells. Wiring is met2
+tracks above and below each row, met1 risers to them, and met3 risers that join the rows.
 
-`signoff run signoff/opamp.toml` (kind analog, the three corners of the locked limits) gave
-SIGNOFF PASS:
+`make extract` takes Magic's capacitance-only extraction of both cells (`signoff extract`) and
+merges the parallel fingers and unit cells of each device into one instance with m and mult
+(sundew/parallel.py), keeping every wiring capacitor. signoff/sundew.toml simulates that netlist,
+and signoff checks it against the schematic and Magic's own extraction. The merge halves the CPU
+time of a whole-circuit run and leaves its figures unchanged (cal at tt: 100.92 kHz on both).
+
+From the final CI run, `signoff run signoff/opamp.toml` (kind analog, the three corners of the
+locked limits) gave SIGNOFF PASS:
 
 | Check | opamp_core | opamp_sense |
 |---|---|---|
-| DRC, kit KLayout deck and Magic full rules | no violation | no violation |
+| DRC, the kit's KLayout deck and Magic's full rules | no violation | no violation |
 | LVS, Magic and netgen | 23 devices and 9 ports match | 26 devices and 4 ports match |
-| Area | 12,140 um2 | 3,891 um2 |
+| Area | 12,140 um2 | 4,308 um2 |
 | Extracted wiring | 1,515 fF | 79.6 fF |
 | Planted fault (a pair gate on the wrong input track) | caught by LVS | |
 
-Figures of bench `opamp` on the extraction, from the same run (the row is the phase margin):
+Bench `opamp` on the extraction, from the same run (the row is the phase margin):
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Differential loop phase margin in place | at least 60 deg | 74.6 | 83.2 | 64.7 |
-| GBW | | 8.41 MHz | 8.06 MHz | 8.83 MHz |
-| A0 | | 64.3 dB | 65.9 dB | 62.2 dB |
+| Differential loop phase margin in place | at least 60 deg | 77.2 | 83.4 | 67.4 |
+| GBW | | 8.41 MHz | 8.06 MHz | 8.84 MHz |
+| A0 | | 64.4 dB | 66.0 dB | 62.3 dB |
 | Supply current | | 32.0 uA | 31.9 uA | 32.1 uA |
-
-With the extraction in place, `signoff sim signoff/sundew.toml BENCH --corner C --samples 0` gave
-the lowest loop margins below (bench `stab`, lower of codes 0 and 31) and, for bench `cal` at tt,
-code 13, a cutoff of 100.92 kHz, a freeze time of 26.50 us and 66.9 uA. No other bench has been run
-on the extraction yet. The cal run at tt took 77 s of CPU time on the extraction.
-
-| Lowest phase margin (deg) | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| biquad1 DM / CM | 104.3 / 77.4 | 93.5 / 84.9 | 96.8 / 70.2 |
-| biquad2 DM / CM | 79.5 / 66.9 | 85.1 / 75.3 | 70.7 / 58.4 |
-| replica DM / CM | 71.9 / 76.8 | 77.3 / 85.2 | 61.5 / 68.3 |
 
 ## Pins
 
@@ -145,23 +149,23 @@ trials the code is held, done rises, and the replica, comparator and ramp string
 
 ## Running
 
-The project needs ngspice (with d_cosim), Icarus Verilog, Python 3 with the klayout module, Magic
-and netgen (through signoff), and the SKY130 kit under
-PDK_ROOT. It also needs `signoff`, the project's sign-off command, which judges every row of the
-specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off. While rows stay
-in `signoff/pending` the verdict is SIGNOFF OPEN.
+The project needs ngspice (with d_cosim), Icarus Verilog, Python 3 with the klayout module, Magic,
+netgen and KLayout (through signoff), and the SKY130 kit under PDK_ROOT. It also needs `signoff`,
+the project's sign-off command, which judges every row of the specification. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off. While rows stay in `signoff/pending` the verdict is
+SIGNOFF OPEN.
 
 The main job, the whole circuit calibrating itself at the typical corner:
 
-    python3 -m pip install -r requirements.txt && make cal
+    python3 -m pip install -r requirements.txt && make && make cal
 
 The thd and im3 benches take a tone level in dB against the specification's, for checking how
 the distortion grows (0 dB in CI):
 
     signoff sim signoff/sundew.toml thd --corner tt --samples 0 --at tone_db=6
 
-The tests, as CI runs them (unit tests, a smoke run of the logic, then `signoff run` whole on each
-configuration in signoff/):
+The tests, as CI runs them (the layout and its extraction, unit tests, a smoke run of the logic,
+then `signoff run` whole on each configuration in signoff/):
 
     bash .ci/run
 
@@ -169,52 +173,43 @@ The crossings of the specification's ranges (ss at 1.62 V and 85 C, ff at 1.62 V
 1.98 V and -20 C, ff with high passives, ss with low passives, and tt at 1.62 V and 1.98 V) are run
 outside CI. The target runs the block benches and the benches cal (with its 16 mismatch samples),
 ac, stab and startup at each case, saves each run under build/crossings, and writes
-`doc/crossings.md`:
+`doc/crossings.md`. The two cases with mixed passives are corners of their own in
+`crossings/sundew.toml`, which includes `signoff/sundew.toml`.
 
-    make crossings JOBS=4
-
-The two cases with mixed passives are corners of their own in `crossings/sundew.toml`, which
-includes `signoff/sundew.toml`. The same command simulates the op-amp's extraction once its layout
-key is given in `signoff/sundew.toml`.
+    make crossings JOBS=6
 
 ## Run time
 
-CPU time of one run of each bench at tt, measured with `/usr/bin/time` around
-`signoff sim signoff/sundew.toml BENCH --corner tt --samples 0` (two benches at a time):
+CPU time of one run of each bench at tt on the extracted op-amp, measured with `/usr/bin/time`
+around `signoff sim signoff/sundew.toml BENCH --corner tt --samples 0`, one bench at a time while
+`make crossings` ran on six other processors:
 
 | Bench | CPU time (s) |
 |---|---|
-| cal | 28.4 |
-| recal | 21.9 |
-| im3 | 21.1 |
-| startup | 19.1 |
-| thd (run alone) | 10.5 |
-| stab (codes 0 and 31) | 8.6 |
-| noise | 7.7 |
-| ac | 7.4 |
+| cal | 35.1 |
+| im3 | 34.6 |
+| recal | 30.2 |
+| startup | 28.9 |
+| thd | 16.2 |
+| stab (codes 0 and 31) | 14.4 |
+| noise | 12.1 |
+| ac | 11.3 |
 
 A whole `signoff run signoff/sundew.toml` runs 51 cal runs (three corners and 16 mismatch
-samples at each) and every other bench at three corners. The whole CI job, `bash .ci/run` on a
-clean clone with an empty HOME, took 94 s of wall time and 683 s of CPU time (user and system) on
-this machine, which offers 8 processors to the run. That time was measured before the mismatch
-samples at slow_cold and fast_hot were added. Those two runs of cal (nominal and 16 samples, 4
-jobs) took 507 s and 544 s of CPU time, and the whole CI job has not been timed since.
-
-`make crossings JOBS=4` took 19.3 minutes of wall time and 3797 s of CPU time (user and system).
+samples at each) and every other bench at three corners. The final CI job, `bash .ci/run` on a
+clean clone with an empty HOME, took 420 s of wall time and 2,748 s of CPU time (user and system)
+on this machine, which offers 8 processors to the run. `make crossings JOBS=6` took 17 minutes of
+wall time.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: opamp, capbank2, capbank7, capbank14, capbank_rep, biquad1, biquad2, filter, replica, comparator, refdiv, bias, drivers, sundew |
+| cells/ | one SPICE subcircuit a block: opamp (parent), opamp_core, opamp_sense, capbank2, capbank7, capbank14, capbank_rep, biquad1, biquad2, filter, replica, comparator, refdiv, bias, drivers, sundew |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks and bench scripts |
-| sundew/ | measurements: cutoff, THD, IM3, integrated noise; the crossings report |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| crossings/ | configuration of the crossings, with the corners of mixed passives |
-| tests/ | unit tests of the measurements and the crossings report, and the logic's smoke run |
-| doc/ | design review, design notes and the crossings report |
-| sundew/ | measurements (cutoff, THD, IM3, integrated noise), the op-amp layout script and its plot |
+| sundew/ | measurements (cutoff, THD, IM3, integrated noise), the op-amp layout script and its plot, the merge of parallel devices, the netlist guard, the crossings report |
 | signoff/ | sign-off configurations (sundew.toml, and opamp.toml for the drawn op-amp), the locked limits and the pending list |
-| tests/ | unit tests of the measurements, the logic's smoke run, and planted faults (tests/faults/) |
-| doc/ | design review, design notes and the op-amp layout plot |
+| crossings/ | configuration of the crossings, with the corners of mixed passives |
+| tests/ | unit tests, test inputs (tests/cases/), the logic's smoke run, and planted faults (tests/faults/) |
+| doc/ | design review, design notes, the crossings report and the op-amp layout plot |
