@@ -139,10 +139,10 @@ reaches 1.3 um above the top row.
 ## Op-amp layout: resistor model names and lengths
 
 Magic extracts a drawn 0.35 um res_high_po under the name of the kit's 0.35 um model,
-sky130_fd_pr__res_high_po_0p35, and LVS compares model names, so the schematics of opamp_core and
-opamp_sense name that model. The first drawing also shortened the resistors, to 26.46 um for the
-nulling resistor and 12 segments of 78.12 um for each sense resistor, on a reading of the model
-file that put the 0.35 um model 13 % above the generic one. An operating point at tt with the
+sky130_fd_pr__res_high_po_0p35, and the schematics of opamp_core and opamp_sense name the same
+model, so that schematic and extraction carry the same device. The first drawing also shortened the resistors, to 26.46 um for the
+nulling resistor and 12 segments of 78.12 um for each sense resistor, on an estimate
+that put the 0.35 um model 13 % above the generic one. An operating point at tt with the
 signoff header showed the two models equal at this width (54.69 kOhm for 54 um, 1.0755 MOhm for
 1080 um), so the shortening had set the nulling resistor at 27.3 kOhm and each sense resistor at
 0.944 MOhm. The lengths are back at the first values: 30 um (30.8 kOhm) and 12 segments of
