@@ -156,19 +156,17 @@ def matches(wanted, value):
     return any(abs(float(item) - value) < 1e-9 for item in wanted)
 
 
-def misses(value, rows):
-    """Rows that a figure (least, greatest) misses."""
-    least, greatest = value
-    return [row for row in rows if ("min" in row and least < row["min"]) or ("max" in row and greatest > row["max"])]
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']} to {row['max']}{unit}"
-    if "min" in row:
-        return f"at least {row['min']}{unit}"
-    return f"at most {row['max']}{unit}"
+def missed_rows(case, figure, rows, mismatch):
+    """signoff's verdicts, other than met, on the rows that hold a figure at a case."""
+    found = []
+    for row in rows_for(figure, rows, case["conditions"], mismatch):
+        verdict = next((bench["verdicts"][row["name"]] for bench in case["benches"].values()
+                        if row["name"] in bench["verdicts"]), None)
+        if verdict is None:
+            found.append((row["name"], "not judged", "signoff printed no verdict"))
+        elif not verdict[0].startswith("met"):
+            found.append((row["name"], *verdict))
+    return found
 
 
 def number(value):
@@ -219,9 +217,9 @@ def figure_table(bench, cases, rows, found_misses):
                 cells.append("not printed")
                 continue
             text = number(value)
-            missed = misses(value, rows_for(f"{bench}.{name}", rows, case["conditions"], False))
-            for row in missed:
-                found_misses.append((case["name"], f"{bench}.{name}", label, text, row))
+            missed = missed_rows(case, f"{bench}.{name}", rows, False)
+            for verdict in missed:
+                found_misses.append((case["name"], f"{bench}.{name}", label, text, verdict))
             cells.append(f"**{text} (miss)**" if missed else text)
         title = f"{name} ({label})" if label else name
         lines.append(f"| {title} | " + " | ".join(cells) + " |")
@@ -244,7 +242,7 @@ def calibration_table(cases, rows, found_misses):
                 cells += ["not printed"] if name == "code" else []
                 continue
             text = number(figures[name])
-            missed = misses(figures[name], rows_for(f"cal.{name}", rows, case["conditions"], False))
+            missed = missed_rows(case, f"cal.{name}", rows, False)
             cells.append(f"**{text} (miss)**" if missed else text)
             if name == "code":
                 nearest = [run["figures"]["code"] for run in case["benches"]["ac"]["runs"] if "code" in run["figures"]]
@@ -258,9 +256,9 @@ def calibration_table(cases, rows, found_misses):
             good = [value for value in cutoffs if value is not None]
             value = (min(good), max(good)) if good else None
             text = number(value) if value else "none"
-            missed = misses(value, rows_for("cal.fc_khz", rows, case["conditions"], True)) if value else []
-            for row in missed:
-                found_misses.append((case["name"], "cal.fc_khz", f"{len(bench['samples'])} samples", text, row))
+            missed = missed_rows(case, "cal.fc_khz", rows, True)
+            for verdict in missed:
+                found_misses.append((case["name"], "cal.fc_khz", f"{len(bench['samples'])} samples", text, verdict))
             if lost:
                 found_misses.append((case["name"], "cal.fc_khz", "samples " + ", ".join(map(str, lost)), "no cutoff", None))
                 text += f", none from sample {', '.join(map(str, lost))}"
@@ -339,8 +337,8 @@ def write(cases, rows, command):
         "",
         "Each block's shortest bench and the row benches cal (with its 16 mismatch samples), ac, stab",
         "(codes 0 and 31) and startup were run once at the crossings of the specification's ranges,",
-        "outside CI. A figure in bold misses a row of the specification or of the project that holds",
-        "it at that case. Rows stated at the typical corner alone hold only at the tt cases, and the",
+        "outside CI. A figure is in bold where signoff's verdict on a row that holds it at that case",
+        "(a row of the specification or of the project) was other than met. Rows stated at the typical corner alone hold only at the tt cases, and the",
         "block benches have no rows, so their figures are given for reading.",
         "",
         "## Cases",
@@ -383,12 +381,13 @@ def write(cases, rows, command):
     lines += ["", "## Misses", ""]
     if not found_misses and not failed:
         lines.append("No figure missed a row that holds it, and every run finished.")
-    for case_name, figure, label, text, row in found_misses:
+    for case_name, figure, label, text, verdict in found_misses:
         where = f" ({label})" if label else ""
-        if row is None:
+        if verdict is None:
             lines.append(f"- {case_name}: {figure}{where} gave {text}.")
         else:
-            lines.append(f"- {case_name}: {figure}{where} is {text}, against {limit_text(row)} (row {row['name']}).")
+            name, status, detail = verdict
+            lines.append(f"- {case_name}: {figure}{where} is {text}; signoff printed row {name} {status}: {detail}.")
     for case_name, bench in failed:
         lines.append(f"- {case_name}: signoff sim of bench {bench} ended with an error.")
     return "\n".join(lines) + "\n"

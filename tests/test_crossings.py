@@ -34,10 +34,18 @@ def test_parse_runs_rows_and_ranges():
     assert schematic == "bias, opamp_core"
 
 
-@pytest.mark.parametrize("value, missed", [((13.5, 13.5), True), ((10.5, 12), True), ((12, 13.2), True), ((11, 13), False)])
-def test_misses_both_ends(value, missed):
-    rows = crossings.rows_for("ac.gain_10k_db", ROWS, SLOW, False)
-    assert bool(crossings.misses(value, rows)) is missed
+def case_with(verdicts):
+    return {"conditions": {**SLOW, "corner": "slow_cold"}, "benches": {"ac": {"verdicts": verdicts}}}
+
+
+@pytest.mark.parametrize("verdicts, missed", [
+    ({"gain_10k": ("missed on the schematic", "13.5 dB")}, ["missed on the schematic"]),
+    ({"gain_10k": ("met on the schematic", "12 dB")}, []),
+    ({}, ["not judged"]),
+])
+def test_misses_follow_the_verdicts(verdicts, missed):
+    found = crossings.missed_rows(case_with(verdicts), "ac.gain_10k_db", ROWS, False)
+    assert [status for _, status, _ in found] == missed
 
 
 def test_rows_follow_corners_and_samples():
@@ -73,7 +81,7 @@ def test_miss_reaches_the_document(tmp_path):
     crossings.main([str(tmp_path / "runs"), str(doc), "hot", "--config", str(config)])
     text = doc.read_text()
     assert "**13.5 (miss)**" in text
-    assert "hot: ac.gain_10k_db is 13.5, against 11 to 13 dB (row gain_10k)" in text
+    assert "hot: ac.gain_10k_db is 13.5; signoff printed row gain_10k missed on the schematic" in text
     assert "| hot | ss | 1.62 | 85 | high | slow_cold at temp=85.0 | schematic |" in text
     assert "lowest phase margin was 60.3 degrees (pm_bq1_dm_deg, code 31, hot)" in text
     assert "mismatch samples 97.10 kHz (hot) to 99.50 kHz (hot)" in text

@@ -5,8 +5,8 @@ under build/crossings. Edit the generator, not this file.
 
 Each block's shortest bench and the row benches cal (with its 16 mismatch samples), ac, stab
 (codes 0 and 31) and startup were run once at the crossings of the specification's ranges,
-outside CI. A figure in bold misses a row of the specification or of the project that holds
-it at that case. Rows stated at the typical corner alone hold only at the tt cases, and the
+outside CI. A figure is in bold where signoff's verdict on a row that holds it at that case
+(a row of the specification or of the project) was other than met. Rows stated at the typical corner alone hold only at the tt cases, and the
 block benches have no rows, so their figures are given for reading.
 
 ## Cases
