@@ -197,8 +197,9 @@ around `signoff sim signoff/sundew.toml BENCH --corner tt --samples 0`, one benc
 
 A whole `signoff run signoff/sundew.toml` runs 51 cal runs (three corners and 16 mismatch
 samples at each) and every other bench at three corners. The final CI job, `bash .ci/run` on a
-clean clone with an empty HOME, took 420 s of wall time and 2,748 s of CPU time (user and system)
-on this machine, which offers 8 processors to the run. `make crossings JOBS=6` took 17 minutes of
+clean clone with an empty HOME, took 360 s of wall time and 2,397 s of CPU time (user and system)
+on this machine, which offers 8 processors to the run. Two earlier runs of the same benches, with
+the same figures, took 2,748 s and 3,095 s of CPU time. `make crossings JOBS=6` took 17 minutes of
 wall time.
 
 ## Repository
