@@ -4,7 +4,7 @@ RTL := rtl/sundew_cal.sv rtl/sundew_cal_cosim.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds extract smoke cal test clean crossings crossings-blocks crossings-cal crossings-doc
+.PHONY: all rtl gds extract logic flow cal test clean crossings crossings-blocks crossings-cal crossings-doc
 
 all: rtl gds extract
 
@@ -33,20 +33,19 @@ extract: gds
 doc/opamp_layout.png: gds sundew/layout_plot.py
 	$(PYTHON_EXE) sundew/layout_plot.py $@ $(GDS)
 
-smoke: $(BUILD)/rtl/smoke_cal.vvp
-	vvp -n $< | tee $(BUILD)/rtl/smoke.log
-	grep -q "smoke: pass" $(BUILD)/rtl/smoke.log
+# the logic's self-checking bench and reset test, and the stock OpenROAD flow, as signoff runs them
+logic:
+	SIGNOFF_DIR=$(BUILD)/logic python3 benches/logic.py
 
-$(BUILD)/rtl/smoke_cal.vvp: rtl/sundew_cal.sv tests/rtl/smoke_cal.sv
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ $^
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow python3 benches/flow.py
 
 # the main job: the whole circuit calibrates itself at the typical corner
 cal: rtl
 	signoff sim signoff/sundew.toml cal --corner tt
 
 # unit tests, then every sign-off configuration whole
-test: rtl gds extract smoke
+test: rtl gds extract
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

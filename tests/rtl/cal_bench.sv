@@ -57,7 +57,7 @@ module cal_bench;
         reset_rise = $realtime;
         if (rst_n === 1'b1) begin
             if ($realtime == strobe_rise) fail("rep_rst rose on a strobe edge");
-            if ($realtime != clk_fall) fail($sformatf("rep_rst rose at %0t, off a falling clock edge", $realtime));
+            if ($realtime != clk_fall) fail($sformatf("rep_rst rose at %0.1f ns, off a falling clock edge", $realtime));
         end
     end
 
@@ -66,31 +66,31 @@ module cal_bench;
         strobe_rise = $realtime;
         if ($realtime == reset_rise) fail("strobe on a rep_rst rising edge");
         if (rep_rst !== 1'b0) fail("strobe with the replica in reset");
-        if ($realtime != clk_rise) fail($sformatf("strobe at %0t, off a rising clock edge", $realtime));
+        if ($realtime != clk_rise) fail($sformatf("strobe at %0.1f ns, off a rising clock edge", $realtime));
         if ($realtime - model.ramp_start != RAMP_CYCLES * PERIOD)
             fail($sformatf("ramp of %0.1f ns", $realtime - model.ramp_start));
         if (code_change >= model.ramp_start) fail("code moved during the ramp");
     end
 
     // state sampled off the clock edges
-    typedef enum {IN_RESET, SEARCHING, FROZEN} phase_t;
-    phase_t     phase = IN_RESET;
+    typedef enum {IN_RESET, SEARCHING, FROZEN} stage_t;
+    stage_t     stage = IN_RESET;
     logic [4:0] frozen_code;
     int         released_rises;
     int         freeze_edges;
     bit         froze;
 
-    always @(negedge rst_n) phase = IN_RESET;
+    always @(negedge rst_n) stage = IN_RESET;
 
     always @(posedge rst_n) begin
-        phase          = SEARCHING;
+        stage          = SEARCHING;
         released_rises = rises;
         froze          = 1'b0;
     end
 
     always @(posedge done) begin
-        if (rst_n === 1'b1 && phase == SEARCHING) begin
-            phase        = FROZEN;
+        if (rst_n === 1'b1 && stage == SEARCHING) begin
+            stage        = FROZEN;
             frozen_code  = code;
             freeze_edges = rises - released_rises;
             froze        = 1'b1;
@@ -98,7 +98,7 @@ module cal_bench;
     end
 
     task automatic sample();
-        case (phase)
+        case (stage)
             IN_RESET: begin
                 if (code !== D0) fail($sformatf("code %0d in reset, not D0", code));
                 if (rep_rst !== 1'b1) fail("replica not in reset during reset");
@@ -190,20 +190,20 @@ module cal_bench;
         finish_check(rounded(second + offset));
     endtask
 
-    int  PHASES[6];
-    real OFFSETS[5];
-    int  WIDTHS[3];
-    real FIRSTS[3];
-    real SECONDS[3];
+    int  phases[6];
+    real offsets[5];
+    int  widths[3];
+    real first_targets[3];
+    real second_targets[3];
 
     int runs = 0;
 
     initial begin
-        PHASES  = '{125, 250, 375, 625, 750, 875};
-        OFFSETS = '{0.0, 0.1875, -0.1875, 0.8125, -1.3125};
-        WIDTHS  = '{300, 2700, 7300};
-        FIRSTS  = '{27.9, 3.2, 18.6};
-        SECONDS = '{13.3, 6.6, 27.9};
+        phases         = '{125, 250, 375, 625, 750, 875};
+        offsets        = '{0.0, 0.1875, -0.1875, 0.8125, -1.3125};
+        widths         = '{300, 2700, 7300};
+        first_targets  = '{27.9, 3.2, 18.6};
+        second_targets = '{13.3, 6.6, 27.9};
 
         // the two cases of the keep rule at either side of a half step
         calibrate(13.3, 0.0, 250);
@@ -212,15 +212,15 @@ module cal_bench;
         // the grid lies on odd multiples of 1/32 and the offsets on multiples of 1/16, so that
         // no sum falls on a tie at x.5
         for (int step = -47; step <= 1041; step += 2)
-            foreach (OFFSETS[o]) begin
-                calibrate(step / 32.0, OFFSETS[o], PHASES[runs % 6]);
+            foreach (offsets[o]) begin
+                calibrate(step / 32.0, offsets[o], phases[runs % 6]);
                 runs++;
             end
 
         // reset in every half cycle of a calibration and after it, shorter and longer than a trial
         for (int half = 0; half < 2 * (FREEZE_EDGES + 3); half++)
-            foreach (WIDTHS[w])
-                interrupt(half, WIDTHS[w], FIRSTS[(half + w) % 3], SECONDS[(half + w) % 3], OFFSETS[(half + 2 * w) % 5]);
+            foreach (widths[w])
+                interrupt(half, widths[w], first_targets[(half + w) % 3], second_targets[(half + w) % 3], offsets[(half + 2 * w) % 5]);
 
         label = "sweep";
         foreach (expected_hits[c])

@@ -183,3 +183,28 @@ dominate the run. Fingers that share all nets, model and size are one device to 
 averaging the drain and source areas so that their sums stay, and keeps every extracted wiring
 capacitor. mult keeps the kit's mismatch scaling for the merged device. cal at tt gave the same
 cutoff on both netlists (100.92 kHz at code 13) and now takes 28.5 s.
+
+## Logic bench: Icarus and unknown bits in a concatenation
+
+The first run of the logic bench counted 160,770 failures, each an unknown output while the search
+ran, although every output bit was known. Icarus 13's `$isunknown` returns 1 for a concatenation
+such as `{code, rep_rst, cmp_clk}` even when no bit is x or z. The bench takes the reduction xor of
+the bits instead, which is x exactly when one of them is x or z, and the reset test checks each
+output bit on its own. Icarus also rejects unpacked array parameters and `automatic` variables
+declared in an always block, so the bench keeps its tables in variables.
+
+## Stock flow: worst slack of one corner
+
+The flow's final report gives the worst slack over both corners together, and the first corner
+report, which called `report_worst_slack -corner`, stopped the final step, because this OpenSTA
+takes scenes and that command has no corner option. The hook `flow/corner_report.tcl` now calls
+`sta::worst_slack -corner`, which still accepts a corner, once for setup and once for hold at
+each corner, in the final session on the extracted parasitics.
+
+## Stock flow: the slow corner is the cold one
+
+The first slow corner was the kit's ss Liberty at 1.60 V and 100 C. At 1.60 V the ss cells are
+slower cold, for example an inv_2 rise of 33.8 ps against 27.3 ps and a dfrtp_1 clock-to-output
+of 594 ps against 572 ps at the smallest load, so the slow corner is now ss at 1.60 V and -40 C.
+Setup slack went from 297.70 to 297.40 ns and hold slack at the fast corner from 0.130 to
+0.105 ns.
