@@ -41,8 +41,9 @@ not built yet, and every such test has a line in ``signoff/pending``.
      - major
      - The strobe is the rising edge that ends the ramp. The decision, the next trial code and the
        reset follow on the falling edge.
-     - ``rtl/sundew_cal.sv`` asserts the reset only on falling edges (smoke run in Icarus); rows
-       ``freeze`` and ``cutoff``; the logic bench's strobe-edge check is pending
+     - row ``logic_bench`` (bench ``logic``, ``tests/rtl/cal_bench.sv``), which counts a failure
+       whenever rep_rst rises on a strobe edge or off a falling clock edge; the planted fault
+       ``reset_on_strobe_edge`` fails it; rows ``freeze`` and ``cutoff``
    * - F4
      - With a nominal code of 10 the rounding error reached 2.8 % at the corners, over the 2.5 %
        share of the budget.
@@ -106,6 +107,16 @@ before that work began.
      - Severity
      - Fix
      - Covered by
+   * - L2
+     - The logic bench's first rule kept a trial when code + 0.5 < D*, one step off the
+       calibration's own rule (15.5 + D < 16 + D*, that is D < D* + 0.5). Correct logic gave 12
+       for D* = 13.3 and 13 for D* = 13.7, so it would have failed from 0.5 to 31.5, and logic
+       changed to suit it would have moved every cutoff by 3.4 %.
+     - major
+     - The bench's comparator keeps a trial when 15.5 + code < 16 + D* plus its offset.
+     - row ``logic_bench`` (``tests/rtl/cal_bench.sv``): the cases D* = 13.3 (code 13) and
+       D* = 13.7 (code 14), and a sweep of D* from -1.47 to 32.53 in steps of 1/16 LSB with
+       comparator offsets of either sign
    * - L3
      - With the op-amp drawn as opamp_core and opamp_sense, command benches that still list the
        parent ``opamp`` get the schematic halves in their netlist, so attenuation, noise and IM3
