@@ -4,6 +4,7 @@ cal: whole circuit calibrates itself, then filters a step
 
 .control
 save v(vdd_level) v(inp) v(inn) v(outp) v(outn) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) i(vsup) i(vref_src) v(vcm)
+save v(cmp_clk) v(rep_rst) v(cmp_q) v(xdut.rep_outp) v(xdut.rep_outn)
 tran 20n 170u
 let rst_frac = v(rst_n) / v(vdd_level)
 let done_frac = v(done) / v(vdd_level)
@@ -28,5 +29,27 @@ let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 set wr_singlescale
 wrdata cal_step.txt vin vout
+
+* calibration waveforms for the datasheet, on a 50 ns grid from 28 to 60 us
+set tran_plot = $curplot
+setplot new
+let time = 28u + 50n * vector(641)
+settype time time
+setscale time
+let rst_n = interpolate({$tran_plot}.v(rst_n))
+let cmp_clk = interpolate({$tran_plot}.v(cmp_clk))
+let rep_rst = interpolate({$tran_plot}.v(rep_rst))
+let cmp_q = interpolate({$tran_plot}.v(cmp_q))
+let done = interpolate({$tran_plot}.v(done))
+let c4 = interpolate({$tran_plot}.v(c4))
+let c3 = interpolate({$tran_plot}.v(c3))
+let c2 = interpolate({$tran_plot}.v(c2))
+let c1 = interpolate({$tran_plot}.v(c1))
+let c0 = interpolate({$tran_plot}.v(c0))
+let rep_outp = interpolate({$tran_plot}.v(xdut.rep_outp))
+let rep_outn = interpolate({$tran_plot}.v(xdut.rep_outn))
+set wr_vecnames
+set numdgt=4
+wrdata cal_wave.txt rst_n cmp_clk rep_rst cmp_q done c4 c3 c2 c1 c0 rep_outp rep_outn
 .endc
 .end
