@@ -4,7 +4,8 @@ RTL := rtl/sundew_cal.sv rtl/sundew_cal_cosim.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds extract smoke cal test clean crossings crossings-blocks crossings-cal crossings-doc
+.PHONY: all rtl gds extract smoke cal test clean crossings crossings-blocks crossings-cal crossings-doc \
+	thd-sweep thd-runs datasheet
 
 all: rtl gds extract
 
@@ -91,6 +92,23 @@ crossings: rtl
 	$(MAKE) -j$(JOBS) crossings-blocks
 	$(MAKE) crossings-cal
 	$(MAKE) crossings-doc
+
+# THD against output swing at tt, outside CI: one thd run a tone level against the
+# specification's 0.6 Vpp, collected into doc/thd_sweep.csv
+THD_JOBS ?= 2
+THD_OUT := $(BUILD)/thd_sweep
+THD_LEVELS ?= 0 2 4 6 7 8 9 10 10.5 11 11.5 12 13 14 16 18
+
+$(THD_OUT)/%.done:
+	python3 -m sundew.thd_sweep run $* $(THD_OUT)
+	touch $@
+
+thd-runs: $(foreach level,$(THD_LEVELS),$(THD_OUT)/$(level).done)
+
+thd-sweep:
+	rm -rf $(THD_OUT)
+	$(MAKE) -j$(THD_JOBS) thd-runs
+	python3 -m sundew.thd_sweep collect $(THD_OUT) doc/thd_sweep.csv $(THD_LEVELS)
 
 clean:
 	rm -rf $(BUILD)
