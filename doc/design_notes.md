@@ -183,3 +183,25 @@ dominate the run. Fingers that share all nets, model and size are one device to 
 averaging the drain and source areas so that their sums stay, and keeps every extracted wiring
 capacitor. mult keeps the kit's mismatch scaling for the merged device. cal at tt gave the same
 cutoff on both netlists (100.92 kHz at code 13) and now takes 28.5 s.
+
+## Calibration waveforms on a coarse grid
+
+Bench cal writes the calibration waveforms for the datasheet on a 50 ns grid, interpolated from
+the transient's own points in a new plot. The first deck named the transient's plot in the
+interpolation as `$tran_plot.v(rst_n)`, which ngspice read as a variable called `tran_plot.v`, so
+every vector failed. The plot's name is now taken in braces, `{$tran_plot}.v(rst_n)`. The grid from
+28 to 60 us keeps the file near 100 kB against 800 kB for the step record at every point, and the
+added lines cost about 4 ms of ngspice time in a run of about 30 s.
+
+## THD sweep: swing taken over a window one point short
+
+The first collector of `make thd-sweep` measured the output swing over the last period of the
+record, cut out beforehand. The cut started at the first point inside the period, so the record
+was a fraction of a step shorter than the analysis window, and the measurement refused it. The
+whole record is now passed, and the measurement takes its last period itself.
+
+## Datasheet plots near the size limit
+
+Drawn as full-colour PNGs, the plots with markers and several curves came to 54 to 57 kB. They are
+now reduced to 64 colours before they are written, which leaves each under 25 kB with no visible
+change.
