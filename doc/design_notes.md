@@ -203,5 +203,5 @@ whole record is now passed, and the measurement takes its last period itself.
 ## Datasheet plots near the size limit
 
 Drawn as full-colour PNGs, the plots with markers and several curves came to 54 to 57 kB. They are
-now reduced to 64 colours before they are written, which leaves each under 25 kB with no visible
+now reduced to 128 colours before they are written, which leaves each under 25 kB with no visible
 change.
