@@ -12,7 +12,9 @@ import argparse
 import csv
 import json
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -53,7 +55,7 @@ CHARACTERISTICS = (
 )
 MODEL_CHARACTERISTICS = (
     ("Model against transistors, cutoff at equal code", "model_agree", "fc_err_pct", "%", 2),
-    ("Model cutoff over 500 draws, largest deviation", "model_mc", "fc_dev_max_pct", "%", 2),
+    ("Model cutoff over the draws of model_mc, largest deviation", "model_mc", "fc_dev_max_pct", "%", 2),
 )
 DRAWS_COLUMNS = ("draw", "r_scale", "c_scale", "vos_cmp_mv", "vos_rep_mv", "code", "fc_khz")
 AGREE_COLUMNS = ("code", "fc_transistor_khz", "fc_model_khz", "err_pct")
@@ -863,28 +865,23 @@ def build(args):
     thd_points = read_csv(args.thd)
     with_model = "model" not in args.without
 
-    # the model's runs are read first, so that a missing one stops the generator before it writes
+    # every table first and every plot into a scratch folder, so that a missing or garbled input
+    # stops the generator before it changes a file in doc
     entries = CHARACTERISTICS + (MODEL_CHARACTERISTICS if with_model else ())
     if with_model:
         model, draws, draws_path = model_lines(runs, corners)
-    plot_response(runs, doc / "response.png")
-    plot_step(runs, doc / "step.png")
-    events = plot_calibration(runs, doc / "calibration.png")
-    plot_noise(runs, doc / "noise.png")
-    found = plot_thd(thd_points, doc / "thd_swing.png", args.thd)
-    if with_model:
-        plot_model(draws, doc / "model_cutoff.png", draws_path)
     else:
         model = ["Not generated: the datasheet was made with `--without model`, so the model's runs "
                  "(model_agree and model_mc) were not read and doc/model_cutoff.png was not drawn."]
+    events = calibration_events(read_waves(runs / "spec" / "cal" / "tt"))
+    found = crossing(thd_points, THD_LIMIT_DB)
 
     text = sheet.read_text()
-    ci_text = f"`{runs}`"
     all_text = f"`{runs}` and the crossings under `{args.crossings}`"
     text = fill(text, "characteristics", characteristics_table(ci, crossings, rows, entries, view), "from " + all_text)
     text = fill(text, "codes", codes_table(ci, crossings, corners), "from " + all_text)
     text = fill(text, "timing", timing_table(events), f"from `{runs}/spec/cal/tt`")
-    area, density = area_lines(args.opamp)
+    area, _ = area_lines(args.opamp)
     text = fill(text, "area", area, f"from `{args.opamp}/report.json` and the cells' netlists")
     thd_lines = [f"The sweep (`{args.thd}`) ran {len(thd_points)} tone levels from "
                  f"{min(p['tone_db'] for p in thd_points):g} to {max(p['tone_db'] for p in thd_points):g} dB "
@@ -899,8 +896,20 @@ def build(args):
                 "from the run folders named below")
     text = fill(text, "model", model, f"from `{runs}/spec/model_agree` and `{runs}/spec/model_mc`" if with_model
                 else "without the model's runs")
+
+    with tempfile.TemporaryDirectory() as scratch:
+        scratch = Path(scratch)
+        plot_response(runs, scratch / "response.png")
+        plot_step(runs, scratch / "step.png")
+        plot_calibration(runs, scratch / "calibration.png")
+        plot_noise(runs, scratch / "noise.png")
+        plot_thd(thd_points, scratch / "thd_swing.png", args.thd)
+        if with_model:
+            plot_model(draws, scratch / "model_cutoff.png", draws_path)
+        for plot in sorted(scratch.glob("*.png")):
+            shutil.copyfile(plot, doc / plot.name)
     sheet.write_text(text)
-    print(f"wrote {sheet} and its plots in {doc}, from {ci_text}")
+    print(f"wrote {sheet} and its plots in {doc}, from `{runs}`")
     return 0
 
 
