@@ -659,7 +659,7 @@ def timing_table(events):
         lines.append(f"| {index} | {(trial['strobe'] - events['release']) * 1e6:.2f} | {trial['code']} | "
                      f"{trial['ramp'] * 1e3:.1f} | {'kept' if trial['answer'] else 'cleared'} |")
     lines.append("")
-    lines.append(f"done rose {(events['done'] - events['release']) * 1e6:.2f} us after the release of rst_n, "
+    lines.append(f"The done output rose {(events['done'] - events['release']) * 1e6:.2f} us after the release of rst_n, "
                  f"with code {events['code']}.")
     return lines
 
@@ -887,8 +887,8 @@ def build(args):
                  f"{min(p['tone_db'] for p in thd_points):g} to {max(p['tone_db'] for p in thd_points):g} dB "
                  "against the specification's tone."]
     if found:
-        thd_lines.append(f"THD reached -55 dB at {found[0]:+.1f} dB against the specification's tone, "
-                         f"a swing of {found[1]:.2f} Vpp differential.")
+        thd_lines.append(f"Interpolated between the levels run, THD crossed -55 dB at {found[0]:+.1f} dB "
+                         f"against the specification's tone, a swing of {found[1]:.2f} Vpp differential.")
     else:
         thd_lines.append("THD stayed under -55 dB at every level of the sweep.")
     text = fill(text, "thd", thd_lines, f"from `{args.thd}`")
