@@ -4,12 +4,8 @@ RTL := rtl/sundew_cal.sv rtl/sundew_cal_cosim.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-<<<<<<< HEAD
-.PHONY: all rtl gds extract logic flow cal test clean crossings crossings-blocks crossings-cal crossings-doc
-=======
-.PHONY: all rtl gds extract smoke cal test clean crossings crossings-blocks crossings-cal crossings-doc \
+.PHONY: all rtl gds extract logic flow cal test clean crossings crossings-blocks crossings-cal crossings-doc \
 	thd-sweep thd-runs datasheet
->>>>>>> sheet
 
 all: rtl gds extract
 
