@@ -4,9 +4,9 @@ RTL := rtl/sundew_cal.sv rtl/sundew_cal_cosim.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds extract smoke cal test clean crossings crossings-blocks crossings-cal crossings-doc
+.PHONY: all rtl gds extract model smoke cal test clean crossings crossings-blocks crossings-cal crossings-doc
 
-all: rtl gds extract
+all: rtl gds extract model
 
 rtl: $(BUILD)/rtl/sundew_cal
 
@@ -14,6 +14,14 @@ rtl: $(BUILD)/rtl/sundew_cal
 $(BUILD)/rtl/sundew_cal: $(RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -s sundew_cal_cosim $(RTL)
+
+# the Verilog-A model, for any x86-64 machine rather than this one's processor
+OPENVAF ?= openvaf
+model: $(BUILD)/model/sundew.osdi
+
+$(BUILD)/model/sundew.osdi: model/sundew.va
+	mkdir -p $(@D)
+	$(OPENVAF) --target_cpu generic -o $@ $<
 
 # op-amp layout, drawn by script; quick, so always redrawn
 PYTHON_EXE ?= python3
@@ -46,7 +54,7 @@ cal: rtl
 	signoff sim signoff/sundew.toml cal --corner tt
 
 # unit tests, then every sign-off configuration whole
-test: rtl gds extract smoke
+test: rtl gds extract model smoke
 	python3 -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
