@@ -312,15 +312,11 @@ meas tran thn{code} find v(thn{code}) at=0.45u
 
 # Offsets are drawn from the kit's own mismatch in these decks: MC_MM_SWITCH is set after the
 # header, which keeps its seed, so every instance below is a fixed draw. Each op-amp is a
-# unity-gain buffer as in the replica's reset, whose output difference is its offset. Each
-# comparator is held in its decision phase while a nulling loop sets the input difference
-# that balances its two inner nodes, the static point at which the latch is undecided.
-# The op-amps and the comparators run apart, since together they take twice the Newton steps.
-OFFSETS = """\
+# unity-gain buffer as in the replica's reset, whose output difference is its offset.
+OPAMP_OFFSETS = """\
 .include {root}/cells/opamp.spice
 vsup vdd 0 {{vdd}}
 vcm vcm 0 0.6
-vclock clk 0 {{vdd}}
 {instances}
 .control
 op
@@ -333,16 +329,38 @@ OPAMP_OFFSET = """\
 iop{i} ibop{i} 0 2u
 xop{i} outn{i} outp{i} outp{i} outn{i} vcm ibop{i} vdd 0 opamp"""
 
+# Each comparator decides between inputs around vcm whose difference a fixture integrator
+# moves against every decision, by a step that halves each cycle: a successive approximation
+# of the input at which it trips, within 10 uV after 9 decisions. The clock stays low for
+# 220 ns before each strobe, since a shorter reset of the latch left it a memory of its last
+# decision worth up to 0.3 mV; 220 ns agrees with a 1 us clock within 0.04 mV. A static
+# balance of the two inner nodes overstates the offset several times, since the latch's own
+# mismatch counts there in full.
+COMPARATOR_OFFSETS = """\
+vsup vdd 0 {{vdd}}
+vclock clk 0 pulse(0 {{vdd}} {low:g} 1n 1n {high:g} {period:g})
+brate rate 0 v = u(time-{low:g})*exp(-(time-{low:g})/{halving:g})
+{instances}
+.control
+tran 0.5n {stop:g}
+{prints}
+.endc
+.end
+"""
+
 COMPARATOR_OFFSET = """\
 icmp{i} ibcmp{i} 0 2u
-enull{i}p inp{i} vcm xcmp{i}.inner_m xcmp{i}.inner_p 50
-enull{i}n inn{i} vcm xcmp{i}.inner_p xcmp{i}.inner_m 50
-xcmp{i} inp{i} inn{i} clk ibcmp{i} q{i} vdd 0 comparator"""
+binp{i} inp{i} 0 v = 0.6 + v(trial{i})/2
+binn{i} inn{i} 0 v = 0.6 - v(trial{i})/2
+ctrial{i} trial{i} 0 1n
+btrial{i} 0 trial{i} i = -{rate:g}*v(rate)*(2*v(q{i})/{vdd:g}-1)
+xcmp{i} inp{i} inn{i} clk ibcmp{i} q{i} vdd 0 comparator
+cflop{i} q{i} 0 5f"""
 
-OFFSET_PRINT = {
-    "op": 'let vos{i} = v(outp{i}) - v(outn{i})\necho "vos{i} = $&vos{i}"',
-    "cmp": 'let vos{i} = v(inp{i}) - v(inn{i})\necho "vos{i} = $&vos{i}"',
-}
+COMPARATOR_DRAWS = 24
+COMPARATOR_CYCLES = 9
+COMPARATOR_FIRST_STEP = 4.3e-3
+COMPARATOR_LOW, COMPARATOR_HIGH = 220e-9, 80e-9
 
 
 def fit_resistor(corner):
@@ -441,17 +459,34 @@ def fit_replica(corner, rseg):
     return params
 
 
-def fit_offsets(corner, draws=MISMATCH_DRAWS):
+def fit_offsets(corner, draws=MISMATCH_DRAWS, comparator_draws=COMPARATOR_DRAWS):
+    period = COMPARATOR_LOW + COMPARATOR_HIGH
+    halving = period / np.log(2)
+    # the first cycle moves the trial by rate * halving / 2 on 1 nF, and all cycles by twice that
+    rate = COMPARATOR_FIRST_STEP * 1e-9 / (halving / 2)
+    settled = COMPARATOR_LOW + COMPARATOR_CYCLES * period - 10e-9
+    decks = {
+        "rep": OPAMP_OFFSETS.format(
+            root=ROOT, instances="\n".join(OPAMP_OFFSET.format(i=i) for i in range(draws)),
+            prints="\n".join(f'let vos{i} = v(outp{i}) - v(outn{i})\necho "vos{i} = $&vos{i}"'
+                              for i in range(draws))),
+        "cmp": COMPARATOR_OFFSETS.format(
+            low=COMPARATOR_LOW, high=COMPARATOR_HIGH - 1e-9, period=period, halving=halving,
+            stop=settled + 5e-9,
+            instances="\n".join(COMPARATOR_OFFSET.format(i=i, rate=rate, vdd=corner.vdd)
+                                 for i in range(comparator_draws)),
+            prints="\n".join(f"meas tran vos{i} find v(trial{i}) at={settled:g}"
+                              for i in range(comparator_draws))),
+    }
+    counts = {"rep": draws, "cmp": comparator_draws}
     params = {}
-    for kind, block, name in (("op", OPAMP_OFFSET, "rep"), ("cmp", COMPARATOR_OFFSET, "cmp")):
-        instances = "\n".join(block.format(i=i) for i in range(draws))
-        prints = "\n".join(OFFSET_PRINT[kind].format(i=i) for i in range(draws))
-        text = OFFSETS.format(root=ROOT, instances=instances, prints=prints)
-        deck = f"fit_offsets_{kind}"
-        log = run_ngspice(corner.work, deck, corner.deck(f"{kind} offsets under mismatch", text, mismatch=True))
-        offsets = need(echoed(log), [f"vos{i}" for i in range(draws)], deck)
-        if max(abs(v) for v in offsets) > 0.05:
-            raise FitError(f"{deck}: an offset over 50 mV, so a buffer or a nulling loop did not settle")
+    for name, text in decks.items():
+        deck = f"fit_offsets_{name}"
+        log = run_ngspice(corner.work, deck, corner.deck(f"{name} offsets under mismatch", text, mismatch=True))
+        offsets = need(echoed(log), [f"vos{i}" for i in range(counts[name])], deck)
+        limit = 1.8 * COMPARATOR_FIRST_STEP if name == "cmp" else 0.05
+        if max(abs(v) for v in offsets) > limit:
+            raise FitError(f"{deck}: an offset of {max(abs(v) for v in offsets):g} V, beyond what it can measure")
         params[f"sigma_vos_{name}"] = sample_sigma(offsets)
         params[f"mean_vos_{name}"] = float(np.mean(offsets))
     return params
@@ -481,6 +516,7 @@ def describe(params):
         + ", ".join(f"{key} {p[f'{key}_departure']:.3%}" for key in ("c2", "c7", "c14", "crep_bank")),
         "note: replica time constant "
         + ", ".join(f"{p[f'tau_rep_{c}'] * 1e6:.4f} us at code {c}" for c in REPLICA_CODES),
-        f"note: offset sigma from {MISMATCH_DRAWS} draws of the kit's mismatch: comparator "
-        f"{p['sigma_vos_cmp'] * 1e3:.3f} mV, replica op-amp {p['sigma_vos_rep'] * 1e3:.3f} mV",
+        f"note: offset sigma from draws of the kit's mismatch: comparator trip point "
+        f"{p['sigma_vos_cmp'] * 1e3:.3f} mV ({COMPARATOR_DRAWS} draws), replica op-amp "
+        f"{p['sigma_vos_rep'] * 1e3:.3f} mV ({MISMATCH_DRAWS} draws)",
     ]
