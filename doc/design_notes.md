@@ -183,3 +183,63 @@ dominate the run. Fingers that share all nets, model and size are one device to 
 averaging the drain and source areas so that their sums stay, and keeps every extracted wiring
 capacitor. mult keeps the kit's mismatch scaling for the merged device. cal at tt gave the same
 cutoff on both netlists (100.92 kHz at code 13) and now takes 28.5 s.
+
+## Model fit
+
+Benches `model_agree` and `model_mc` fit the Verilog-A model (model/sundew.va, wired as the cells
+in model/sundew.spice) at their own corner before they use it, from these block simulations
+(sundew/model_fit.py):
+
+| Parameter | Block simulation |
+|---|---|
+| unit segment and its capacitance to vss | one res_high_po segment (0.35 by 54 um), operating point with 0.1 V across it and ac admittance at 100 kHz |
+| unit cell and bank parasitics | capbank2, capbank7, capbank14 and capbank_rep at codes 0, 1, 2, 4, 8, 16 and 31, ac admittance at 100 kHz from each plate, each capacitance a straight line in the closed cells |
+| A0, GBW, input capacitance | the extracted op-amp as an inverting stage of gain 1 with the filter's loads, gain from the voltage across its inputs at 10 Hz and 100 kHz, current into its inputs at 100 kHz |
+| replica time constant | the replica cell at codes 0 and 31, fed by its own refdiv, slope from 0.5 to 1.5 us into the ramp; with 93 unit segments it gives the replica's capacitance |
+| replica op-amp offset sigma | 32 extracted op-amps as unity-gain buffers in one operating point |
+| comparator offset sigma | 24 comparators, each clocked with 220 ns low and 80 ns high while an integrator moves its input difference against each decision by a step that halves each cycle, trip point after 9 decisions |
+
+The offset decks set MC_MM_SWITCH after the header, whose seed they keep, so every instance is a
+fixed draw of the kit's own mismatch. The model draws both offsets as zero-mean Gaussians with
+these sigmas. The means of the draws at tt (0.10 mV for the comparator, -0.23 mV for the op-amp)
+are within their standard errors of zero.
+
+## Comparator offset overstated by a static balance
+
+The first fit took each comparator's offset from a nulling loop that held the two inner nodes equal
+in an operating point with the clock high. Over 32 draws at tt that gave a sigma of 1.9 mV, against
+the 0.77 mV of the input pair alone. In the balance the latch nfets carry the pair's current and
+their own mismatch counts in full, while in operation the pair charges the inner nodes from vss and
+the decision is mostly made before the latch turns on. The trip point found in transient, with the
+same draws, has a sigma of 0.53 mV, so the fit now uses the trip point.
+
+## Comparator memory with a short reset
+
+A 5 MHz fixture clock with 100 ns low moved some trip points by up to 0.34 mV against a 1 us clock
+(draw 5 at tt: -0.51 against -0.17 mV). The weak reset nfets (0.42 by 1 um, chosen against kickback)
+do not clear the inner nodes in 100 ns, so the last decision leaks into the next. With 220 ns low
+the eight draws checked agree with the 1 us clock within 0.04 mV. Trip points reached from the
+other side still differ by up to 0.2 mV in a few draws, which the sigma includes.
+
+## Offset draws slow in one operating point
+
+With 32 op-amps and 32 comparators in one deck the operating point needed 1,800 Newton iterations
+and 15 s. Apart, the op-amp buffers take 5.5 s, and the comparators now run in a transient of
+their own.
+
+## Model cutoff slightly below the transistors'
+
+At every code and corner compared the model's cutoff is 0.23 to 0.70 % below the transistor
+filter's. The model is most sensitive to its op-amp. At tt and code 13 its input capacitance
+(0.49 pF) raises the model's cutoff by 0.27 %, and doubling GBW raises it by 0.97 %. The
+single-pole fit at 100 kHz leaves out the op-amp's second pole and its nulling zero. The offset was
+not examined further, since it is well inside the 3 % of the row.
+
+## Crossed bits in a c1 bank stay inside the agreement
+
+With d4 and d3 crossed at the c1 bank of the second biquad, model_agree at tt read 2.83 % (code
+10, where the transistor cutoff fell by 3.2 %), and with d3 and d2 crossed there 1.27 %. A larger
+c1 lowers f0 but raises Q, and the two nearly cancel at the -3 dB point, so model_agree's 3 % does
+not catch a slip in a c1 bank. A c2 bank moves f0 and Q the same way. The planted fault (d4 and d3
+crossed at the outp side c2 bank of the second biquad) raises the figure to 6.94 % at tt, 7.11 % at
+slow_cold and 6.74 % at fast_hot.
