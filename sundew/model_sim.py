@@ -1,5 +1,6 @@
 """Runs of the Verilog-A model with fitted parameters: filter response, replica decision, calibration."""
 
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -170,7 +171,7 @@ vrst rst_n 0 pwl 0 0 2u 0 2.005u {{vdd}}
 abridge_in [clk rst_n cmp_q] [clk_d rst_n_d cmp_q_d] to_digital
 .model to_digital adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
 alogic [clk_d rst_n_d cmp_q_d] [c4_d c3_d c2_d c1_d c0_d rep_rst_d cmp_clk_d cal_en_d done_d] cal_logic
-.model cal_logic d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/sundew_cal"]
+.model cal_logic d_cosim simulation="ivlng" sim_args=["./sundew_cal"]
 abridge_out [c4_d c3_d c2_d c1_d c0_d rep_rst_d cmp_clk_d cal_en_d done_d] \
 [c4 c3 c2 c1 c0 rep_rst cmp_clk cal_en done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=0.3n t_fall=0.3n
@@ -197,10 +198,16 @@ def calibrate(work, params, name, rscale, cscale, vos_rep, vos_cmp):
     rtl = ROOT / "build" / "rtl" / "sundew_cal"
     if not rtl.exists():
         raise FitError(f"{rtl} is not built (make rtl)")
+    # ngspice lowers the case of a model's string parameters, so the compiled logic is read
+    # from a copy beside the deck by a path without capitals
+    local = Path(work) / "sundew_cal"
+    if not local.exists():
+        shutil.copy(rtl, local)
     text = f"model calibration\n{param_block(params, rscale, cscale, vos_rep, vos_cmp)}" + \
-        CALIBRATION.format(root=ROOT,
-                           **{key: params[key] for key in ("tap_rinp", "tap_rinn", "tap_thp", "tap_thn")})
+        CALIBRATION.format(**{key: params[key] for key in ("tap_rinp", "tap_rinn", "tap_thp", "tap_thn")})
     log = run_ngspice(work, name, text)
+    if "Unable to open" in log:
+        raise FitError(f"{name}: d_cosim could not open the compiled logic")
     values = echoed(log)
     names = ["done_level"] + [f"bit{k}" for k in range(5)]
     missing = [key for key in names if key not in values]

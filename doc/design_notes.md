@@ -290,3 +290,13 @@ c1 lowers f0 but raises Q, and the two nearly cancel at the -3 dB point, so mode
 not catch a slip in a c1 bank. A c2 bank moves f0 and Q the same way. The planted fault (d4 and d3
 crossed at the outp side c2 bank of the second biquad) raises the figure to 6.94 % at tt, 7.11 % at
 slow_cold and 6.74 % at fast_hot.
+
+## Model calibration: the compiled logic's path lowered
+
+The first clean-clone run of model_mc stopped at its first draw, "the search did not finish". The
+clone's folder name held capitals, and ngspice lowers the case of a model's string parameters, so
+d_cosim looked for the compiled logic under a path that did not exist and every code bit stayed at
+0. The runs in the working tree had no capitals in their path and passed. Each calibration now
+reads a copy of the compiled logic beside its deck by a relative path, and a log that says d_cosim
+could not open its input stops the bench. A rerun from the same clone gave the same figure as the
+working tree, 2.378 %.
