@@ -34,7 +34,9 @@ not built yet, and every such test has a line in ``signoff/pending``.
        twice the threshold. The comparator pair is sized for 0.9 mV.
      - row ``cutoff_mismatch`` (16 samples of ``cal`` at tt) and the project rows
        ``cutoff_mismatch_slow_cold`` and ``cutoff_mismatch_fast_hot`` (16 samples each); stretch
-       row ``model_mc`` pending
+       row ``model_mc`` (bench ``model_mc``: the calibration on the model over 500 draws with
+       comparator and replica op-amp offsets drawn from sigmas fitted to the kit's mismatch, 0.53
+       and 1.46 mV at tt)
    * - F3
      - The edge that strobed the comparator also started the next reset, which collapsed the ramp
        while the StrongARM was still deciding: codes biased low, cutoff 1 to 2.5 % high.
@@ -52,7 +54,8 @@ not built yet, and every such test has a line in ``signoff/pending``.
        nearest code.
      - rows ``cutoff``; the recorded crossings in ``doc/crossings.md`` (``make crossings``,
        extracted op-amp), where calibration used codes 4 to 27 and every cutoff, mismatch samples
-       included, lay between 97.11 and 102.12 kHz; ``model_mc`` is pending
+       included, lay between 97.11 and 102.12 kHz; stretch row ``model_mc`` (bench ``model_mc``,
+       codes 4 to 27 over 500 draws of R and C within 20 %)
    * - F5
      - The second biquad had a second stable state with its outputs at a rail and its input pair
        cut off, held by a common-mode amplifier that could only remove current.
@@ -107,6 +110,16 @@ before that work began.
      - Severity
      - Fix
      - Covered by
+   * - L1
+     - model_mc in one ngspice session: after one calibration through d_cosim a second ``tran``
+       found the Icarus run finished and hung until the time-out, and an ``op`` after the
+       ``tran`` read every code bit as 0, so an ac run would have measured the cutoff at code 0.
+     - major
+     - Each draw's calibration is a short ngspice process of its own, and its cutoff comes from an
+       ac run of the model at the code found, in a deck without d_cosim.
+     - stretch row ``model_mc`` (bench ``model_mc``, ``sundew/model_sim.py``), which stops when a
+       calibration does not reach done or a code bit sits between the logic levels; its CPU time
+       is in the README
    * - L2
      - The logic bench's first rule kept a trial when code + 0.5 < D*, one step off the
        calibration's own rule (15.5 + D < 16 + D*, that is D < D* + 0.5). Correct logic gave 12
