@@ -48,6 +48,13 @@ The corners are those of the specification's Rows section: tt (1.8 V, 27 C), slo
 | Output common modes settled after the supply ramp | at most 20 us | 1.37 | 1.73 | 1.17 | startup |
 | Code change on recalibration after a 20 us reset | 0 codes | 0 | 0 | 0 | recal |
 | Code frozen after the second reset release | at most 40 us | 26.50 | 26.50 | 26.50 | recal |
+| Model against transistors, cutoff at equal code | at most 3 % | 0.51 | 0.40 | 0.70 | model_agree |
+| Model cutoff over 500 draws (stretch) | within 6 % | 2.38 | | | model_mc |
+| Logic bench failures | 0 | 0 | | | logic |
+| Unknown logic outputs after reset, Icarus | 0 | 0 | | | logic |
+| Routing violations, stock flow | 0 | 0 | | | flow |
+| Setup slack, slow corner, 5 % derate | at least 0 ns | 297.40 | | | flow |
+| Hold slack, fast corner, 5 % derate | at least 0 ns | 0.105 | | | flow |
 
 The filter benches (ac, noise, thd, im3) first search, in the same ngspice session, for the code
 whose cutoff is nearest 100 kHz. They chose the same code as calibration at each corner. Each of
@@ -70,6 +77,82 @@ the lowest loop margin 61.4 degrees. The op-amp's GBW falls to 6.5 MHz at 85 C w
 high passives, under the 8 MHz of the plan's budget, while its margin and every row still hold.
 Rows not yet met or not yet measured, and parts not yet built, are listed in `signoff/pending`,
 which CI prints.
+
+The model rows come from the Verilog-A model (below) and the logic and flow rows from the RTL of
+the calibration logic, so no analog corner bears on them and signoff runs them once, at tt.
+doc/datasheet.md gives the characteristics with their least, typical and greatest values over the
+corners, the mismatch samples and the crossings, with the response, step, calibration, noise,
+distortion and model plots.
+
+## Model
+
+model/sundew.va is a Verilog-A model of the filter and the replica, compiled by OpenVAF
+(`make model`) and loaded through signoff's `[spice] osdi`. Its op-amp has one pole with A0, GBW,
+input capacitance and input offset, and holds its output common mode at vcm. Each biquad is the
+multiple-feedback network with the cells' resistor segment counts and capacitor cell counts, the
+code, the banks' switch and bottom-plate parasitics, and the thermal noise of every resistor. The
+replica integrates on 15.5 + D units and stores its op-amp's offset in reset, and the comparator
+tracks while its clock is low, holds while it is high and gives the sign of the held difference
+less its offset. Everything is continuous-time, since OpenVAF computes events wrongly.
+model/sundew.spice wires the model blocks as the cells wire the transistors, and the search is the
+same RTL through d_cosim.
+
+Benches model_agree and model_mc fit the model at their own corner before they use it, from block
+simulations through signoff's netlist (sundew/model_fit.py). The op-amp's A0, GBW and input
+capacitance come from its extraction in place, the unit segment and unit cell with the banks'
+parasitics from ac admittance of the kit's devices, and the replica's time constant from the
+replica cell. The comparator's offset sigma (trip points of 24 comparators) and the replica
+op-amp's (32 buffers) come from the kit's own mismatch draws. The design notes give each fit.
+
+From the CI run, at tt / slow_cold / fast_hot:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Model against transistors, worst of codes 5, 10, 19, 28 and the code nearest 100 kHz | -0.51 % | -0.40 % | -0.70 % |
+| Code nearest 100 kHz, model and transistors | 13 | 7 | 22 |
+| Calibration residual (replica decision against the filter's ideal code) | +0.12 LSB | +0.03 LSB | +0.17 LSB |
+| Op-amp A0 / GBW | 64.4 dB / 8.41 MHz | 66.0 dB / 8.06 MHz | 62.3 dB / 8.83 MHz |
+| Offset sigma, comparator / replica op-amp | 0.53 / 1.46 mV | 0.55 / 1.43 mV | 0.56 / 1.48 mV |
+
+The model reads 0.2 to 0.7 % low at every code, mostly because its op-amp has one pole. model_mc
+runs the whole calibration on the model, one short ngspice process a draw with the RTL through
+d_cosim, for 500 fixed-seed draws of R and C (each uniform within 20 %) with comparator and
+replica op-amp offsets. It then takes each draw's cutoff from an ac run of the model at the code
+found. Over the 500 draws the codes spread from 4 to 27 and the cutoff from 97.62 to 102.24 kHz,
+at most 2.38 % from 100 kHz.
+
+## Calibration logic
+
+rtl/sundew_cal.sv is checked by a self-checking testbench, tests/rtl/cal_bench.sv, around a
+behavioural replica and comparator (tests/rtl/replica_comparator.sv) that keep a trial when
+15.5 + code < 16 + D* plus the comparator's offset. It runs D* = 13.3 and 13.7 (codes 13 and 14), a
+sweep of D* from -1.47 to 32.53 in steps of 1/16 LSB with offsets of either sign, and a reset in
+each of 60 half-cycles of a calibration, shorter and longer than a trial. It checks the code, done,
+cal_en, the freeze time of 27 rising edges, the code and replica reset during reset, the 4 us ramp,
+and that rep_rst rises only on falling clock edges and never on a strobe edge. tests/rtl/reset_bench.sv
+starts from unknown registers and counts every x or z output bit after reset. Bench `logic` runs
+both in Icarus.
+
+Bench `flow` runs the stock OpenROAD flow (flow/config.mk, flow/constraint.sdc) on sundew_cal for
+sky130hd, repairing at a slow corner (ss, 1.60 V, -40 C, slower than ss at 100 C for these cells)
+and a fast corner (ff, 1.95 V, -40 C, the kit's fastest), with a 1 MHz clock on both edges and a
+5 % derate. It reads routing violations and each corner's worst slack from the flow's reports. The
+routed logic has 123 cells (1,056 um2, 18 flip-flops) in a 2,919 um2 die, and its hold slack of
+0.105 ns at the fast corner is a reset-removal check. No GDS, DEF or ODB is kept.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each was caught in CI:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Comparator inputs crossed | tests/faults/comparator_inputs_crossed.patch | row function_tt, 62.61 kHz at code 31 |
+| Bits d4 and d3 crossed at one c2 bank of the second biquad | tests/faults/c2_bits_crossed.patch | row model_agree, 6.74 to 7.11 % at the three corners |
+| Input pair gate on the wrong track (layout) | tests/faults/pair_diagonal_crossed.patch | LVS of opamp_core (signoff/opamp.toml) |
+| Replica reset rising with the strobe | tests/faults/reset_on_strobe_edge.patch | row logic_bench, 44,820 failures |
+
+Bits crossed in a c1 bank move the cutoff too little for model_agree (2.8 % for d4 and d3), since a
+larger c1 lowers f0 but raises Q and the two nearly cancel at the -3 dB point.
 
 ## Op-amp layout
 
@@ -149,8 +232,9 @@ trials the code is held, done rises, and the replica, comparator and ramp string
 
 ## Running
 
-The project needs ngspice (with d_cosim), Icarus Verilog, Python 3 with the klayout module, Magic,
-netgen and KLayout (through signoff), and the SKY130 kit under PDK_ROOT. It also needs `signoff`,
+The project needs ngspice (with d_cosim), Icarus Verilog, OpenVAF, Python 3 with the klayout
+module (and matplotlib for the datasheet), Magic, netgen and KLayout (through signoff), Yosys and
+OpenROAD-flow-scripts under FLOW_HOME, and the SKY130 kit under PDK_ROOT. It also needs `signoff`,
 the project's sign-off command, which judges every row of the specification. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off. While rows stay in `signoff/pending` the verdict is
 SIGNOFF OPEN.
@@ -164,8 +248,13 @@ the distortion grows (0 dB in CI):
 
     signoff sim signoff/sundew.toml thd --corner tt --samples 0 --at tone_db=6
 
-The tests, as CI runs them (the layout and its extraction, unit tests, a smoke run of the logic,
-then `signoff run` whole on each configuration in signoff/):
+The logic's testbench and reset test, and the stock flow, as signoff runs them:
+
+    make logic
+    make flow
+
+The tests, as CI runs them (the layout, its extraction and the model, unit tests, then
+`signoff run` whole on each configuration in signoff/):
 
     bash .ci/run
 
@@ -177,6 +266,13 @@ ac, stab and startup at each case, saves each run under build/crossings, and wri
 `crossings/sundew.toml`, which includes `signoff/sundew.toml`.
 
     make crossings JOBS=6
+
+The datasheet's plots and generated tables come from the run folders of `signoff run
+signoff/sundew.toml` and `signoff run signoff/opamp.toml`, from the crossings, and from the THD
+sweep against output swing, which `make thd-sweep` runs at tt and records in doc/thd_sweep.csv:
+
+    make thd-sweep
+    make datasheet
 
 ## Run time
 
@@ -195,6 +291,16 @@ around `signoff sim signoff/sundew.toml BENCH --corner tt --samples 0`, one benc
 | noise | 12.1 |
 | ac | 11.3 |
 
+The benches added with the model and the logic were timed the same way, model_mc alone and the
+other three side by side on an otherwise idle machine:
+
+| Bench | CPU time (s) |
+|---|---|
+| model_mc (500 calibrations, 42 s of it system time starting the processes) | 127.5 |
+| flow | 86.5 |
+| model_agree | 30.4 |
+| logic | 2.2 |
+
 A whole `signoff run signoff/sundew.toml` runs 51 cal runs (three corners and 16 mismatch
 samples at each) and every other bench at three corners. The final CI job, `bash .ci/run` on a
 clean clone with an empty HOME, took 360 s of wall time and 2,397 s of CPU time (user and system)
@@ -209,8 +315,10 @@ wall time.
 | cells/ | one SPICE subcircuit a block: opamp (parent), opamp_core, opamp_sense, capbank2, capbank7, capbank14, capbank_rep, biquad1, biquad2, filter, replica, comparator, refdiv, bias, drivers, sundew |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks and bench scripts |
-| sundew/ | measurements (cutoff, THD, IM3, integrated noise), the op-amp layout script and its plot, the merge of parallel devices, the netlist guard, the crossings report |
+| sundew/ | measurements (cutoff, THD, IM3, integrated noise), the model's fit and runs, the op-amp layout script and its plot, the merge of parallel devices, the netlist guard, the flow's report readers, the crossings report, the THD sweep and the datasheet generator |
 | signoff/ | sign-off configurations (sundew.toml, and opamp.toml for the drawn op-amp), the locked limits and the pending list |
 | crossings/ | configuration of the crossings, with the corners of mixed passives |
-| tests/ | unit tests, test inputs (tests/cases/), the logic's smoke run, and planted faults (tests/faults/) |
-| doc/ | design review, design notes, the crossings report and the op-amp layout plot |
+| model/ | Verilog-A model and its wiring as the cells |
+| flow/ | OpenROAD-flow-scripts configuration of the calibration logic |
+| tests/ | unit tests, test inputs (tests/cases/), the logic's testbench and reset test (tests/rtl/), and planted faults (tests/faults/) |
+| doc/ | datasheet and its plots, design review, design notes, the crossings report, the THD sweep and the op-amp layout plot |
