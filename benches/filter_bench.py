@@ -44,17 +44,7 @@ rib ibias 0 100meg
 xbias ibias vdd ib_f1 ib_f2 ib_rep ib_cmp vdd 0 bias
 xref vref 0 vcm rinp rinn thp thn 0 refdiv
 
-* code bits from gates of the kit's buffers, here through 1 kOhm
-vb4 b4 0 {{vdd*floor(code/16)}}
-vb3 b3 0 {{vdd*(floor(code/8)-2*floor(code/16))}}
-vb2 b2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vb1 b1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vb0 b0 0 {{vdd*(code-2*floor(code/2))}}
-rb4 b4 d4 1k
-rb3 b3 d3 1k
-rb2 b2 d2 1k
-rb1 b1 d1 1k
-rb0 b0 d0 1k
+.include {root}/benches/code_word.inc
 
 * differential drive around vcm through 1 kOhm a side
 vdm vd 0 dc 0 ac 1 sin(0 {{amp1}} {{freq1}})

@@ -193,16 +193,7 @@ BANK_DECK = """\
 vsup vdd 0 {{vdd}}
 vtop top 0 dc 0.6 ac 1
 vsw sw 0 dc 0.6 ac 0
-vb4 b4 0 {{vdd*floor(code/16)}}
-vb3 b3 0 {{vdd*(floor(code/8)-2*floor(code/16))}}
-vb2 b2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vb1 b1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vb0 b0 0 {{vdd*(code-2*floor(code/2))}}
-rb4 b4 d4 1k
-rb3 b3 d3 1k
-rb2 b2 d2 1k
-rb1 b1 d1 1k
-rb0 b0 d0 1k
+.include {root}/benches/code_word.inc
 {banks}
 .control
 let w = 2 * pi * 100e3
@@ -381,7 +372,7 @@ def fit_banks(corner):
         top.append(f'  let ts = -imag(i(vs_{name})) / w\n  let total = imag(i(vt_{name})) / w\n'
                    f'  echo "{name}_$code ts $&ts top $&total"')
         sw.append(f'  let total = imag(i(vs_{name})) / w\n  echo "{name}_$code sw $&total"')
-    text = BANK_DECK.format(banks="\n".join(banks), codes=" ".join(map(str, BANK_CODES)),
+    text = BANK_DECK.format(root=ROOT, banks="\n".join(banks), codes=" ".join(map(str, BANK_CODES)),
                             top="\n".join(top), sw="\n".join(sw))
     log = run_ngspice(corner.work, "fit_banks", corner.deck("capacitor banks at codes", text))
     params, fits = {}, {}

@@ -21,7 +21,7 @@ every corner. The whole IP draws under 180 uA after calibration.
 
 ## Results
 
-The figures below come from the final CI run, `bash .ci/run` on a clean clone, which makes
+The figures below come from the CI run on commit 9d6d1c2, `bash .ci/run` on a clean clone, which makes
 `signoff run signoff/sundew.toml` and `signoff run signoff/opamp.toml`. In every bench the three
 op-amps (both biquads and the replica) are the extraction of the drawn op-amp, and the other
 blocks are schematics with the kit's models, junction areas on every transistor and estimated wire
@@ -75,8 +75,8 @@ temperature, process and passive ranges, on the extracted op-amp, and `doc/cross
 every figure. Every row held there, with cutoffs from 97.11 to 102.12 kHz over codes 4 to 27 and
 the lowest loop margin 61.4 degrees. The op-amp's GBW falls to 6.5 MHz at 85 C with slow devices or
 high passives, under the 8 MHz of the plan's budget, while its margin and every row still hold.
-Rows not yet met or not yet measured, and parts not yet built, are listed in `signoff/pending`,
-which CI prints.
+Every row of the specification is met and every part is built, so `signoff/pending`, which CI
+prints, is empty, and both configurations end in SIGNOFF PASS.
 
 The model rows come from the Verilog-A model (below) and the logic and flow rows from the RTL of
 the calibration logic, so no analog corner bears on them and signoff runs them once, at tt.
@@ -178,7 +178,7 @@ merges the parallel fingers and unit cells of each device into one instance with
 and signoff checks it against the schematic and Magic's own extraction. The merge halves the CPU
 time of a whole-circuit run and leaves its figures unchanged (cal at tt: 100.92 kHz on both).
 
-From the final CI run, `signoff run signoff/opamp.toml` (kind analog, the three corners of the
+From the same CI run, `signoff run signoff/opamp.toml` (kind analog, the three corners of the
 locked limits) gave SIGNOFF PASS:
 
 | Check | opamp_core | opamp_sense |
@@ -302,10 +302,11 @@ other three side by side on an otherwise idle machine:
 | logic | 2.2 |
 
 A whole `signoff run signoff/sundew.toml` runs 51 cal runs (three corners and 16 mismatch
-samples at each) and every other bench at three corners. The final CI job, `bash .ci/run` on a
-clean clone with an empty HOME, took 360 s of wall time and 2,397 s of CPU time (user and system)
-on this machine, which offers 8 processors to the run. Two earlier runs of the same benches, with
-the same figures, took 2,748 s and 3,095 s of CPU time. `make crossings JOBS=6` took 17 minutes of
+samples at each), every other bench at three corners (im3 and model_mc at tt, logic and flow
+once), and each planted fault's row again. The CI job on commit 9d6d1c2, `bash .ci/run` on a clean
+clone with an empty HOME, took 369 s of wall time and 2,349 s of CPU time (user and system) on this
+machine, which offers 8 processors to the run. Earlier runs of the benches before the model and
+the logic were added took 2,397 to 3,095 s of CPU time. `make crossings JOBS=6` took 17 minutes of
 wall time.
 
 ## Repository
