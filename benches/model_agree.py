@@ -1,12 +1,13 @@
 """Model against transistors: the filter's cutoff at equal code and corner, and the calibration residual."""
 
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sundew.model_fit import Corner, FitError, describe, fit, run_ngspice  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from filter_bench import CIRCUIT  # noqa: E402
+from sundew.model_fit import Corner, FitError, cpu_seconds, describe, fit, run_ngspice  # noqa: E402
 from sundew.model_sim import (  # noqa: E402
     SWEEP,
     TARGET_HZ,
@@ -19,44 +20,12 @@ from sundew.model_sim import (  # noqa: E402
 # every pair of bits differs in at least one of these codes, so two crossed bits show
 SPREAD_CODES = (5, 10, 19, 28)
 
-TRANSISTORS = """\
-transistor filter at the compared codes
-.include {header}
-.include {netlist}
-.param code=13
-.include {root}/cells/filter.spice
-.include {root}/cells/biquad1.spice
-.include {root}/cells/biquad2.spice
-.include {root}/cells/opamp.spice
-
-vsup vdd 0 {{vdd}}
-vref_src vref_src 0 1.2
-rref vref_src vref 100
-iib 0 ibias 2u
-rib ibias 0 100meg
-xbias ibias vdd ib_f1 ib_f2 ib_rep ib_cmp vdd 0 bias
-xref vref 0 vcm rinp rinn thp thn 0 refdiv
-
-.include {root}/benches/code_word.inc
-
-* differential drive around vcm through 1 kOhm a side
-vdm vd 0 dc 0 ac 1
-ep inp_src vcm_copy vd 0 0.5
-en inn_src vcm_copy vd 0 -0.5
-ecm vcm_copy 0 vcm 0 1
-rinp inp_src inp 1k
-rinn inn_src inn 1k
-
-xf inp inn outp outn vcm ib_f1 ib_f2 d4 d3 d2 d1 d0 vdd 0 filter
-cloadp outp 0 2p
-cloadn outn 0 2p
-
-.control
-set wr_singlescale
-{runs}
-.endc
-.end
-"""
+# the filter benches' own circuit, so that both measure the same transistor filter
+TRANSISTORS = (
+    "transistor filter at the compared codes\n.include {header}\n.include {netlist}\n"
+    + CIRCUIT
+    + "\n.control\nset wr_singlescale\n{runs}\n.endc\n.end\n"
+)
 
 RUN = """\
 alterparam code = {code}
@@ -104,9 +73,7 @@ def main():
           f"{target_code:.3f}, nearest code {nearest}: calibration residual {residual:+.3f} LSB")
     (corner.work / "residual.txt").write_text(f"residual_lsb = {residual:.4f}\n")
 
-    times = os.times()
-    cpu = times.user + times.system + times.children_user + times.children_system
-    print(f"note: CPU time of the bench {cpu:.1f} s")
+    print(f"note: CPU time of the bench {cpu_seconds():.1f} s")
     print(f"fc_err_pct = {max(abs(row[3]) for row in rows):.3f}")
     return 0
 

@@ -1,6 +1,5 @@
 """Calibration on the model over fixed-seed draws of R and C spread and of both offsets."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sundew.model_fit import Corner, FitError, describe, fit  # noqa: E402
+from sundew.model_fit import Corner, FitError, cpu_seconds, describe, fit  # noqa: E402
 from sundew.model_sim import TARGET_HZ, calibrate, draw_cutoffs  # noqa: E402
 
 SEED = 130013
@@ -48,9 +47,7 @@ def main():
     print(f"note: worst draw {worst}: R x{rscale[worst]:.3f}, C x{cscale[worst]:.3f}, comparator "
           f"{vos_cmp[worst] * 1e3:+.2f} mV, replica op-amp {vos_rep[worst] * 1e3:+.2f} mV, "
           f"code {codes[worst]}, {cutoffs[worst] / 1e3:.2f} kHz")
-    times = os.times()
-    cpu = times.user + times.system + times.children_user + times.children_system
-    print(f"note: CPU time of the bench {cpu:.1f} s")
+    print(f"note: CPU time of the bench {cpu_seconds():.1f} s")
     print(f"fc_dev_max_pct = {deviation.max():.3f}")
     return 0
 

@@ -21,6 +21,7 @@ import numpy as np
 
 from sundew.crossings import CrossingsError, load_config
 from sundew.measure import MeasureError, cutoff_from_ac
+from sundew.netlist import elements
 from sundew.thd_sweep import SweepError, crossing, read_csv
 
 GENERATOR = "sundew/datasheet.py"
@@ -695,17 +696,8 @@ def subcircuits(texts):
     """Subcircuit bodies by name from SPICE texts, nested definitions included."""
     bodies, stack = {}, []
     for text in texts:
-        lines = []
-        for raw in text.splitlines():
-            line = raw.split("$")[0].strip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        for line in lines:
-            words = line.lower().split()
+        for line in elements(text):
+            words = line.split()
             if words[0] == ".subckt":
                 stack.append(words[1])
                 bodies[words[1]] = []

@@ -117,6 +117,12 @@ def echoed(log):
     return values
 
 
+def cpu_seconds():
+    """CPU time of this process and of every ngspice it has waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def run_ngspice(work, name, text):
     """Run a deck in work and return its log. ngspice reads signoff's init, which loads the model."""
     path = Path(work) / f"{name}.sp"

@@ -7,7 +7,8 @@ class NetlistError(ValueError):
     pass
 
 
-def _elements(text):
+def elements(text):
+    """Element lines of a SPICE text, comments dropped, continuations joined, lower case."""
     lines = []
     for raw in text.splitlines():
         line = raw.split("$")[0].strip()
@@ -23,7 +24,7 @@ def _elements(text):
 def subckt(text, name):
     """Element lines of subcircuit `name`, or None where the text does not define it."""
     body = None
-    for line in _elements(text):
+    for line in elements(text):
         words = line.split()
         if body is None:
             if words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower():
