@@ -100,15 +100,13 @@ crossings: rtl
 	$(MAKE) crossings-cal
 	$(MAKE) crossings-doc
 
-# datasheet plots and generated tables, from the run folders of signoff and of the crossings;
-# DATASHEET_FLAGS=--without model leaves the model's part out, and says so in the datasheet
+# datasheet plots and generated tables, from the run folders of signoff and of the crossings
 SIGNOFF_RUNS ?= $(BUILD)/signoff/sundew
 OPAMP_RUNS ?= $(BUILD)/signoff/opamp
-DATASHEET_FLAGS ?=
 
 datasheet: doc/opamp_layout.png
 	python3 -m sundew.datasheet $(SIGNOFF_RUNS) --opamp $(OPAMP_RUNS) --crossings $(CROSSINGS_OUT) \
-		--thd doc/thd_sweep.csv --doc doc $(DATASHEET_FLAGS)
+		--thd doc/thd_sweep.csv --doc doc
 
 # THD against output swing at tt, outside CI: one thd run a tone level against the
 # specification's 0.6 Vpp, collected into doc/thd_sweep.csv

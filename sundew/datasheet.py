@@ -1,7 +1,7 @@
 """Plots and generated tables of doc/datasheet.md, from signoff's run folders.
 
 usage: python3 -m sundew.datasheet RUNS --opamp OPAMP_RUNS --crossings CROSSINGS --thd CSV
-           [--doc DIR] [--config CONFIG] [--without model]
+           [--doc DIR] [--config CONFIG]
 
 RUNS is the folder of `signoff run signoff/sundew.toml` (build/signoff/sundew) or of
 `signoff sim ... --out DIR`, with spec/BENCH/RUN/ folders; OPAMP_RUNS that of
@@ -30,7 +30,6 @@ CROSSINGS_CONFIG = "crossings/sundew.toml"
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 LOGS = ("run.log", "post.log", "command.log")
 THD_LIMIT_DB = -55.0
-PARTS = ("model",)
 
 # label, bench, figure, unit, decimals; the typical figure is the nominal tt run, or the lowest
 # of them where a bench runs more than once at a corner (stab at codes 0 and 31)
@@ -781,7 +780,7 @@ def area_lines(opamp_root, cells_folder="cells"):
 
 # datasheet text
 
-def runs_lines(runs, opamp, crossings, thd, without):
+def runs_lines(runs, opamp, crossings, thd):
     """What each part was made from: the kind of run, its benches and their run counts."""
     report = Path(runs) / "report.json"
     if report.is_file():
@@ -804,8 +803,6 @@ def runs_lines(runs, opamp, crossings, thd, without):
         f"| `{opamp}` | `signoff run signoff/opamp.toml` (verdict {verdict}) | the op-amp's drawn area |",
         f"| `{thd}` | `make thd-sweep` | THD against swing at tt |",
     ]
-    if without:
-        lines += ["", f"Left out with `--without`: {', '.join(without)}."]
     return lines
 
 
@@ -828,7 +825,6 @@ def main(argv=None):
     parser.add_argument("--thd", required=True)
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--config", default="signoff/sundew.toml")
-    parser.add_argument("--without", action="append", default=[], choices=PARTS)
     args = parser.parse_args(argv)
     try:
         return build(args)
@@ -855,16 +851,11 @@ def build(args):
         raise DatasheetError(f"the crossings ran on {', '.join(sorted(crossing_views))}, the CI corners on {view}")
 
     thd_points = read_csv(args.thd)
-    with_model = "model" not in args.without
 
     # every table first and every plot into a scratch folder, so that a missing or garbled input
     # stops the generator before it changes a file in doc
-    entries = CHARACTERISTICS + (MODEL_CHARACTERISTICS if with_model else ())
-    if with_model:
-        model, draws, draws_path = model_lines(runs, corners)
-    else:
-        model = ["Not generated: the datasheet was made with `--without model`, so the model's runs "
-                 "(model_agree and model_mc) were not read and doc/model_cutoff.png was not drawn."]
+    entries = CHARACTERISTICS + MODEL_CHARACTERISTICS
+    model, draws, draws_path = model_lines(runs, corners)
     events = calibration_events(read_waves(runs / "spec" / "cal" / "tt"))
     found = crossing(thd_points, THD_LIMIT_DB)
 
@@ -884,10 +875,9 @@ def build(args):
     else:
         thd_lines.append("THD stayed under -55 dB at every level of the sweep.")
     text = fill(text, "thd", thd_lines, f"from `{args.thd}`")
-    text = fill(text, "runs", runs_lines(runs, args.opamp, crossings, args.thd, args.without),
+    text = fill(text, "runs", runs_lines(runs, args.opamp, crossings, args.thd),
                 "from the run folders named below")
-    text = fill(text, "model", model, f"from `{runs}/spec/model_agree` and `{runs}/spec/model_mc`" if with_model
-                else "without the model's runs")
+    text = fill(text, "model", model, f"from `{runs}/spec/model_agree` and `{runs}/spec/model_mc`")
 
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
@@ -896,8 +886,7 @@ def build(args):
         plot_calibration(runs, scratch / "calibration.png")
         plot_noise(runs, scratch / "noise.png")
         plot_thd(thd_points, scratch / "thd_swing.png", args.thd)
-        if with_model:
-            plot_model(draws, scratch / "model_cutoff.png", draws_path)
+        plot_model(draws, scratch / "model_cutoff.png", draws_path)
         for plot in sorted(scratch.glob("*.png")):
             shutil.copyfile(plot, doc / plot.name)
     sheet.write_text(text)

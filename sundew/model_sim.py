@@ -82,14 +82,9 @@ def cutoff_file(path):
 
 
 def model_cutoffs(work, params, codes, name="model_ac"):
-    """Cutoff of the model filter in Hz at each code."""
-    runs = []
-    for code in codes:
-        runs.append(FILTER_RUN.format(name="code", value=code, sweep=SWEEP, file=f"{name}_{code}.txt"))
-    text = f"model filter against code\n{param_block(params)}" + FILTER.format(
-        bits=CODE_BITS, runs="".join(runs))
-    run_ngspice(work, name, text)
-    return {code: cutoff_file(Path(work) / f"{name}_{code}.txt") for code in codes}
+    """Cutoff of the model filter in Hz at each code, with R and C as fitted."""
+    codes = list(codes)
+    return dict(zip(codes, draw_cutoffs(work, params, [(1.0, 1.0, code) for code in codes], name)))
 
 
 def draw_cutoffs(work, params, draws, name="draws_ac"):
