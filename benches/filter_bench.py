@@ -16,7 +16,9 @@ from sundew.measure import (  # noqa: E402
     harmonic_ratios,
     im3_dbc,
     integrated_noise,
+    split_sweeps,
     thd_db,
+    worst_code_step,
 )
 from sundew.netlist import NetlistError, require_extracted  # noqa: E402
 
@@ -27,6 +29,9 @@ THD_OUT_PEAK = 0.3
 IM3_TONES_HZ = (400e3, 750e3)
 IM3_TONE_PEAK = 0.1
 DRAWN = ("opamp_core", "opamp_sense")
+# the code sweep's grid, fine enough that a code step reads within 0.05 LSB
+SWEEP = "dec 200 1k 1meg"
+CODES = 32
 
 CIRCUIT = """\
 * filter with its bias and common-mode reference
@@ -65,12 +70,16 @@ set wr_singlescale
 let best = -1
 let best_err = 1e12
 let code_now = 0
-while code_now < 32
+while code_now < {codes}
   alterparam code = $&code_now
   reset
-  ac dec 40 1k 10meg
-  let rel = db(v(outp) - v(outn)) - db(v(outp)[0] - v(outn)[0])
+  ac {sweep}
+  let hmag_code = abs(v(outp) - v(outn))
+  let rel = db(hmag_code) - db(hmag_code[0])
   meas ac fc_now when rel = -3.0103 fall = 1
+  set appendwrite
+  wrdata sweep.txt hmag_code
+  unset appendwrite
   echo "search code $&code_now fc $&fc_now"
   let err = abs(fc_now - {target})
   if err < best_err
@@ -138,22 +147,27 @@ def tone_scale():
     return 10 ** (level / 20)
 
 
-def deck(mode, header, netlist):
-    control = SEARCH.format(target=TARGET_HZ)
-    if mode == "thd":
-        # the tone's amplitude follows from the gain at the chosen code, for 0.6 Vpp differential out
-        control += MODES["thd"].format(peak=THD_OUT_PEAK * tone_scale(), freq=THD_TONE_HZ)
-    elif mode == "im3":
-        amp = IM3_TONE_PEAK * tone_scale()
-        control += MODES["im3"].format(amp=amp, f1=IM3_TONES_HZ[0], f2=IM3_TONES_HZ[1])
-    else:
-        control += MODES[mode]
+def search_deck(title, header, netlist, after=""):
+    """The filter's deck: the search for the code nearest 100 kHz, then `after` at that code."""
+    control = SEARCH.format(target=TARGET_HZ, codes=CODES, sweep=SWEEP) + after
     return (
-        f"{mode} bench of the filter\n"
+        f"{title}\n"
         f".include {header}\n.include {netlist}\n"
         + CIRCUIT.format(root=ROOT)
         + ".control\n" + control + ".endc\n.end\n"
     )
+
+
+def deck(mode, header, netlist):
+    if mode == "thd":
+        # the tone's amplitude follows from the gain at the chosen code, for 0.6 Vpp differential out
+        after = MODES["thd"].format(peak=THD_OUT_PEAK * tone_scale(), freq=THD_TONE_HZ)
+    elif mode == "im3":
+        amp = IM3_TONE_PEAK * tone_scale()
+        after = MODES["im3"].format(amp=amp, f1=IM3_TONES_HZ[0], f2=IM3_TONES_HZ[1])
+    else:
+        after = MODES[mode]
+    return search_deck(f"{mode} bench of the filter", header, netlist, after)
 
 
 def run_ngspice(work, name, text):
@@ -190,17 +204,32 @@ def ac_response(work):
     return data[:, 0], data[:, 1]
 
 
-def main(mode):
-    work = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    # the op-amp's rows are judged on its extraction, so a netlist with its schematic is refused
+def sweep_cutoffs(work):
+    """Cutoff at every code of the search, from its responses on the sweep's grid."""
+    data = np.loadtxt(work / "sweep.txt", ndmin=2)
+    if data.shape[1] != 2:
+        raise MeasureError("the code sweep holds other than two columns")
+    freq, responses = split_sweeps(data[:, 0], data[:, 1])
+    if len(responses) != CODES:
+        raise MeasureError(f"the code sweep holds {len(responses)} responses, not {CODES}")
+    return [cutoff_from_ac(freq, magnitude) for magnitude in responses]
+
+
+def refuse_schematics(bench, netlist):
+    """The op-amp's rows are judged on its extraction, so a netlist with its schematic is refused."""
     cells = Path(netlist).read_text()
     for cell in DRAWN:
         try:
             require_extracted(cells, cell, (ROOT / "cells" / f"{cell}.spice").read_text())
         except NetlistError as error:
-            raise SystemExit(f"{mode}: {error}; this bench measures the extracted op-amp only")
+            raise SystemExit(f"{bench}: {error}; this bench measures the extracted op-amp only")
+
+
+def main(mode):
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    refuse_schematics(mode, netlist)
     log = run_ngspice(work, mode, deck(mode, header, netlist))
     code = chosen(log)
     freq, mag = ac_response(work)
@@ -212,6 +241,11 @@ def main(mode):
             print(f"fc_khz = {fc / 1e3:.3f}")
             print(f"gain_10k_db = {gain_10k:.3f}")
             print(f"atten_1m_db = {gain_10k - gain_1m:.2f}")
+            cutoffs = sweep_cutoffs(work)
+            step_code, step_error = worst_code_step(cutoffs)
+            print(f"note: worst code step {step_code} to {step_code + 1}, {cutoffs[step_code] / 1e3:.3f} to "
+                  f"{cutoffs[step_code + 1] / 1e3:.3f} kHz, {step_error:+.4f} LSB from one unit")
+            print(f"step_err_lsb = {abs(step_error):.4f}")
         elif mode == "noise":
             data = np.loadtxt(work / "noise.txt")
             vn = integrated_noise(data[:, 0], data[:, 1])

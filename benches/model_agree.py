@@ -75,6 +75,7 @@ def main():
 
     print(f"note: CPU time of the bench {cpu_seconds():.1f} s")
     print(f"fc_err_pct = {max(abs(row[3]) for row in rows):.3f}")
+    print(f"residual_lsb = {residual:.3f}")
     return 0
 
 

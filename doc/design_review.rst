@@ -144,3 +144,43 @@ before that work began.
        ``tests/test_netlist.py``); a run of ``ac`` at tt with ``--schematic`` stopped with "the
        netlist holds the schematic of opamp_core, not its extraction"; rows ``attenuation_1m``,
        ``noise`` and ``im3`` on the extraction
+
+Design mistakes that passed every row
+-------------------------------------
+
+Design mistakes were tried on copies of the project, each a change that a designer could make, and
+the benches that could see them were run. Those below passed every row of the signed-off design,
+so rows were added that catch them. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Calibration one code off the filter's nearest code (for example the replica's time constant
+       a few percent short): code 14 at tt, 97.6 kHz, every row met. The filter benches search
+       their own nearest code, so they cannot see it, while the specification's filter rows are
+       taken at calibration's code.
+     - major
+     - Bench ``nearest`` calibrates the whole circuit through d_cosim and then runs the filter
+       benches' own search, so the filter rows stand at calibration's code only while the two
+       agree. The model's calibration residual is a figure with a row of its own.
+     - project rows ``nearest_code`` (bench ``nearest``, three corners) and
+       ``calibration_residual`` (bench ``model_agree``); the planted fault
+       ``replica_segment_short`` (92 replica segments a side in place of 93) fails
+       ``nearest_code`` with code 14 against 13 at tt
+   * - M2
+     - One branch's switch tied off on one side of one bank: the cutoff moves about 1 % at every
+       code that uses the branch and not at the others, every row met.
+     - major
+     - Bench ``ac`` takes its 32-code sweep on a grid of 200 points a decade and gives the worst
+       step of 1/fc between adjacent codes against one unit of the word.
+     - project row ``code_steps`` (bench ``ac``, three corners, at most 0.05 LSB); the planted
+       fault ``c2_switch_tied_off`` (d0 of the outp side c2 bank of the second biquad tied to
+       vss) gives 0.246 LSB at tt. A branch missing from a c1 bank moves a step by only 0.02 to
+       0.04 LSB and is not caught by this row (see the design notes).

@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from sundew.crossings import CrossingsError, load_config
+from sundew.measure import crossings as crossings_of
 from sundew.measure import MeasureError, cutoff_from_ac
 from sundew.netlist import elements
 from sundew.thd_sweep import SweepError, crossing, read_csv
@@ -38,8 +39,11 @@ CHARACTERISTICS = (
     ("Code found by calibration", "cal", "code", "", 0),
     ("Code frozen after reset release", "cal", "freeze_us", "us", 2),
     ("Supply current after calibration", "cal", "idd_ua", "uA", 1),
+    ("Calibration's code less the filter's nearest code", "nearest", "code_error", "codes", 0),
+    ("Calibration residual, replica decision against the filter's code at 100 kHz", "nearest", "residual_lsb", "LSB", 2),
     ("Gain at 10 kHz", "ac", "gain_10k_db", "dB", 2),
     ("Attenuation at 1 MHz", "ac", "atten_1m_db", "dB", 1),
+    ("Worst code step against one unit", "ac", "step_err_lsb", "LSB", 4),
     ("Input-referred noise, 1 to 100 kHz", "noise", "vn_in_uvrms", "uVrms", 1),
     ("THD, 20 kHz, 0.6 Vpp differential out", "thd", "thd_db", "dB", 1),
     ("IM3, 400 and 750 kHz tones, input-referred", "im3", "im3_dbc", "dBc", 1),
@@ -55,6 +59,7 @@ CHARACTERISTICS = (
 )
 MODEL_CHARACTERISTICS = (
     ("Model against transistors, cutoff at equal code", "model_agree", "fc_err_pct", "%", 2),
+    ("Model calibration residual", "model_agree", "residual_lsb", "LSB", 2),
     ("Model cutoff over the draws of model_mc, largest deviation", "model_mc", "fc_dev_max_pct", "%", 2),
 )
 DRAWS_COLUMNS = ("draw", "r_scale", "c_scale", "vos_cmp_mv", "vos_rep_mv", "code", "fc_khz")
@@ -311,12 +316,6 @@ def read_opamp_area(root):
 
 
 # calibration events
-
-def crossings_of(t, v, level, rising=True):
-    above = v > level
-    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    return [float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])) for i in index]
-
 
 def calibration_events(waves):
     """Release, each strobe with the trial code and the comparator's answer, and done."""

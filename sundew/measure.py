@@ -176,3 +176,70 @@ def integrated_noise(freq, density, f_low=1e3, f_high=100e3):
         else:
             total += pa * fa / (slope + 1) * ((fb / fa) ** (slope + 1) - 1)
     return float(np.sqrt(total))
+
+
+def code_step_errors(cutoffs):
+    """Each step of 1/fc between adjacent codes against one unit of the word, less one, in LSB.
+
+    cutoffs[k] is the cutoff in Hz at code k. Every code adds one unit to every filter capacitor, so
+    1/fc rises by the same amount a code; that amount is taken as the least-squares slope of 1/fc
+    over all codes, which leaves the fixed part and the parasitics in the intercept.
+    """
+    (fc,) = _series("code sweep", cutoffs)
+    if fc.size < 3:
+        raise MeasureError("code sweep: need at least three codes")
+    if np.any(fc <= 0):
+        raise MeasureError("code sweep: cutoffs must be positive")
+    inverse = 1 / fc
+    codes = np.arange(fc.size)
+    slope = np.polyfit(codes, inverse, 1)[0]
+    if slope <= 0:
+        raise MeasureError("code sweep: the cutoff does not fall with code")
+    return np.diff(inverse) / slope - 1
+
+
+def worst_code_step(cutoffs):
+    """Lower code of the step furthest from one unit, and that step's error in LSB."""
+    errors = code_step_errors(cutoffs)
+    index = int(np.argmax(np.abs(errors)))
+    return index, float(errors[index])
+
+
+def split_sweeps(freq, magnitude):
+    """Responses written one after another on one frequency grid, split into an array a response."""
+    freq, magnitude = _series("response sweep", freq, magnitude)
+    starts = np.concatenate(([0], np.nonzero(np.diff(freq) <= 0)[0] + 1))
+    length = freq.size // starts.size
+    if freq.size != starts.size * length or np.any(starts != np.arange(starts.size) * length):
+        raise MeasureError("response sweep: the responses differ in length")
+    freq = freq.reshape(starts.size, length)
+    if np.any(freq != freq[0]):
+        raise MeasureError("response sweep: the responses differ in frequency grid")
+    return freq[0], magnitude.reshape(starts.size, length)
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, rising or falling, by linear interpolation."""
+    above = v > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    return [float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])) for i in index]
+
+
+def decision_code(codes, levels, units=15.5):
+    """Code at which the replica's ramp meets its threshold at the strobe, from the trials' levels.
+
+    The ramp integrates on units + code capacitor units, so its level at the strobe is
+    a + b / (units + code); the least-squares fit over the trials is solved for level 0.
+    """
+    codes, levels = _series("replica trials", codes, levels)
+    if np.unique(codes).size < 3:
+        raise MeasureError("replica trials: need at least three distinct codes")
+    if np.any(codes <= -units):
+        raise MeasureError("replica trials: a code below the replica's fixed part")
+    x = 1 / (units + codes)
+    b, a = np.polyfit(x, levels, 1)
+    if b <= 0:
+        raise MeasureError("replica trials: the level at the strobe does not fall with code")
+    if a >= 0:
+        raise MeasureError("replica trials: the level never reaches the threshold")
+    return float(b / -a - units)

@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -214,3 +217,147 @@ def test_noise_negative_density():
     f = np.logspace(0, 6, 21)
     with pytest.raises(measure.MeasureError, match="negative"):
         measure.integrated_noise(f, -np.ones_like(f))
+
+
+# code sweep of bench ac: every code adds one unit, so 1/fc is linear in code
+
+PARASITIC_UNITS = 16.43
+
+
+def sweep_grid():
+    """The bench's own grid, from its ac line: ac dec N start stop."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    from filter_bench import SWEEP
+
+    kind, points, start, stop = SWEEP.split()
+    assert kind == "dec"
+    scale = {"k": 1e3, "meg": 1e6}
+    start = float(start.rstrip("kmeg")) * scale[start.lstrip("0123456789.")]
+    stop = float(stop.rstrip("kmeg")) * scale[stop.lstrip("0123456789.")]
+    count = int(round(np.log10(stop / start) * int(points)))
+    return start * 10 ** (np.arange(count + 1) / int(points))
+
+
+def sweep_cutoffs(units, grid):
+    """Cutoffs read back from analytic Butterworth responses on the grid, one a code."""
+    return [measure.cutoff_from_ac(grid, 4 * butterworth_mag(grid, 100e3 * 29.43 / u)) for u in units]
+
+
+@pytest.mark.parametrize("code_at_100k", [7, 13, 22])
+def test_code_steps_own_noise_on_the_bench_grid(code_at_100k):
+    units = np.arange(32) + PARASITIC_UNITS + 13 - code_at_100k
+    fc = sweep_cutoffs(units, sweep_grid())
+    _, error = measure.worst_code_step(fc)
+    assert abs(error) < 0.01
+
+
+def test_code_steps_coarse_grid_is_too_noisy():
+    units = np.arange(32) + PARASITIC_UNITS
+    grid = 1e3 * 10 ** (np.arange(161) / 40)
+    _, error = measure.worst_code_step(sweep_cutoffs(units, grid))
+    assert abs(error) > 0.02
+
+
+def test_code_steps_exact_on_ideal_cutoffs():
+    fc = 1 / (np.arange(32) + PARASITIC_UNITS)
+    assert np.max(np.abs(measure.code_step_errors(fc))) < 1e-12
+
+
+@pytest.mark.parametrize("short", [0.25, 0.5])
+def test_code_steps_branch_short_at_odd_codes(short):
+    codes = np.arange(32)
+    units = codes + PARASITIC_UNITS - short * (codes % 2)
+    errors = measure.code_step_errors(1 / units)
+    # the fitted unit itself moves by the odd codes' trend, under 1 % of short here
+    assert errors[0] == pytest.approx(-short, rel=0.02)
+    assert errors[1] == pytest.approx(short, rel=0.02)
+    _, worst = measure.worst_code_step(1 / units)
+    assert abs(worst) == pytest.approx(short, rel=0.02)
+
+
+@pytest.mark.parametrize("first,second", [(0.3, -0.2), (-0.2, 0.3)])
+def test_worst_code_step_either_order(first, second):
+    units = np.arange(32) + PARASITIC_UNITS
+    units[4:] += first
+    units[21:] += second
+    step, error = measure.worst_code_step(1 / units)
+    expected = (3, first) if abs(first) > abs(second) else (20, second)
+    assert step == expected[0]
+    assert error == pytest.approx(expected[1], abs=0.02)
+
+
+def test_code_steps_cutoff_rising_with_code():
+    units = np.arange(32) + PARASITIC_UNITS
+    with pytest.raises(measure.MeasureError, match="fall"):
+        measure.code_step_errors(units)
+
+
+@pytest.mark.parametrize("bad", [[1e5, 9e4], [1e5, np.nan, 8e4], [1e5, -9e4, 8e4], []])
+def test_code_steps_garbled(bad):
+    with pytest.raises(measure.MeasureError):
+        measure.code_step_errors(bad)
+
+
+def test_split_sweeps():
+    grid = np.logspace(3, 6, 31)
+    freq, responses = measure.split_sweeps(np.tile(grid, 3), np.concatenate([grid * k for k in (1, 2, 3)]))
+    assert np.array_equal(freq, grid)
+    assert responses.shape == (3, 31)
+    assert np.array_equal(responses[2], 3 * grid)
+
+
+def test_split_sweeps_ragged():
+    grid = np.logspace(3, 6, 31)
+    freq = np.concatenate([grid, grid[:-1], grid])
+    with pytest.raises(measure.MeasureError, match="length"):
+        measure.split_sweeps(freq, np.ones_like(freq))
+    freq = np.concatenate([grid, grid * 1.01])
+    with pytest.raises(measure.MeasureError, match="grid"):
+        measure.split_sweeps(freq, np.ones_like(freq))
+
+
+# replica decision from the calibration's five trials
+
+def trial_levels(codes, decision, units=15.5, threshold=0.15):
+    return threshold * (units + decision) / (units + np.asarray(codes, dtype=float)) - threshold
+
+
+@pytest.mark.parametrize("decision", [13.85, 7.2, 22.6])
+def test_decision_code_known(decision):
+    codes = [16, 8, 12, 14, 13]
+    assert measure.decision_code(codes, trial_levels(codes, decision)) == pytest.approx(decision, abs=1e-9)
+
+
+def test_decision_code_order_does_not_matter():
+    codes = np.array([16, 8, 12, 14, 13])
+    levels = trial_levels(codes, 13.85)
+    assert measure.decision_code(codes[::-1], levels[::-1]) == pytest.approx(13.85, abs=1e-9)
+
+
+def test_decision_code_units_matter():
+    codes = [16, 8, 12, 14, 13]
+    levels = trial_levels(codes, 13.85, units=31.0)
+    assert measure.decision_code(codes, levels, units=31.0) == pytest.approx(13.85, abs=1e-9)
+    assert abs(measure.decision_code(codes, levels) - 13.85) > 0.02
+
+
+def test_decision_code_inverted_levels():
+    codes = [16, 8, 12, 14, 13]
+    with pytest.raises(measure.MeasureError, match="fall"):
+        measure.decision_code(codes, -trial_levels(codes, 13.85))
+
+
+@pytest.mark.parametrize("codes,levels", [([16, 16, 16], [0.1, 0.0, -0.1]), ([16, 8], [0.1, -0.1]),
+                                          ([16, 8, 12], [0.1, np.nan, 0.0])])
+def test_decision_code_garbled(codes, levels):
+    with pytest.raises(measure.MeasureError):
+        measure.decision_code(codes, levels)
+
+
+def test_crossings_both_edges():
+    t = np.linspace(0.5, 3.5, 301)
+    v = ((t % 2) < 1).astype(float)
+    rising = measure.crossings(t, v, 0.5)
+    falling = measure.crossings(t, v, 0.5, rising=False)
+    assert len(rising) == 1 and rising[0] == pytest.approx(2.0, abs=0.01)
+    assert len(falling) == 2 and falling[0] == pytest.approx(1.0, abs=0.01)

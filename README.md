@@ -35,10 +35,12 @@ The corners are those of the specification's Rows section: tt (1.8 V, 27 C), slo
 | Cutoff after calibration | 94 to 106 kHz | 100.91 | 100.46 | 100.15 | cal |
 | Cutoff, 16 mismatch samples | 94 to 106 kHz | 97.51 to 101.07 | 100.33 to 100.62 | 100.00 to 100.30 | cal |
 | Code found by calibration | | 13 | 7 | 22 | cal |
+| Calibration's code less the filter's nearest code | 0 codes | 0 | 0 | 0 | nearest |
 | Code frozen after reset release | at most 40 us | 26.50 | 26.50 | 26.50 | cal |
 | Supply current after calibration | at most 180 uA | 66.9 | | | cal |
 | Gain at 10 kHz | 11 to 13 dB | 12.01 | 12.01 | 12.00 | ac |
 | Attenuation at 1 MHz | at least 40 dB | 80.9 | 81.3 | 80.9 | ac |
+| Worst code step against one unit, 32 codes | at most 0.05 LSB | 0.0016 | 0.0021 | 0.0018 | ac |
 | Input-referred noise, 1 to 100 kHz | at most 150 uVrms | 85.2 | 80.7 | 90.5 | noise |
 | THD, 20 kHz, 0.6 Vpp differential out | at most -55 dB | -108.1 | -109.8 | -105.8 | thd |
 | IM3, 400 and 750 kHz tones (stretch) | at most -60 dBc | -136.1 | | | im3 |
@@ -49,6 +51,7 @@ The corners are those of the specification's Rows section: tt (1.8 V, 27 C), slo
 | Code change on recalibration after a 20 us reset | 0 codes | 0 | 0 | 0 | recal |
 | Code frozen after the second reset release | at most 40 us | 26.50 | 26.50 | 26.50 | recal |
 | Model against transistors, cutoff at equal code | at most 3 % | 0.51 | 0.40 | 0.70 | model_agree |
+| Model calibration residual | -0.5 to 0.5 LSB | +0.12 | +0.03 | +0.17 | model_agree |
 | Model cutoff over 500 draws (stretch) | within 6 % | 2.38 | | | model_mc |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown logic outputs after reset, Icarus | 0 | 0 | | | logic |
@@ -57,8 +60,18 @@ The corners are those of the specification's Rows section: tt (1.8 V, 27 C), slo
 | Hold slack, fast corner, 5 % derate | at least 0 ns | 0.105 | | | flow |
 
 The filter benches (ac, noise, thd, im3) first search, in the same ngspice session, for the code
-whose cutoff is nearest 100 kHz. They chose the same code as calibration at each corner. Each of
-them stops with an error when the netlist that signoff gives it holds the op-amp's schematic
+whose cutoff is nearest 100 kHz, while the specification takes the filter rows at the code that
+calibration gives. Bench nearest ties the two together. It calibrates the whole circuit through
+d_cosim up to done, then runs the filter benches' own search, and row nearest_code fails unless
+both give the same code. The same bench reads the replica's decision point from the ramp at the
+five strobes, and the calibration residual on the transistors (decision point less half a code
+less the filter's continuous code at 100 kHz) was +0.07, +0.05 and +0.10 LSB at tt, slow_cold and
+fast_hot, against +0.12, +0.03 and +0.17 LSB on the model. Bench ac also takes its 32-code sweep on
+a grid of 200 points a decade and gives the worst step of 1/fc between adjacent codes against one
+unit, which row code_steps holds at 0.05 LSB. The design notes derive that limit from the banks'
+matching. A branch missing from a c2 bank moves a step by about 0.24 LSB, while one missing from a
+c1 bank moves it by only 0.02 to 0.04 LSB, which this row does not catch. Each filter bench, and
+nearest, stops with an error when the netlist that signoff gives it holds the op-amp's schematic
 instead of its extraction. Phase margins are the lower of codes 0 and 31, and for the replica the
 lower of its reset and ramp states. The mismatch rows at slow_cold and fast_hot are the project's
 own, beside the specification's row at tt. The 97.51 kHz sample at tt is the one sample of 16 that
@@ -150,6 +163,8 @@ Each fault is a patch that signoff applies to a copy of the project, and each wa
 | Bits d4 and d3 crossed at one c2 bank of the second biquad | tests/faults/c2_bits_crossed.patch | row model_agree, 6.74 to 7.11 % at the three corners |
 | Input pair gate on the wrong track (layout) | tests/faults/pair_diagonal_crossed.patch | LVS of opamp_core (signoff/opamp.toml) |
 | Replica reset rising with the strobe | tests/faults/reset_on_strobe_edge.patch | row logic_bench, 44,820 failures |
+| Replica input resistors one segment short a side | tests/faults/replica_segment_short.patch | row nearest_code, code 14 against 13 at tt and 23 against 22 at fast_hot |
+| d0 gate of one c2 bank side tied to vss | tests/faults/c2_switch_tied_off.patch | row code_steps, 0.246 LSB at the three corners |
 
 Bits crossed in a c1 bank move the cutoff too little for model_agree (2.8 % for d4 and d3), since a
 larger c1 lowers f0 but raises Q and the two nearly cancel at the -3 dB point.
@@ -261,7 +276,7 @@ The tests, as CI runs them (the layout, its extraction and the model, unit tests
 The crossings of the specification's ranges (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at
 1.98 V and -20 C, ff with high passives, ss with low passives, and tt at 1.62 V and 1.98 V) are run
 outside CI. The target runs the block benches and the benches cal (with its 16 mismatch samples),
-ac, stab and startup at each case, saves each run under build/crossings, and writes
+ac, nearest, stab and startup at each case, saves each run under build/crossings, and writes
 `doc/crossings.md`. The two cases with mixed passives are corners of their own in
 `crossings/sundew.toml`, which includes `signoff/sundew.toml`.
 
@@ -276,29 +291,32 @@ sweep against output swing, which `make thd-sweep` runs at tt and records in doc
 
 ## Run time
 
-CPU time of one run of each bench at tt on the extracted op-amp, measured with `/usr/bin/time`
-around `signoff sim signoff/sundew.toml BENCH --corner tt --samples 0`, one bench at a time while
-`make crossings` ran on six other processors:
+CPU time (user and system) of one run of each bench at tt on the extracted op-amp, measured with
+`/usr/bin/time` around `signoff sim signoff/sundew.toml BENCH --corner tt --samples 0`, one bench at
+a time while `make crossings` ran on six other processors. The filter benches and nearest were
+timed after the code search moved to its finer grid, and the others, whose decks have not changed
+since, were timed earlier in the same way:
 
 | Bench | CPU time (s) |
 |---|---|
 | cal | 35.1 |
-| im3 | 34.6 |
+| im3 | 35.0 |
 | recal | 30.2 |
 | startup | 28.9 |
-| thd | 16.2 |
+| nearest | 26.1 |
+| thd | 17.1 |
+| ac | 15.7 |
+| noise | 14.6 |
 | stab (codes 0 and 31) | 14.4 |
-| noise | 12.1 |
-| ac | 11.3 |
 
-The benches added with the model and the logic were timed the same way, model_mc alone and the
-other three side by side on an otherwise idle machine:
+The benches of the model and the logic were timed the same way, model_mc alone and flow and logic
+side by side on an otherwise idle machine, and model_agree with the filter benches above:
 
 | Bench | CPU time (s) |
 |---|---|
 | model_mc (500 calibrations, 42 s of it system time starting the processes) | 127.5 |
 | flow | 86.5 |
-| model_agree | 30.4 |
+| model_agree | 29.6 |
 | logic | 2.2 |
 
 A whole `signoff run signoff/sundew.toml` runs 51 cal runs (three corners and 16 mismatch

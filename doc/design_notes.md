@@ -300,3 +300,65 @@ d_cosim looked for the compiled logic under a path that did not exist and every 
 reads a copy of the compiled logic beside its deck by a relative path, and a log that says d_cosim
 could not open its input stops the bench. A rerun from the same clone gave the same figure as the
 working tree, 2.378 %.
+
+## Code steps read on a coarse grid
+
+The first code-step figure came from the search's own sweep of 40 points a decade and read up to
+0.051 LSB at tt (bench ac), with signs that alternated from step to step, on a filter whose cells
+add exactly one unit a code. The -3 dB point was interpolated between points 6 % apart, so each
+cutoff carried up to 0.15 % of interpolation error against a step of 2.1 to 6.3 %. On analytic
+Butterworth responses that grid gives 0.055 LSB. The search now sweeps 200 points a decade from
+1 kHz to 1 MHz, which reads at most 0.0021 LSB on the analytic responses with the filter's nominal
+code at 7, 13 and 22 (tests/test_measure.py), and 0.0016 LSB at tt on the transistors. It adds
+3.5 s to each filter bench at tt.
+
+## Code-step limit
+
+Row code_steps holds the worst step of 1/fc between adjacent codes, against one unit of the word,
+at 0.05 LSB. The unit is the least-squares slope of 1/fc over the 32 codes, so the fixed part and
+every parasitic that scales with the code fall into the intercept.
+
+Matching of the banks sets the spread of a good die. A cap_mim_m3_1 cell of 3.5 by 3.5 um has a
+relative sigma of 0.47 %·um / 3.65 um = 0.129 % in the kit's models, and a branch of n cells
+averages n draws. The widest step is the carry from 15 to 16, where 16 units replace 15, so in a
+bank of u cells a unit it has a sigma of 0.129 % · sqrt(31 / u) units: 0.0051 units in a c2 bank
+(u = 2), 0.0027 in capbank7 and 0.0019 in capbank14. Tying off one unit branch on one side of a
+bank (the planted fault and three more tried on copies at tt) gave the cutoff's sensitivity to
+each bank, in LSB a unit: 0.246 for either side of the c2 bank of the second biquad, 0.237 for
+either side of that of the first, 0.038 for capbank14 and 0.021 for capbank7. The step's sigma is
+then sqrt(2 · 0.246² + 2 · 0.237²) · 0.0051 = 0.0025 LSB, and the c1 banks add under 1 % to it.
+Six sigma of matching (0.015 LSB), the figure's own grid error (0.0021 LSB) and the systematic
+bend of 1/fc with code (under 0.001 LSB, from a quadratic fit at tt) add up to 0.018 LSB. The
+limit of 0.05 LSB leaves a factor of 2.8 over that sum and sits a factor of 4.7 under the
+0.237 LSB of the least sensitive c2 branch. A wrong c1 branch moves a step by 0.021 to 0.038 LSB,
+under the limit, because a larger c1 lowers f0 and raises Q and the two nearly cancel at the
+-3 dB point. This row does not catch a c1 branch, and a limit tight enough to do so would leave
+less than 0.003 LSB over the sum above.
+
+## Calibration's code against the filter's nearest code
+
+The search keeps a trial while the replica's ramp passes the threshold, so it ends on the code
+below the replica's decision point, and the replica's half unit less places that point half a code
+above the filter's code at 100 kHz. The calibration residual is the decision point less half a
+code less the filter's continuous code at 100 kHz. While its magnitude stays under 0.5 LSB, a die
+whose filter sits at its code's centre is calibrated to its nearest code, and a fraction |r| of
+dies, spread evenly over a code, is calibrated one code off, with a cutoff error of up to 0.5 + |r|
+LSB in place of 0.5.
+
+Bench nearest takes the decision point on the transistors from the five trials of the whole
+circuit's calibration. The ramp at each strobe is fitted as a + b / (15.5 + code), and the fit is
+solved for zero. The comparator's own offset is not in that figure. The filter's continuous code
+at 100 kHz comes from the same sweep as the filter benches', interpolated in 1/fc. From the
+nominal runs of `signoff run signoff/sundew.toml --only faults` (its clean run):
+
+| Corner | Replica decision | Filter at 100 kHz | Residual (LSB) | Model residual (LSB) | Code, calibration and filter |
+|---|---|---|---|---|---|
+| tt | 13.847 | 13.277 | +0.070 | +0.117 | 13, 13 |
+| slow_cold | 7.664 | 7.114 | +0.050 | +0.034 | 7, 7 |
+| fast_hot | 22.665 | 22.068 | +0.097 | +0.172 | 22, 22 |
+
+The residual on the transistors leaves 0.40 LSB or more to the 0.5 LSB boundary, and the model's
+0.33 LSB or more. At the nominal runs the replica's decision lies 0.15 code from the next trial at
+tt (the code-14 trial was decided at -1.7 mV, against 12.3 mV a code), and 0.34 code at the other
+corners. The filter's code at 100 kHz lies 0.22 code from its rounding boundary at tt, 0.39 at
+slow_cold and 0.43 at fast_hot, so row nearest_code holds at tt by 0.15 code of the replica's.
