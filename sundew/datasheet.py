@@ -599,8 +599,23 @@ def conditions(corner, moves, corners):
     return settings.get("process", "tt"), vdd, temp, settings.get("res", "typical")
 
 
-def code_row(name, cal_root, ac_root, corner, corners):
-    """One line of the code table: the nominal cal run and its samples at a corner, and ac's nearest code."""
+def nearest_figures(root, corner, corners):
+    """Calibration's code less the filter's nearest, and the residual, from bench nearest at a corner."""
+    if not (Path(root) / "spec" / "nearest").is_dir():
+        return "not run", "not run"
+    runs = [run for run in run_folders(root, "nearest") if parse_run_name(run.name, corners)[0] == corner]
+    if len(runs) != 1:
+        raise DatasheetError(f"{root}/spec/nearest holds {len(runs)} runs at {corner}, not one")
+    found = figures(runs[0])
+    for key in ("code_error", "residual_lsb"):
+        if key not in found:
+            raise DatasheetError(f"{runs[0]} printed no {key}")
+    return f"{found['code_error']:+.0f}", f"{found['residual_lsb']:+.2f}"
+
+
+def code_row(name, cal_root, ac_root, nearest_root, corner, corners):
+    """One line of the code table: the nominal cal run and its samples at a corner, ac's nearest code
+    and bench nearest's comparison of the two."""
     cal = [(run, *parse_run_name(run.name, corners)) for run in run_folders(cal_root, "cal")]
     cal = [item for item in cal if item[1] == corner]
     nominal = [item for item in cal if item[3] is None]
@@ -627,25 +642,28 @@ def code_row(name, cal_root, ac_root, corner, corners):
         sample_codes = ", ".join(str(code) for code in codes)
     else:
         spread, sample_codes = "not run", ""
+    error, residual = nearest_figures(nearest_root, corner, corners)
     return (f"| {name} | {process} | {vdd:g} | {temp:g} | {passives} | {found['code']:.0f} | {nearest} | "
-            f"{found['fc_khz']:.2f} | {found['freeze_us']:.2f} | {found['idd_ua']:.1f} | {spread} | {sample_codes} |")
+            f"{error} | {residual} | {found['fc_khz']:.2f} | {found['freeze_us']:.2f} | {found['idd_ua']:.1f} | {spread} | {sample_codes} |")
 
 
 def codes_table(ci, crossings, corners):
     lines = [
         "| Case | Process | Supply (V) | Temperature (C) | Passives | Code | Filter's nearest code (ac) | "
+        "Code less the filter's nearest (nearest) | Residual (LSB, nearest) | "
         "Cutoff (kHz) | Freeze (us) | Supply current (uA) | Mismatch cutoff (kHz, samples) | Mismatch codes |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in CI_CORNERS:
-        lines.append(code_row(corner, ci.root, ci.root, corner, corners))
+        lines.append(code_row(corner, ci.root, ci.root, ci.root, corner, corners))
     for source in crossings:
         if not source.has("cal"):
             raise DatasheetError(f"crossing case {source.case} has no cal run")
         names = {parse_run_name(run.name, corners)[0] for run in run_folders(source.root_for("cal"), "cal")}
         if len(names) != 1:
             raise DatasheetError(f"crossing case {source.case} ran cal at {len(names)} corners, not one")
-        lines.append(code_row(source.case, source.root_for("cal"), source.root_for("ac"), names.pop(), corners))
+        lines.append(code_row(source.case, source.root_for("cal"), source.root_for("ac"), source.root_for("nearest"),
+                              names.pop(), corners))
     return lines
 
 

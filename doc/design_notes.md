@@ -362,3 +362,5 @@ The residual on the transistors leaves 0.40 LSB or more to the 0.5 LSB boundary,
 tt (the code-14 trial was decided at -1.7 mV, against 12.3 mV a code), and 0.34 code at the other
 corners. The filter's code at 100 kHz lies 0.22 code from its rounding boundary at tt, 0.39 at
 slow_cold and 0.43 at fast_hot, so row nearest_code holds at tt by 0.15 code of the replica's.
+At the seven crossings (`make crossings`, doc/crossings.md) calibration found the filter's nearest
+code in every case, with residuals of +0.03 to +0.11 LSB.
