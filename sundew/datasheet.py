@@ -610,7 +610,7 @@ def nearest_figures(root, corner, corners):
     for key in ("code_error", "residual_lsb"):
         if key not in found:
             raise DatasheetError(f"{runs[0]} printed no {key}")
-    return f"{found['code_error']:+.0f}", f"{found['residual_lsb']:+.2f}"
+    return f"{found['code_error']:.0f}", f"{found['residual_lsb']:+.2f}"
 
 
 def code_row(name, cal_root, ac_root, nearest_root, corner, corners):

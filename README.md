@@ -21,7 +21,7 @@ every corner. The whole IP draws under 180 uA after calibration.
 
 ## Results
 
-The figures below come from the CI run on commit 9d6d1c2, `bash .ci/run` on a clean clone, which makes
+The figures below come from the CI run on commit 3ca5ccc, `bash .ci/run` on a clean clone, which makes
 `signoff run signoff/sundew.toml` and `signoff run signoff/opamp.toml`. In every bench the three
 op-amps (both biquads and the replica) are the extraction of the drawn op-amp, and the other
 blocks are schematics with the kit's models, junction areas on every transistor and estimated wire
@@ -321,11 +321,14 @@ side by side on an otherwise idle machine, and model_agree with the filter bench
 
 A whole `signoff run signoff/sundew.toml` runs 51 cal runs (three corners and 16 mismatch
 samples at each), every other bench at three corners (im3 and model_mc at tt, logic and flow
-once), and each planted fault's row again. The CI job on commit 9d6d1c2, `bash .ci/run` on a clean
-clone with an empty HOME, took 369 s of wall time and 2,349 s of CPU time (user and system) on this
-machine, which offers 8 processors to the run. Earlier runs of the benches before the model and
-the logic were added took 2,397 to 3,095 s of CPU time. `make crossings JOBS=6` took 17 minutes of
-wall time.
+once), and each planted fault's row again. The CI job on commit 3ca5ccc, `bash .ci/run` on a clean
+clone with an empty HOME, took 450 s of wall time and 2,811 s of CPU time (user and system) on this
+machine, which offers 8 processors to the run. The job on commit 6474193, before bench nearest, the
+finer code sweep and their two planted faults, took 381 s and 2,394 s. By the times above, those
+account for about 230 s of the 417 s added: nearest at three corners and again for its fault
+(156 s), ac again for its fault (47 s) and the finer sweep in the filter benches (about 25 s). The
+rest was not traced. `make crossings JOBS=6`, with bench nearest among its benches, took 20 minutes
+of wall time.
 
 ## Repository
 

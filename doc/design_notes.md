@@ -310,7 +310,7 @@ cutoff carried up to 0.15 % of interpolation error against a step of 2.1 to 6.3 
 Butterworth responses that grid gives 0.055 LSB. The search now sweeps 200 points a decade from
 1 kHz to 1 MHz, which reads at most 0.0021 LSB on the analytic responses with the filter's nominal
 code at 7, 13 and 22 (tests/test_measure.py), and 0.0016 LSB at tt on the transistors. It adds
-3.5 s to each filter bench at tt.
+1 to 4 s to each filter bench at tt (README, run time).
 
 ## Code-step limit
 
@@ -349,7 +349,7 @@ Bench nearest takes the decision point on the transistors from the five trials o
 circuit's calibration. The ramp at each strobe is fitted as a + b / (15.5 + code), and the fit is
 solved for zero. The comparator's own offset is not in that figure. The filter's continuous code
 at 100 kHz comes from the same sweep as the filter benches', interpolated in 1/fc. From the
-nominal runs of `signoff run signoff/sundew.toml --only faults` (its clean run):
+nominal runs of the CI job on commit 3ca5ccc (benches nearest and model_agree):
 
 | Corner | Replica decision | Filter at 100 kHz | Residual (LSB) | Model residual (LSB) | Code, calibration and filter |
 |---|---|---|---|---|---|
