@@ -310,7 +310,7 @@ cutoff carried up to 0.15 % of interpolation error against a step of 2.1 to 6.3 
 Butterworth responses that grid gives 0.055 LSB. The search now sweeps 200 points a decade from
 1 kHz to 1 MHz, which reads at most 0.0021 LSB on the analytic responses with the filter's nominal
 code at 7, 13 and 22 (tests/test_measure.py), and 0.0016 LSB at tt on the transistors. It adds
-1 to 4 s to each filter bench at tt (README, run time).
+0.4 to 4.4 s of CPU time to each filter bench at tt (README, run time).
 
 ## Code-step limit
 
