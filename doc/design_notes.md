@@ -306,7 +306,7 @@ working tree, 2.378 %.
 The first code-step figure came from the search's own sweep of 40 points a decade and read up to
 0.051 LSB at tt (bench ac), with signs that alternated from step to step, on a filter whose cells
 add exactly one unit a code. The -3 dB point was interpolated between points 6 % apart, so each
-cutoff carried up to 0.15 % of interpolation error against a step of 2.1 to 6.3 %. On analytic
+cutoff carried an interpolation error of the order of 0.1 % against a step of 2.1 to 6.1 %. On analytic
 Butterworth responses that grid gives 0.055 LSB. The search now sweeps 200 points a decade from
 1 kHz to 1 MHz, which reads at most 0.0021 LSB on the analytic responses with the filter's nominal
 code at 7, 13 and 22 (tests/test_measure.py), and 0.0016 LSB at tt on the transistors. It adds
