@@ -20,8 +20,8 @@ from pathlib import Path
 import numpy as np
 
 from sundew.crossings import CrossingsError, load_config
-from sundew.measure import crossings as crossings_of
 from sundew.measure import MeasureError, cutoff_from_ac
+from sundew.measure import crossings as crossings_of
 from sundew.netlist import elements
 from sundew.thd_sweep import SweepError, crossing, read_csv
 
