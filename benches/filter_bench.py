@@ -17,8 +17,10 @@ from sundew.measure import (  # noqa: E402
     im3_dbc,
     integrated_noise,
     split_sweeps,
+    stopband_step_errors,
     thd_db,
     worst_code_step,
+    worst_step,
 )
 from sundew.netlist import NetlistError, require_extracted  # noqa: E402
 
@@ -32,6 +34,9 @@ DRAWN = ("opamp_core", "opamp_sense")
 # the code sweep's grid, fine enough that a code step reads within 0.05 LSB
 SWEEP = "dec 200 1k 1meg"
 CODES = 32
+# the code steps in the stopband are read at the sweep's last point, where both biquads are far
+# past their f0 at every code: at code 0 at fast_hot the cutoff is about 240 kHz
+STOPBAND_HZ = 1e6
 
 CIRCUIT = """\
 * filter with its bias and common-mode reference
@@ -204,15 +209,30 @@ def ac_response(work):
     return data[:, 0], data[:, 1]
 
 
-def sweep_cutoffs(work):
-    """Cutoff at every code of the search, from its responses on the sweep's grid."""
+def sweep_responses(work):
+    """Frequency grid and one magnitude response a code, from the search's sweep."""
     data = np.loadtxt(work / "sweep.txt", ndmin=2)
     if data.shape[1] != 2:
         raise MeasureError("the code sweep holds other than two columns")
     freq, responses = split_sweeps(data[:, 0], data[:, 1])
     if len(responses) != CODES:
         raise MeasureError(f"the code sweep holds {len(responses)} responses, not {CODES}")
+    return freq, responses
+
+
+def sweep_cutoffs(work):
+    """Cutoff at every code of the search, from its responses on the sweep's grid."""
+    freq, responses = sweep_responses(work)
     return [cutoff_from_ac(freq, magnitude) for magnitude in responses]
+
+
+def stopband_gains(work):
+    """Magnitude at STOPBAND_HZ against the sweep's first point, at every code of the search."""
+    freq, responses = sweep_responses(work)
+    index = int(np.argmin(np.abs(freq - STOPBAND_HZ)))
+    if abs(freq[index] / STOPBAND_HZ - 1) > 1e-6:
+        raise MeasureError(f"the code sweep has no point at {STOPBAND_HZ / 1e3:g} kHz")
+    return responses[:, index] / responses[:, 0]
 
 
 def refuse_schematics(bench, netlist):
@@ -246,6 +266,10 @@ def main(mode):
             print(f"note: worst code step {step_code} to {step_code + 1}, {cutoffs[step_code] / 1e3:.3f} to "
                   f"{cutoffs[step_code + 1] / 1e3:.3f} kHz, {step_error:+.4f} LSB from one unit")
             print(f"step_err_lsb = {abs(step_error):.4f}")
+            stop_code, stop_error = worst_step(stopband_step_errors(stopband_gains(work)))
+            print(f"note: worst code step in the stopband ({STOPBAND_HZ / 1e3:g} kHz) {stop_code} to "
+                  f"{stop_code + 1}, {stop_error:+.4f} LSB from one unit")
+            print(f"stop_step_err_lsb = {abs(stop_error):.4f}")
         elif mode == "noise":
             data = np.loadtxt(work / "noise.txt")
             vn = integrated_noise(data[:, 0], data[:, 1])

@@ -178,31 +178,73 @@ def integrated_noise(freq, density, f_low=1e3, f_high=100e3):
     return float(np.sqrt(total))
 
 
+def unit_step_errors(values, name="code sweep"):
+    """Each step between adjacent codes of a figure that rises linearly with code, against one
+    unit of the word, less one, in LSB.
+
+    values[k] is the figure at code k. The unit is the least-squares slope of the figure over all
+    codes, which leaves the fixed part and the parasitics in the intercept.
+    """
+    (values,) = _series(name, values)
+    if values.size < 3:
+        raise MeasureError(f"{name}: need at least three codes")
+    codes = np.arange(values.size)
+    slope = np.polyfit(codes, values, 1)[0]
+    if slope <= 0:
+        raise MeasureError(f"{name}: the figure does not rise with code")
+    return np.diff(values) / slope - 1
+
+
 def code_step_errors(cutoffs):
     """Each step of 1/fc between adjacent codes against one unit of the word, less one, in LSB.
 
     cutoffs[k] is the cutoff in Hz at code k. Every code adds one unit to every filter capacitor, so
-    1/fc rises by the same amount a code; that amount is taken as the least-squares slope of 1/fc
-    over all codes, which leaves the fixed part and the parasitics in the intercept.
+    1/fc rises by the same amount a code.
     """
     (fc,) = _series("code sweep", cutoffs)
     if fc.size < 3:
         raise MeasureError("code sweep: need at least three codes")
     if np.any(fc <= 0):
         raise MeasureError("code sweep: cutoffs must be positive")
-    inverse = 1 / fc
-    codes = np.arange(fc.size)
-    slope = np.polyfit(codes, inverse, 1)[0]
-    if slope <= 0:
-        raise MeasureError("code sweep: the cutoff does not fall with code")
-    return np.diff(inverse) / slope - 1
+    try:
+        return unit_step_errors(1 / fc)
+    except MeasureError:
+        raise MeasureError("code sweep: the cutoff does not fall with code") from None
+
+
+def stopband_step_errors(gains, order=4, least_db=40.0):
+    """Each step of |H|^(-1/order) between adjacent codes against one unit of the word, less one, in
+    LSB, at one frequency far above the cutoff.
+
+    gains[k] is the magnitude at code k against the passband's. There every biquad falls as
+    w0^2 / w^2 with w0^2 = 1 / (R2 R3 C1 C2), so |H| goes as 1 / (units + code)^order with every
+    capacitor in it, and |H|^(-1/order) rises by the same amount a code. A code whose gain is not
+    at least least_db under the passband's is not yet in the stopband, and the figure refuses it.
+    """
+    (gain,) = _series("stopband sweep", gains)
+    if gain.size < 3:
+        raise MeasureError("stopband sweep: need at least three codes")
+    if np.any(gain <= 0):
+        raise MeasureError("stopband sweep: gains must be positive")
+    shallow = np.nonzero(gain > 10 ** (-least_db / 20))[0]
+    if shallow.size:
+        raise MeasureError(f"stopband sweep: code {shallow[0]} is {-20 * np.log10(gain[shallow[0]]):.1f} dB "
+                           f"down, less than {least_db:g} dB, so not in the stopband")
+    try:
+        return unit_step_errors(gain ** (-1.0 / order), "stopband sweep")
+    except MeasureError:
+        raise MeasureError("stopband sweep: the gain does not fall with code") from None
+
+
+def worst_step(errors):
+    """Lower code of the step furthest from one unit, and that step's error in LSB."""
+    index = int(np.argmax(np.abs(errors)))
+    return index, float(errors[index])
 
 
 def worst_code_step(cutoffs):
     """Lower code of the step furthest from one unit, and that step's error in LSB."""
-    errors = code_step_errors(cutoffs)
-    index = int(np.argmax(np.abs(errors)))
-    return index, float(errors[index])
+    return worst_step(code_step_errors(cutoffs))
 
 
 def split_sweeps(freq, magnitude):

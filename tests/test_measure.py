@@ -298,6 +298,61 @@ def test_code_steps_garbled(bad):
         measure.code_step_errors(bad)
 
 
+# stopband of bench ac's code sweep: far above the cutoff |H|^(-1/4) is linear in code
+
+def stopband_gains(code_at_100k, freq=1e6, short=None):
+    """Gains against the passband at freq of analytic Butterworth responses, one a code, whose
+    cutoff is 100 kHz at code_at_100k. With short = (k, units), capacitor k of the four that
+    set the stopband (c1 and c2 of two biquads) is that many units short at odd codes."""
+    codes = np.arange(32)
+    units = codes + PARASITIC_UNITS
+    fc = 100e3 * (PARASITIC_UNITS + code_at_100k) / units
+    gains = butterworth_mag(freq, fc)
+    if short is not None:
+        capacitor, missing = short
+        each = [units.copy() for _ in range(4)]
+        each[capacitor] = units - missing * (codes % 2)
+        # the asymptote goes as 1 / (c1 c2 c1' c2'); the short scales it by the ratio of products
+        gains = gains * units ** 4 / np.prod(each, axis=0)
+    return gains
+
+
+@pytest.mark.parametrize("code_at_100k", [7, 13, 22])
+def test_stopband_steps_small_on_butterworth(code_at_100k):
+    _, error = measure.worst_step(measure.stopband_step_errors(stopband_gains(code_at_100k)))
+    assert abs(error) < 0.001
+
+
+def test_stopband_steps_exact_on_the_asymptote():
+    units = np.arange(32) + PARASITIC_UNITS
+    assert np.max(np.abs(measure.stopband_step_errors(units ** -4.0))) < 1e-12
+
+
+@pytest.mark.parametrize("capacitor", [0, 3])
+def test_stopband_steps_one_capacitor_short(capacitor):
+    errors = measure.stopband_step_errors(stopband_gains(13, short=(capacitor, 1.0)))
+    # one capacitor of four a unit short moves the fourth root of their product by a quarter unit
+    _, worst = measure.worst_step(errors)
+    assert abs(worst) == pytest.approx(0.25, rel=0.05)
+
+
+def test_stopband_steps_refuse_a_code_near_the_cutoff():
+    with pytest.raises(measure.MeasureError, match="not in the stopband"):
+        measure.stopband_step_errors(stopband_gains(22, freq=200e3))
+
+
+def test_stopband_steps_gain_rising_with_code():
+    units = np.arange(32) + PARASITIC_UNITS
+    with pytest.raises(measure.MeasureError, match="fall"):
+        measure.stopband_step_errors(units ** 4.0 * 1e-12)
+
+
+@pytest.mark.parametrize("bad", [[1e-4, 9e-5], [1e-4, np.nan, 8e-5], [1e-4, -9e-5, 8e-5], [1e-4, 0, 8e-5], []])
+def test_stopband_steps_garbled(bad):
+    with pytest.raises(measure.MeasureError):
+        measure.stopband_step_errors(bad)
+
+
 def test_split_sweeps():
     grid = np.logspace(3, 6, 31)
     freq, responses = measure.split_sweeps(np.tile(grid, 3), np.concatenate([grid * k for k in (1, 2, 3)]))
