@@ -169,8 +169,13 @@ so rows were added that catch them. No limit was eased.
      - major
      - Bench ``nearest`` calibrates the whole circuit through d_cosim and then runs the filter
        benches' own search, so the filter rows stand at calibration's code only while the two
-       agree. The model's calibration residual is a figure with a row of its own.
-     - project rows ``nearest_code`` (bench ``nearest``, three corners) and
+       agree. Since that compares integers at the nominal die, which at tt holds by 0.15 code of
+       the replica's, the calibration residual on the transistors (the replica's decision point
+       less half a code less the filter's continuous code at 100 kHz) has a row of its own, as
+       the model's has.
+     - project rows ``nearest_code`` and ``calibration_residual_transistors`` (bench
+       ``nearest``, three corners, the residual within -0.5 to +0.5 LSB: +0.070, +0.050 and
+       +0.097 LSB at tt, slow_cold and fast_hot in the CI run on 4608870) and
        ``calibration_residual`` (bench ``model_agree``); the planted fault
        ``replica_segment_short`` (92 replica segments a side in place of 93) fails
        ``nearest_code`` with code 14 against 13 at tt
@@ -179,8 +184,14 @@ so rows were added that catch them. No limit was eased.
        code that uses the branch and not at the others, every row met.
      - major
      - Bench ``ac`` takes its 32-code sweep on a grid of 200 points a decade and gives the worst
-       step of 1/fc between adjacent codes against one unit of the word.
-     - project row ``code_steps`` (bench ``ac``, three corners, at most 0.05 LSB); the planted
-       fault ``c2_switch_tied_off`` (d0 of the outp side c2 bank of the second biquad tied to
-       vss) gives 0.246 LSB at tt. A branch missing from a c1 bank moves a step by only 0.02 to
-       0.04 LSB and is not caught by this row (see the design notes).
+       step of 1/fc between adjacent codes against one unit of the word. A branch missing from a
+       c1 bank moves that step by only 0.02 to 0.04 LSB, since a larger c1 lowers f0 and raises
+       Q and the two nearly cancel at -3 dB, so the same sweep also gives the worst step of
+       \|H(1 MHz)\|^(-1/4), in which every capacitor of both biquads sets the gain.
+     - project rows ``code_steps`` and ``stopband_code_steps`` (bench ``ac``, three corners, at
+       most 0.05 LSB each, limits derived in the design notes); the planted fault
+       ``c2_switch_tied_off`` (d0 of the outp side c2 bank of the second biquad tied to vss)
+       fails ``code_steps`` with 0.246 LSB at the three corners, and the planted fault
+       ``c1_switch_tied_off`` (d0 of the c1 bank of the first biquad, capbank7, tied to vss)
+       fails ``stopband_code_steps`` with 0.259, 0.262 and 0.255 LSB at tt, slow_cold and
+       fast_hot, in the CI run on 4608870

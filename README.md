@@ -21,7 +21,7 @@ every corner. The whole IP draws under 180 uA after calibration.
 
 ## Results
 
-The figures below come from the CI run on commit 3ca5ccc, `bash .ci/run` on a clean clone, which makes
+The figures below come from the CI run on commit 4608870, `bash .ci/run` on a clean clone, which makes
 `signoff run signoff/sundew.toml` and `signoff run signoff/opamp.toml`. In every bench the three
 op-amps (both biquads and the replica) are the extraction of the drawn op-amp, and the other
 blocks are schematics with the kit's models, junction areas on every transistor and estimated wire
@@ -36,11 +36,13 @@ The corners are those of the specification's Rows section: tt (1.8 V, 27 C), slo
 | Cutoff, 16 mismatch samples | 94 to 106 kHz | 97.51 to 101.07 | 100.33 to 100.62 | 100.00 to 100.30 | cal |
 | Code found by calibration | | 13 | 7 | 22 | cal |
 | Calibration's code less the filter's nearest code | 0 codes | 0 | 0 | 0 | nearest |
+| Calibration residual on the transistors | -0.5 to 0.5 LSB | +0.070 | +0.050 | +0.097 | nearest |
 | Code frozen after reset release | at most 40 us | 26.50 | 26.50 | 26.50 | cal |
 | Supply current after calibration | at most 180 uA | 66.9 | | | cal |
 | Gain at 10 kHz | 11 to 13 dB | 12.01 | 12.01 | 12.00 | ac |
 | Attenuation at 1 MHz | at least 40 dB | 80.9 | 81.3 | 80.9 | ac |
-| Worst code step against one unit, 32 codes | at most 0.05 LSB | 0.0016 | 0.0021 | 0.0018 | ac |
+| Worst code step against one unit, 32 codes, at -3 dB | at most 0.05 LSB | 0.0016 | 0.0021 | 0.0018 | ac |
+| Worst code step against one unit, 32 codes, at 1 MHz | at most 0.05 LSB | 0.0094 | 0.0148 | 0.0076 | ac |
 | Input-referred noise, 1 to 100 kHz | at most 150 uVrms | 85.2 | 80.7 | 90.5 | noise |
 | THD, 20 kHz, 0.6 Vpp differential out | at most -55 dB | -108.1 | -109.8 | -105.8 | thd |
 | IM3, 400 and 750 kHz tones (stretch) | at most -60 dBc | -136.1 | | | im3 |
@@ -64,15 +66,20 @@ whose cutoff is nearest 100 kHz, while the specification takes the filter rows a
 calibration gives. Bench nearest ties the two together. It calibrates the whole circuit through
 d_cosim up to done, then runs the filter benches' own search, and row nearest_code fails unless
 both give the same code. The same bench reads the replica's decision point from the ramp at the
-five strobes, and the calibration residual on the transistors (decision point less half a code
-less the filter's continuous code at 100 kHz) was +0.07, +0.05 and +0.10 LSB at tt, slow_cold and
-fast_hot, against +0.12, +0.03 and +0.17 LSB on the model. Bench ac also takes its 32-code sweep on
-a grid of 200 points a decade and gives the worst step of 1/fc between adjacent codes against one
-unit, which row code_steps holds at 0.05 LSB. The design notes derive that limit from the banks'
-matching. A branch missing from a c2 bank moves a step by about 0.24 LSB, while one missing from a
-c1 bank moves it by only 0.02 to 0.04 LSB, which this row does not catch. Each filter bench, and
-nearest, stops with an error when the netlist that signoff gives it holds the op-amp's schematic
-instead of its extraction. Phase margins are the lower of codes 0 and 31, and for the replica the
+five strobes, and row calibration_residual_transistors holds the calibration residual on the
+transistors (decision point less half a code less the filter's continuous code at 100 kHz) within
+-0.5 to +0.5 LSB, as row calibration_residual holds the model's, since past that a die whose filter
+sits at its code's centre is calibrated one code off. Bench ac also takes its 32-code sweep on a
+grid of 200 points a decade and gives the worst step of 1/fc between adjacent codes against one
+unit, which row code_steps holds at 0.05 LSB. A branch missing from a c2 bank moves that step by
+about 0.24 LSB, while one missing from a c1 bank moves it by only 0.02 to 0.04 LSB, because a larger
+c1 lowers f0 and raises Q and the two nearly cancel at -3 dB. At 1 MHz, the sweep's last point,
+the gain goes as 1 / (C1 C2 C1' C2'), so the same sweep gives the worst step of |H(1 MHz)|^(-1/4),
+which row stopband_code_steps holds at 0.05 LSB: a missing branch moves it by 0.26 to 0.28 LSB in a
+c1 bank and 0.13 LSB in a c2 bank's side (bench ac at tt on copies of the project). The design
+notes derive both limits from the banks' matching. Each filter bench, and nearest, stops with an
+error when the netlist that signoff gives it holds the op-amp's schematic instead of its
+extraction. Phase margins are the lower of codes 0 and 31, and for the replica the
 lower of its reset and ramp states. The mismatch rows at slow_cold and fast_hot are the project's
 own, beside the specification's row at tt. The 97.51 kHz sample at tt is the one sample of 16 that
 rounded to code 14, and at slow_cold and fast_hot every sample kept the nominal code.
@@ -165,9 +172,12 @@ Each fault is a patch that signoff applies to a copy of the project, and each wa
 | Replica reset rising with the strobe | tests/faults/reset_on_strobe_edge.patch | row logic_bench, 44,820 failures |
 | Replica input resistors one segment short a side | tests/faults/replica_segment_short.patch | row nearest_code, code 14 against 13 at tt and 23 against 22 at fast_hot |
 | d0 gate of one c2 bank side tied to vss | tests/faults/c2_switch_tied_off.patch | row code_steps, 0.246 LSB at the three corners |
+| d0 gate of the first biquad's c1 bank tied to vss | tests/faults/c1_switch_tied_off.patch | row stopband_code_steps, 0.259, 0.262 and 0.255 LSB at tt, slow_cold and fast_hot |
 
 Bits crossed in a c1 bank move the cutoff too little for model_agree (2.8 % for d4 and d3), since a
-larger c1 lowers f0 but raises Q and the two nearly cancel at the -3 dB point.
+larger c1 lowers f0 but raises Q and the two nearly cancel at the -3 dB point. Rows code_steps and
+stopband_code_steps see them: with d4 and d3 crossed at the first biquad's c1 bank, bench ac at tt
+on a copy of the project read 0.316 and 4.24 LSB.
 
 ## Op-amp layout
 
@@ -321,14 +331,15 @@ side by side on an otherwise idle machine, and model_agree with the filter bench
 
 A whole `signoff run signoff/sundew.toml` runs 51 cal runs (three corners and 16 mismatch
 samples at each), every other bench at three corners (im3 and model_mc at tt, logic and flow
-once), and each planted fault's row again. The CI job on commit 3ca5ccc, `bash .ci/run` on a clean
-clone with an empty HOME, took 450 s of wall time and 2,811 s of CPU time (user and system) on this
-machine, which offers 8 processors to the run. The job on commit 6474193, before bench nearest, the
-finer code sweep and their two planted faults, took 381 s and 2,394 s. By the times above, those
-account for about 230 s of the 417 s added: nearest at three corners and again for its fault
-(156 s), ac again for its fault (47 s) and the finer sweep in the filter benches (about 25 s). The
-rest was not traced. `make crossings JOBS=6`, with bench nearest among its benches, took 20 minutes
-of wall time.
+once), and each planted fault's row again. The CI job on commit 4608870, `bash .ci/run` on a clean
+clone with an empty HOME, timed by `/usr/bin/time`, took 398 s of wall time and 2,464 s of CPU time
+(user 2,351 s and system 113 s) on this machine, which offers 8 processors to the run. Against the
+job before it, on commit ec1aaf1, that job added the two rows on bench nearest's residual and on
+the code steps in the stopband, which read figures that benches nearest and ac already made, and
+the planted fault c1_switch_tied_off, which runs ac again at three corners (about 47 s by the times
+above). The job on ec1aaf1 took 424 s and 2,558 s, and the one on 3ca5ccc, with the same benches,
+450 s and 2,811 s, so the CPU time of one job spreads by about 250 s on this machine and the
+added fault is inside that spread. `make crossings JOBS=6` took 15 minutes of wall time.
 
 ## Repository
 

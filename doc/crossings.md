@@ -58,7 +58,9 @@ verdict other than met is in bold.
 | gain_10k | 12.013 dB, met | 11.998 dB, met | 12 dB, met | 12.014 dB, met | 11.997 dB, met | 12.007 dB, met | 12.007 dB, met |
 | attenuation_1m | 81.87 dB, met | 80.95 dB, met | 80.64 dB, met | 81.03 dB, met | 80.83 dB, met | 80.92 dB, met | 80.86 dB, met |
 | code_steps | 0.0016 LSB, met | 0.0018 LSB, met | 0.0019 LSB, met | 0.002 LSB, met | 0.0021 LSB, met | 0.0014 LSB, met | 0.0018 LSB, met |
+| stopband_code_steps | 0.025 LSB, met | 0.01 LSB, met | 0.0073 LSB, met | 0.0187 LSB, met | 0.009 LSB, met | 0.0121 LSB, met | 0.0077 LSB, met |
 | nearest_code | 0 codes, met | 0 codes, met | 0 codes, met | 0 codes, met | 0 codes, met | 0 codes, met | 0 codes, met |
+| calibration_residual_transistors | 0.102 LSB, met | 0.11 LSB, met | 0.03 LSB, met | 0.088 LSB, met | 0.078 LSB, met | 0.083 LSB, met | 0.068 LSB, met |
 | pm_bq1_dm | 96.87 deg, met | 98.68 deg, met | 99.24 deg, met | 85.01 deg, met | 101.69 deg, met | 100.92 deg, met | 96.63 deg, met |
 | pm_bq1_cm | 84.07 deg, met | 72.97 deg, met | 74.93 deg, met | 85.46 deg, met | 74.34 deg, met | 80.43 deg, met | 79.82 deg, met |
 | pm_bq2_dm | 83.9 deg, met | 72.65 deg, met | 76 deg, met | 83.78 deg, met | 75.08 deg, met | 80.76 deg, met | 80.76 deg, met |
@@ -90,6 +92,7 @@ verdict other than met is in bold.
 | gain_10k_db | 12.013 | 11.998 | 12 | 12.014 | 11.997 | 12.007 | 12.007 |
 | atten_1m_db | 81.87 | 80.95 | 80.64 | 81.03 | 80.83 | 80.92 | 80.86 |
 | step_err_lsb | 0.0016 | 0.0018 | 0.0019 | 0.002 | 0.0021 | 0.0014 | 0.0018 |
+| stop_step_err_lsb | 0.025 | 0.01 | 0.0073 | 0.0187 | 0.009 | 0.0121 | 0.0077 |
 | code | 6 | 22 | 24 | 4 | 27 | 13 | 13 |
 
 ## Bench nearest

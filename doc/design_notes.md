@@ -290,6 +290,9 @@ c1 lowers f0 but raises Q, and the two nearly cancel at the -3 dB point, so mode
 not catch a slip in a c1 bank. A c2 bank moves f0 and Q the same way. The planted fault (d4 and d3
 crossed at the outp side c2 bank of the second biquad) raises the figure to 6.94 % at tt, 7.11 % at
 slow_cold and 6.74 % at fast_hot.
+Rows code_steps and stopband_code_steps, added since, do see a c1 bank's bits crossed: with d4
+and d3 crossed at the c1 bank of the first biquad, bench ac at tt on a copy of the project read a
+worst step of 0.316 LSB at -3 dB and 4.24 LSB at 1 MHz.
 
 ## Model calibration: the compiled logic's path lowered
 
@@ -332,8 +335,64 @@ bend of 1/fc with code (under 0.001 LSB, from a quadratic fit at tt) add up to 0
 limit of 0.05 LSB leaves a factor of 2.8 over that sum and sits a factor of 4.7 under the
 0.237 LSB of the least sensitive c2 branch. A wrong c1 branch moves a step by 0.021 to 0.038 LSB,
 under the limit, because a larger c1 lowers f0 and raises Q and the two nearly cancel at the
--3 dB point. This row does not catch a c1 branch, and a limit tight enough to do so would leave
-less than 0.003 LSB over the sum above.
+-3 dB point, and a limit tight enough to catch it would leave less than 0.003 LSB over the sum
+above. The c1 branches are caught in the stopband instead (next note).
+
+## Code steps in the stopband
+
+Far above the cutoff each multiple-feedback biquad falls as w0² / w², with w0² = 1 / (R2 R3 C1 C2),
+so the filter's gain at 1 MHz goes as 1 / (C1 C2 C1' C2') and |H(1 MHz)|^(-1/4) is the geometric
+mean of the four capacitors, each 16 + code units with its parasitics. Row stopband_code_steps
+holds the worst step of that figure between adjacent codes against one unit at 0.05 LSB, with the
+unit taken as for row code_steps, the least-squares slope over the 32 codes. Bench ac reads it from
+its code sweep, whose last point is 1 MHz, so no simulation is added. At 1 MHz both biquads are far
+past their f0 at every code: code 0 at fast_hot, the highest cutoff (233.9 kHz), is 52.9 dB under
+the passband there (bench ac at fast_hot in the CI run on 4608870). The figure refuses a code that
+is less than 40 dB down; there an ideal Butterworth response's figure is within 1.3e-5 of its
+asymptote, (1 + x^8)^(1/8) against x, with x the frequency over the cutoff. Nearer the cutoff the
+figure fails: at 199.5 kHz, the point of the same sweep nearest 200 kHz, code 0 at fast_hot is
+only 0.6 dB down and the worst step reads 0.58 LSB on the design.
+
+Every capacitor enters with a weight of a quarter, and a c2 bank's side with an eighth, since the
+differential gain takes the mean of the two sides. Tying off the d0 branch of one bank (bench ac
+at tt on copies of the project) gave these sensitivities, in LSB a unit, at -3 dB (row code_steps)
+and at 1 MHz:
+
+| Branch tied off | At -3 dB | At 1 MHz |
+|---|---|---|
+| c1 bank of the first biquad (capbank7) | 0.021 | 0.259 |
+| c1 bank of the second biquad (capbank14) | 0.038 | 0.279 |
+| c2 bank of the first biquad, one side (capbank2) | 0.237 | 0.126 |
+| c2 bank of the second biquad, one side (capbank2) | 0.246 | 0.134 |
+
+With the sigmas of the carry from 15 to 16 of the previous note (0.0027 units in capbank7, 0.0019
+in capbank14 and 0.0051 in each side of a c2 bank), the step's sigma at 1 MHz is
+sqrt((0.259 · 0.0027)² + (0.279 · 0.0019)² + 2 · (0.126 · 0.0051)² + 2 · (0.134 · 0.0051)²)
+= 0.0016 LSB, and six sigma is 0.0095 LSB. The figure reads one point of the sweep, so it has no
+grid error; on analytic Butterworth responses with the nominal code at 7, 13 and 22 it reads under
+1e-5 LSB (tests/test_measure.py).
+
+The design itself, without mismatch, reads 0.0094, 0.0148 and 0.0076 LSB at tt, slow_cold and
+fast_hot (CI run on 4608870) and 0.0073 to 0.025 LSB at the seven crossings (`make crossings` on
+the same sources, doc/crossings.md), always worst at the carry from 15 to 16. The bend sits at the
+carries and grows about as the square of the branch that closes: at ss, 1.62 V and 85 C the steps
+15 to 16, 7 to 8 and 3 to 4 stand -0.027, -0.006 and -0.001 LSB off the trend of their
+neighbours, as if a branch of n units were n (1 - 1.6e-4 n) units in this figure. It is largest
+with high passives at 1.62 V (0.025 at ss and 85 C, 0.019 at ff and 85 C, 0.015 at slow_cold) and
+least at 1.98 V (0.0073 to 0.0077). Row code_steps, in which a c2 branch weighs twice what it
+weighs here, reads +0.0016 LSB at the same carry at ss, 1.62 V and 85 C, so the bend is not in the
+c2 banks. With the switches of both c1 banks four times wider it read 0.027 LSB there, and without
+the c1 banks' bottom-plate wire estimates 0.025 LSB (bench ac at that crossing, on copies of the
+project), so the switches' resistance and those loads are not what sets it. Its cause was not
+traced further. The banks' second switch a branch, which comes with their layout, changes every
+open branch, and this row judges the result.
+
+Six sigma of matching and the worst bend at the crossings, 0.025 LSB, add up to 0.035 LSB. The
+limit of 0.05 LSB leaves a factor of 1.4 over that sum, less than row code_steps' 2.8, and sits a
+factor of 2.5 under the 0.126 LSB of the least sensitive branch, so together the two rows catch a
+branch missing from any bank. A limit under 0.035 LSB would leave no room for mismatch at the
+crossing of ss, 1.62 V and 85 C, one over 0.126 LSB would leave a c2 bank's side to row code_steps
+alone, and one over 0.259 LSB would miss a c1 branch.
 
 ## Calibration's code against the filter's nearest code
 
@@ -364,3 +423,12 @@ corners. The filter's code at 100 kHz lies 0.22 code from its rounding boundary 
 slow_cold and 0.43 at fast_hot, so row nearest_code holds at tt by 0.15 code of the replica's.
 At the seven crossings (`make crossings`, doc/crossings.md) calibration found the filter's nearest
 code in every case, with residuals of +0.03 to +0.11 LSB.
+
+Row nearest_code compares integers at the nominal die, so a change that moves the replica's
+decision towards the rounding boundary passes it until the decision crosses. Row
+calibration_residual_transistors holds the residual on the transistors within -0.5 to +0.5 LSB at
+the three corners, the limit of the model's row calibration_residual and for the same reason: past
+it, a die whose filter sits at its code's centre is calibrated one code off. The figure is read
+from the replica's ramp, so the comparator's own trip point is not in it. In the CI run on 4608870
+the residual was +0.070, +0.050 and +0.097 LSB at tt, slow_cold and fast_hot, and at the seven
+crossings +0.03 to +0.11 LSB as above.
