@@ -35,7 +35,7 @@ DRAWN = ("opamp_core", "opamp_sense")
 SWEEP = "dec 200 1k 1meg"
 CODES = 32
 # the code steps in the stopband are read at the sweep's last point, where both biquads are far
-# past their f0 at every code: at code 0 at fast_hot the cutoff is about 240 kHz
+# past their f0 at every code: at code 0 at fast_hot the cutoff is about 234 kHz
 STOPBAND_HZ = 1e6
 
 CIRCUIT = """\
@@ -220,15 +220,18 @@ def sweep_responses(work):
     return freq, responses
 
 
-def sweep_cutoffs(work):
+def cutoffs_of(freq, responses):
     """Cutoff at every code of the search, from its responses on the sweep's grid."""
-    freq, responses = sweep_responses(work)
     return [cutoff_from_ac(freq, magnitude) for magnitude in responses]
 
 
-def stopband_gains(work):
+def sweep_cutoffs(work):
+    """Cutoff at every code of the search, read from its sweep."""
+    return cutoffs_of(*sweep_responses(work))
+
+
+def stopband_gains(freq, responses):
     """Magnitude at STOPBAND_HZ against the sweep's first point, at every code of the search."""
-    freq, responses = sweep_responses(work)
     index = int(np.argmin(np.abs(freq - STOPBAND_HZ)))
     if abs(freq[index] / STOPBAND_HZ - 1) > 1e-6:
         raise MeasureError(f"the code sweep has no point at {STOPBAND_HZ / 1e3:g} kHz")
@@ -261,12 +264,13 @@ def main(mode):
             print(f"fc_khz = {fc / 1e3:.3f}")
             print(f"gain_10k_db = {gain_10k:.3f}")
             print(f"atten_1m_db = {gain_10k - gain_1m:.2f}")
-            cutoffs = sweep_cutoffs(work)
+            sweep_freq, responses = sweep_responses(work)
+            cutoffs = cutoffs_of(sweep_freq, responses)
             step_code, step_error = worst_code_step(cutoffs)
             print(f"note: worst code step {step_code} to {step_code + 1}, {cutoffs[step_code] / 1e3:.3f} to "
                   f"{cutoffs[step_code + 1] / 1e3:.3f} kHz, {step_error:+.4f} LSB from one unit")
             print(f"step_err_lsb = {abs(step_error):.4f}")
-            stop_code, stop_error = worst_step(stopband_step_errors(stopband_gains(work)))
+            stop_code, stop_error = worst_step(stopband_step_errors(stopband_gains(sweep_freq, responses)))
             print(f"note: worst code step in the stopband ({STOPBAND_HZ / 1e3:g} kHz) {stop_code} to "
                   f"{stop_code + 1}, {stop_error:+.4f} LSB from one unit")
             print(f"stop_step_err_lsb = {abs(stop_error):.4f}")

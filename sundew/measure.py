@@ -178,12 +178,13 @@ def integrated_noise(freq, density, f_low=1e3, f_high=100e3):
     return float(np.sqrt(total))
 
 
-def unit_step_errors(values, name="code sweep"):
+def unit_step_errors(values, name="code sweep", trend="the figure does not rise with code"):
     """Each step between adjacent codes of a figure that rises linearly with code, against one
     unit of the word, less one, in LSB.
 
     values[k] is the figure at code k. The unit is the least-squares slope of the figure over all
-    codes, which leaves the fixed part and the parasitics in the intercept.
+    codes, which leaves the fixed part and the parasitics in the intercept. `trend` is the error's
+    text when the slope is not positive.
     """
     (values,) = _series(name, values)
     if values.size < 3:
@@ -191,7 +192,7 @@ def unit_step_errors(values, name="code sweep"):
     codes = np.arange(values.size)
     slope = np.polyfit(codes, values, 1)[0]
     if slope <= 0:
-        raise MeasureError(f"{name}: the figure does not rise with code")
+        raise MeasureError(f"{name}: {trend}")
     return np.diff(values) / slope - 1
 
 
@@ -202,14 +203,9 @@ def code_step_errors(cutoffs):
     1/fc rises by the same amount a code.
     """
     (fc,) = _series("code sweep", cutoffs)
-    if fc.size < 3:
-        raise MeasureError("code sweep: need at least three codes")
     if np.any(fc <= 0):
         raise MeasureError("code sweep: cutoffs must be positive")
-    try:
-        return unit_step_errors(1 / fc)
-    except MeasureError:
-        raise MeasureError("code sweep: the cutoff does not fall with code") from None
+    return unit_step_errors(1 / fc, "code sweep", "the cutoff does not fall with code")
 
 
 def stopband_step_errors(gains, order=4, least_db=40.0):
@@ -222,18 +218,13 @@ def stopband_step_errors(gains, order=4, least_db=40.0):
     at least least_db under the passband's is not yet in the stopband, and the figure refuses it.
     """
     (gain,) = _series("stopband sweep", gains)
-    if gain.size < 3:
-        raise MeasureError("stopband sweep: need at least three codes")
     if np.any(gain <= 0):
         raise MeasureError("stopband sweep: gains must be positive")
     shallow = np.nonzero(gain > 10 ** (-least_db / 20))[0]
     if shallow.size:
         raise MeasureError(f"stopband sweep: code {shallow[0]} is {-20 * np.log10(gain[shallow[0]]):.1f} dB "
                            f"down, less than {least_db:g} dB, so not in the stopband")
-    try:
-        return unit_step_errors(gain ** (-1.0 / order), "stopband sweep")
-    except MeasureError:
-        raise MeasureError("stopband sweep: the gain does not fall with code") from None
+    return unit_step_errors(gain ** (-1.0 / order), "stopband sweep", "the gain does not fall with code")
 
 
 def worst_step(errors):
@@ -243,7 +234,7 @@ def worst_step(errors):
 
 
 def worst_code_step(cutoffs):
-    """Lower code of the step furthest from one unit, and that step's error in LSB."""
+    """worst_step of the code steps of 1/fc, from the cutoff at every code."""
     return worst_step(code_step_errors(cutoffs))
 
 
