@@ -24,23 +24,25 @@ $(BUILD)/model/sundew.osdi: model/sundew.va
 	mkdir -p $(@D)
 	$(OPENVAF) --target_cpu generic -o $@ $<
 
-# op-amp layout, drawn by script; quick, so always redrawn
+# layouts, one script a drawn block (layout/); quick, so always redrawn
 PYTHON_EXE ?= python3
+LAYOUTS := opamp
 GDS := $(BUILD)/gds/opamp_core.gds $(BUILD)/gds/opamp_sense.gds
+DRAWN := opamp_core opamp_sense
 
 gds:
-	$(PYTHON_EXE) sundew/opamp_layout.py $(BUILD)/gds
+	for block in $(LAYOUTS); do $(PYTHON_EXE) layout/$$block.py $(BUILD)/gds || exit 1; done
 
 # Magic's extraction, each finger and unit cell an instance, then parallel devices merged so
 # that the whole-circuit runs carry a third of the instances
 extract: gds
 	signoff extract signoff/opamp.toml opamp_core opamp_sense
-	for cell in opamp_core opamp_sense; do \
+	for cell in $(DRAWN); do \
 		python3 -m sundew.parallel $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
 	done
 
-doc/opamp_layout.png: gds sundew/layout_plot.py
-	$(PYTHON_EXE) sundew/layout_plot.py $@ $(GDS)
+doc/opamp_layout.png: gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $@ $(GDS)
 
 # the logic's self-checking bench and reset test, and the stock OpenROAD flow, as signoff runs them
 logic:

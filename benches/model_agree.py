@@ -7,8 +7,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from filter_bench import CIRCUIT  # noqa: E402
-from sundew.model_fit import Corner, FitError, cpu_seconds, describe, fit, run_ngspice  # noqa: E402
-from sundew.model_sim import (  # noqa: E402
+from model.fit import Corner, FitError, cpu_seconds, describe, fit, run_ngspice  # noqa: E402
+from model.sim import (  # noqa: E402
     SWEEP,
     TARGET_HZ,
     code_at_target,

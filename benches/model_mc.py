@@ -7,8 +7,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sundew.model_fit import Corner, FitError, cpu_seconds, describe, fit  # noqa: E402
-from sundew.model_sim import TARGET_HZ, calibrate, draw_cutoffs  # noqa: E402
+from model.fit import Corner, FitError, cpu_seconds, describe, fit  # noqa: E402
+from model.sim import TARGET_HZ, calibrate, draw_cutoffs  # noqa: E402
 
 SEED = 130013
 DRAWS = 500

@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from filter_bench import TARGET_HZ, chosen, refuse_schematics, run_ngspice, search_deck, sweep_cutoffs  # noqa: E402
 from sundew.measure import MeasureError, crossings, decision_code  # noqa: E402
-from sundew.model_fit import FitError, cpu_seconds  # noqa: E402
-from sundew.model_sim import code_at_target  # noqa: E402
+from model.fit import FitError, cpu_seconds  # noqa: E402
+from model.sim import code_at_target  # noqa: E402
 
 # done rises 26.5 us after the release at 30 us; no step and no second reset in the run
 READ_S = 59.5e-6

@@ -117,7 +117,7 @@ before that work began.
      - major
      - Each draw's calibration is a short ngspice process of its own, and its cutoff comes from an
        ac run of the model at the code found, in a deck without d_cosim.
-     - stretch row ``model_mc`` (bench ``model_mc``, ``sundew/model_sim.py``), which stops when a
+     - stretch row ``model_mc`` (bench ``model_mc``, ``model/sim.py``), which stops when a
        calibration does not reach done or a code bit sits between the logic levels; its CPU time
        is in the README
    * - L2

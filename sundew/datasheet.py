@@ -763,7 +763,7 @@ def device_content(bodies, top, stop=("opamp",)):
 
 
 def area_lines(opamp_root, cells_folder="cells"):
-    from sundew.opamp_layout import HEAD, MIM_PITCH
+    from layout.primitives import HEAD, MIM_PITCH
 
     areas, verdict = read_opamp_area(opamp_root)
     texts = [path.read_text() for path in sorted(Path(cells_folder).glob("*.spice"))]

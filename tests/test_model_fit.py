@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from sundew import model_fit, model_sim
-from sundew.model_fit import FitError
+from model import fit as model_fit, sim as model_sim
+from model.fit import FitError
 
 
 def test_line_fit():

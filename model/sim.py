@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from sundew.measure import MeasureError, cutoff_from_ac
-from sundew.model_fit import FitError, echoed, level_crossing, run_ngspice
+from model.fit import FitError, echoed, level_crossing, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET_HZ = 100e3

@@ -118,7 +118,7 @@ model/sundew.spice wires the model blocks as the cells wire the transistors, and
 same RTL through d_cosim.
 
 Benches model_agree and model_mc fit the model at their own corner before they use it, from block
-simulations through signoff's netlist (sundew/model_fit.py). The op-amp's A0, GBW and input
+simulations through signoff's netlist (model/fit.py). The op-amp's A0, GBW and input
 capacitance come from its extraction in place, the unit segment and unit cell with the banks'
 parasitics from ac admittance of the kit's devices, and the replica's time constant from the
 replica cell. The comparator's offset sigma (trip points of 24 comparators) and the replica
@@ -181,7 +181,7 @@ on a copy of the project read 0.316 and 4.24 LSB.
 
 ## Op-amp layout
 
-The op-amp is drawn by one klayout.db script, sundew/opamp_layout.py, as its two leaf cells:
+The op-amp is drawn by one klayout.db script, layout/opamp.py, as its two leaf cells:
 opamp_core (amplifier and common-mode amplifier) and opamp_sense (sense resistors and bypass
 capacitors). `make gds` writes build/gds/opamp_core.gds and build/gds/opamp_sense.gds, and
 `make doc/opamp_layout.png` draws both cells from them (core on the left).

@@ -171,7 +171,7 @@ LVS failed and the op-amp bench found no crossover at slow_cold. The strap now o
 The first junction table from the layout script left the gate edges out of the perimeters, so pd
 and ps were about half of what Magic extracts. Magic gives each source or drain strip its whole
 perimeter, gate edges included, shared among the fingers beside it. The script now counts them the
-same way (`sundew/opamp_layout.py --junctions` prints the table), and the schematic carries them.
+same way (`layout/opamp.py --junctions` prints the table), and the schematic carries them.
 
 ## Whole-circuit runs slowed by the extraction
 
@@ -235,7 +235,7 @@ change.
 
 Benches `model_agree` and `model_mc` fit the Verilog-A model (model/sundew.va, wired as the cells
 in model/sundew.spice) at their own corner before they use it, from these block simulations
-(sundew/model_fit.py):
+(model/fit.py):
 
 | Parameter | Block simulation |
 |---|---|
