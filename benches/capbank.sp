@@ -15,13 +15,25 @@ rbit3 bit3 d3 1k
 rbit2 bit2 d2 1k
 rbit1 bit1 d1 1k
 rbit0 bit0 d0 1k
+* complements for the hold switches
+enot4 not4 0 vdd bit4 1
+enot3 not3 0 vdd bit3 1
+enot2 not2 0 vdd bit2 1
+enot1 not1 0 vdd bit1 1
+enot0 not0 0 vdd bit0 1
+rnot4 not4 n4 1k
+rnot3 not3 n3 1k
+rnot2 not2 n2 1k
+rnot1 not1 n1 1k
+rnot0 not0 n0 1k
 
-* banks, sw held at vcm through an ammeter
-xc2 top sw2 d4 d3 d2 d1 d0 vdd 0 capbank2
+* banks, sw held at vcm through an ammeter, open c2 plates held at vcm's level
+vhold hold 0 0.6
+xc2 top sw2 d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 hold 0 capbank2
 vsense2 sw2 cm 0
-xc7 top sw7 d4 d3 d2 d1 d0 0 capbank7
+xc7 top sw7 d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 0 capbank7
 vsense7 sw7 cm 0
-xc14 top sw14 d4 d3 d2 d1 d0 0 capbank14
+xc14 top sw14 d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 0 capbank14
 vsense14 sw14 cm 0
 xcrep top swrep d4 d3 d2 d1 d0 vdd 0 capbank_rep
 vsenserep swrep cm 0

@@ -51,8 +51,9 @@ vref_src vref_src 0 1.2
 rref vref_src vref 100
 iib 0 ibias 2u
 rib ibias 0 100meg
-xbias ibias vdd ib_f1 ib_f2 ib_rep ib_cmp vdd 0 bias
+xbias ibias vdd ib_f1 ib_f2 ib_rep ib_cmp ib_hold vdd 0 bias
 xref vref 0 vcm rinp rinn thp thn 0 refdiv
+xhold vcm hold ib_hold hold vdd 0 holdbuf
 
 .include {root}/benches/code_word.inc
 
@@ -65,7 +66,7 @@ ecm vcm_copy 0 vcm 0 1
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
-xf inp inn outp outn vcm ib_f1 ib_f2 d4 d3 d2 d1 d0 vdd 0 filter
+xf inp inn outp outn vcm hold ib_f1 ib_f2 d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vdd 0 filter
 cloadp outp 0 2p
 cloadn outn 0 2p
 """

@@ -1,4 +1,4 @@
-startup: output common modes after a supply ramp, from outputs held at a rail and from a slow ramp
+startup: output common modes, vcm and the hold node after a supply ramp, from outputs held at a rail and from a slow ramp
 .include cells/sundew.spice
 .include cells/filter.spice
 .include cells/biquad1.spice
@@ -40,7 +40,7 @@ brail rail 0 v = {hold_high} * v(vsup)
 
 .control
 set wr_singlescale
-save v(xdut.xfilt.midp) v(xdut.xfilt.midn) v(outp) v(outn) v(xdut.rep_outp) v(xdut.rep_outn) v(vcm) v(vsup)
+save v(xdut.xfilt.midp) v(xdut.xfilt.midn) v(outp) v(outn) v(xdut.rep_outp) v(xdut.rep_outn) v(vcm) v(xdut.hold) v(vsup)
 foreach case 1 2 3
   if $case = 2
     alterparam hold_high = 0
@@ -60,7 +60,9 @@ foreach case 1 2 3
   let e12 = (e1 + e2 + abs(e1 - e2)) / 2
   let err = (e12 + e3 + abs(e12 - e3)) / 2
   let supply = v(vsup)
-  wrdata startup_{$case}.txt supply err
+  let vcm_level = v(vcm)
+  let hold_level = v(xdut.hold)
+  wrdata startup_{$case}.txt supply err vcm_level hold_level
 end
 .endc
 .end

@@ -31,12 +31,20 @@ def main():
             print(f"note: no record for {name}")
             return 0
         data = np.loadtxt(path)
-        settle = settle_time(data[:, 0], data[:, 1], data[:, 2])
-        if settle is None:
-            print(f"note: {name}: an output common mode never settled within 10 mV of vcm")
-            return 0
-        print(f"note: {name}: settled {settle * 1e6:.2f} us after the supply reached 90 %")
-        worst = settle if worst is None else max(worst, settle)
+        t, supply = data[:, 0], data[:, 1]
+        # the output common modes against vcm, and vcm and the hold node against their own final
+        # values, since the open c2 plates could move vcm and the outputs with it; in the slow ramp
+        # vref, and with it vcm, is still rising when the supply reaches 90 %
+        errors = {"output common modes": data[:, 2],
+                  "vcm": np.abs(data[:, 3] - data[-1, 3]),
+                  "hold node": np.abs(data[:, 4] - data[-1, 4])}
+        for what, error in errors.items():
+            settle = settle_time(t, supply, error)
+            if settle is None:
+                print(f"note: {name}: {what} never settled within 10 mV")
+                return 0
+            print(f"note: {name}: {what} settled {settle * 1e6:.2f} us after the supply reached 90 %")
+            worst = settle if worst is None else max(worst, settle)
     print(f"settle_us = {worst * 1e6:.3f}")
     return 0
 

@@ -1,11 +1,11 @@
-.subckt biquad1 inp inn outp outn vcm ib d4 d3 d2 d1 d0 vdd vss
+.subckt biquad1 inp inn outp outn vcm hold ib d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vdd vss
 xop vp vm outp outn vcm ib vdd vss opamp
-xnet inp inn outp outn vp vm d4 d3 d2 d1 d0 vdd vss biquad1_net
+xnet inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss biquad1_net
 .ends biquad1
 
 * passive network of the first biquad, apart from its op-amp so that a loop probe can
 * be placed between them
-.subckt biquad1_net inp inn outp outn vp vm d4 d3 d2 d1 d0 vdd vss
+.subckt biquad1_net inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss
 
 * two unit segments in series
 .subckt pair a b vss
@@ -52,11 +52,11 @@ xr3p xp vm vss pair
 xr3n xn vp vss pair
 
 * c2 from each output to its virtual ground, 2 cells a unit
-xc2p outp vm d4 d3 d2 d1 d0 vdd vss capbank2
-xc2n outn vp d4 d3 d2 d1 d0 vdd vss capbank2
+xc2p outp vm d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 hold vss capbank2
+xc2n outn vp d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 hold vss capbank2
 
 * c1/2 across the inner nodes, 7 cells a unit: c1 = 7 c2 for q = 0.54
-xc1 xp xn d4 d3 d2 d1 d0 vss capbank7
+xc1 xp xn d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss capbank7
 
 cwire_xp xp vss 20f $ estimate
 cwire_xn xn vss 20f $ estimate

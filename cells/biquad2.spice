@@ -1,11 +1,11 @@
-.subckt biquad2 inp inn outp outn vcm ib d4 d3 d2 d1 d0 vdd vss
+.subckt biquad2 inp inn outp outn vcm hold ib d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vdd vss
 xop vp vm outp outn vcm ib vdd vss opamp
-xnet inp inn outp outn vp vm d4 d3 d2 d1 d0 vdd vss biquad2_net
+xnet inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss biquad2_net
 .ends biquad2
 
 * passive network of the second biquad, apart from its op-amp so that a loop probe can
 * be placed between them
-.subckt biquad2_net inp inn outp outn vp vm d4 d3 d2 d1 d0 vdd vss
+.subckt biquad2_net inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss
 
 * two unit segments in series
 .subckt pair a b vss
@@ -34,11 +34,11 @@ xr3n1 xn r3n1 vss pair
 xr3n2 r3n1 vp vss pair
 
 * c2 from each output to its virtual ground, 2 cells a unit
-xc2p outp vm d4 d3 d2 d1 d0 vdd vss capbank2
-xc2n outn vp d4 d3 d2 d1 d0 vdd vss capbank2
+xc2p outp vm d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 hold vss capbank2
+xc2n outn vp d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 hold vss capbank2
 
 * c1/2 across the inner nodes, 14 cells a unit: c1 = 14 c2 for q = 1.31
-xc1 xp xn d4 d3 d2 d1 d0 vss capbank14
+xc1 xp xn d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss capbank14
 
 cwire_xp xp vss 20f $ estimate
 cwire_xn xn vss 20f $ estimate

@@ -1,4 +1,4 @@
-.subckt drivers c4 c3 c2 c1 c0 rst_in clk_in en_in d4 d3 d2 d1 d0 rst clk en vdd vss
+.subckt drivers c4 c3 c2 c1 c0 rst_in clk_in en_in d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 rst clk en vdd vss
 
 * code bits
 * each bit runs to eight capacitor banks
@@ -15,6 +15,20 @@ cwire_d3 d3 vss 40f
 cwire_d2 d2 vss 40f
 cwire_d1 d1 vss 40f
 cwire_d0 d0 vss 40f
+
+* complements for the banks' hold switches, which carry the same gate load
+* an inverter is one stage to the buffer's two, so n falls before d rises; when the bit falls n
+* rises first, but the two gates cross near vdd/2, below the switches' threshold over vcm
+xn4 c4 vss vss vdd vdd n4 sky130_fd_sc_hd__inv_4
+xn3 c3 vss vss vdd vdd n3 sky130_fd_sc_hd__inv_4
+xn2 c2 vss vss vdd vdd n2 sky130_fd_sc_hd__inv_4
+xn1 c1 vss vss vdd vdd n1 sky130_fd_sc_hd__inv_4
+xn0 c0 vss vss vdd vdd n0 sky130_fd_sc_hd__inv_4
+cwire_n4 n4 vss 40f
+cwire_n3 n3 vss 40f
+cwire_n2 n2 vss 40f
+cwire_n1 n1 vss 40f
+cwire_n0 n0 vss 40f
 
 * replica reset, comparator clock, calibration enable
 xrst rst_in vss vss vdd vdd rst sky130_fd_sc_hd__buf_2

@@ -1,14 +1,15 @@
 .subckt sundew inp inn outp outn vcm ibias vref cal_en rep_rst cmp_clk cmp_q c4 c3 c2 c1 c0 vdd vss
 
 * logic output stage
-xdrv c4 c3 c2 c1 c0 rep_rst cmp_clk cal_en d4 d3 d2 d1 d0 rst clk en vdd vss drivers
+xdrv c4 c3 c2 c1 c0 rep_rst cmp_clk cal_en d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 rst clk en vdd vss drivers
 
 * bias and references
-xbias ibias en ib_f1 ib_f2 ib_rep ib_cmp vdd vss bias
+xbias ibias en ib_f1 ib_f2 ib_rep ib_cmp ib_hold vdd vss bias
 xref vref en vcm rinp rinn thp thn vss refdiv
+xhold vcm hold ib_hold hold vdd vss holdbuf
 
 * signal path
-xfilt inp inn outp outn vcm ib_f1 ib_f2 d4 d3 d2 d1 d0 vdd vss filter
+xfilt inp inn outp outn vcm hold ib_f1 ib_f2 d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vdd vss filter
 
 * tuning loop
 xrep rinp rinn thp thn rep_outp rep_outn vcm ib_rep rst d4 d3 d2 d1 d0 vdd vss replica

@@ -14,6 +14,10 @@ DRAWN = ("opamp_core", "opamp_sense")
 
 # cells a unit and the fixed units of each bank
 BANKS = {"capbank2": (2, 16), "capbank7": (7, 16), "capbank14": (14, 16), "capbank_rep": (2, 15.5)}
+# each bank's ports after its code bits: the c2 banks hold open plates at hold, the c1 banks
+# short them to their top plate, and the replica's pulls them to vdd
+BANK_PORTS = {"capbank2": "n4 n3 n2 n1 n0 hold", "capbank7": "n4 n3 n2 n1 n0", "capbank14": "n4 n3 n2 n1 n0",
+              "capbank_rep": "vdd"}
 BANK_CODES = (0, 1, 2, 4, 8, 16, 31)
 REPLICA_CODES = (0, 31)
 REPLICA_SEGMENTS = 93
@@ -199,6 +203,7 @@ BANK_DECK = """\
 vsup vdd 0 {{vdd}}
 vtop top 0 dc 0.6 ac 1
 vsw sw 0 dc 0.6 ac 0
+vhold hold 0 dc 0.6
 .include {root}/benches/code_word.inc
 {banks}
 .control
@@ -372,9 +377,8 @@ def fit_banks(corner):
     """Top-to-switch, top and switch capacitance of each bank, each a line in its closed cells."""
     banks, top, sw = [], [], []
     for name in BANKS:
-        supply = " vdd" if name in ("capbank2", "capbank_rep") else ""
         banks.append(f"vt_{name} top t_{name} 0\nvs_{name} sw s_{name} 0\n"
-                     f"x_{name} t_{name} s_{name} d4 d3 d2 d1 d0{supply} 0 {name}")
+                     f"x_{name} t_{name} s_{name} d4 d3 d2 d1 d0 {BANK_PORTS[name]} 0 {name}")
         top.append(f'  let ts = -imag(i(vs_{name})) / w\n  let total = imag(i(vt_{name})) / w\n'
                    f'  echo "{name}_$code ts $&ts top $&total"')
         sw.append(f'  let total = imag(i(vs_{name})) / w\n  echo "{name}_$code sw $&total"')
