@@ -123,7 +123,15 @@ alterparam freq1 = {freq}
 reset
 tran 50n 300u
 let vout = v(outp) - v(outn)
-wrdata thd.txt vout
+* the lowest and highest of the nodes that the banks' switches and junctions sit on: the virtual
+* grounds and inner nodes of both biquads, and the hold node
+let low = v(hold)
+let high = v(hold)
+foreach node xf.x1.vm xf.x1.vp xf.x1.xnet.xp xf.x1.xnet.xn xf.x2.vm xf.x2.vp xf.x2.xnet.xp xf.x2.xnet.xn
+  let low = (low + v($node) - abs(low - v($node))) / 2
+  let high = (high + v($node) + abs(high - v($node))) / 2
+end
+wrdata thd.txt vout low high
 """,
     "im3": """\
 alterparam amp1 = {amp}
@@ -285,6 +293,9 @@ def main(mode):
             levels = ", ".join(f"hd{k} {20 * np.log10(max(ratios[k], 1e-15)):.1f}" for k in (2, 3, 5))
             print(f"note: harmonics against the tone (dB): {levels}")
             print(f"thd_db = {thd_db(data[:, 0], data[:, 1], THD_TONE_HZ, cycles=4):.2f}")
+            # an nfet switch or junction of a bank conducts where its node leaves this range
+            print(f"switch_node_min_v = {data[:, 2].min():.4f}")
+            print(f"switch_node_max_v = {data[:, 3].max():.4f}")
         elif mode == "im3":
             data = np.loadtxt(work / "im3.txt")
             f1, f2 = IM3_TONES_HZ

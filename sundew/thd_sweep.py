@@ -19,7 +19,8 @@ CORNER = "tt"
 TONE_HZ = 20e3
 SWING_VPP = 0.6
 CYCLES = 4
-COLUMNS = ("tone_db", "swing_vpp", "thd_db", "hd2_db", "hd3_db", "hd5_db", "code", "cpu_s")
+# node_min_v and node_max_v: the range of the nodes under the banks' switches and junctions
+COLUMNS = ("tone_db", "swing_vpp", "thd_db", "hd2_db", "hd3_db", "hd5_db", "code", "node_min_v", "node_max_v", "cpu_s")
 
 
 class SweepError(ValueError):
@@ -72,8 +73,8 @@ def read_level(folder, level):
         data = np.loadtxt(record, ndmin=2)
     except ValueError as error:
         raise SweepError(f"{record} is not a table of numbers: {error}") from None
-    if data.shape[1] < 2:
-        raise SweepError(f"{record} has no output column")
+    if data.shape[1] != 4:
+        raise SweepError(f"{record} holds {data.shape[1]} columns, not time, output and the node range")
     t, vout = data[:, 0], data[:, 1]
     try:
         ratios = harmonic_ratios(t, vout, TONE_HZ, CYCLES)
@@ -91,6 +92,8 @@ def read_level(folder, level):
         "hd3_db": 20 * np.log10(max(ratios[3], 1e-15)),
         "hd5_db": 20 * np.log10(max(ratios[5], 1e-15)),
         "code": int(round(float(code[-1]))),
+        "node_min_v": float(data[:, 2].min()),
+        "node_max_v": float(data[:, 3].max()),
         "cpu_s": float((folder / "cpu_s.txt").read_text().strip()),
     }
 
@@ -120,7 +123,8 @@ def collect(out, csv_path, levels):
         lines.append(",".join([
             f"{point['tone_db']:.1f}", f"{point['swing_vpp']:.4f}", f"{point['thd_db']:.2f}",
             f"{point['hd2_db']:.1f}", f"{point['hd3_db']:.1f}", f"{point['hd5_db']:.1f}",
-            str(point["code"]), f"{point['cpu_s']:.1f}",
+            str(point["code"]), f"{point['node_min_v']:.4f}", f"{point['node_max_v']:.4f}",
+            f"{point['cpu_s']:.1f}",
         ]))
     Path(csv_path).write_text("\n".join(lines) + "\n")
     if found:
