@@ -1,14 +1,14 @@
 .subckt drivers c4 c3 c2 c1 c0 rst_in clk_in en_in d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 rst clk en vdd vss
 
-* code bits
-* each bit runs to eight capacitor banks
+* code bits, each from its non-overlapping generator below
+* each bit runs to eight capacitor banks and its complement to the filter's six
 * d4 carries about 0.45 pF of switch gates (264 um at l = 0.15) and d0 a sixteenth of it, so
 * buf_4 keeps every bit's edge under 5 ns at slow_cold
-x4 c4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_4
-x3 c3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_4
-x2 c2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_4
-x1 c1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_4
-x0 c0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_4
+x4 dp4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_4
+x3 dp3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_4
+x2 dp2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_4
+x1 dp1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_4
+x0 dp0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_4
 * wire to the banks only; the buffers bring their own junctions
 cwire_d4 d4 vss 40f
 cwire_d3 d3 vss 40f
@@ -17,13 +17,29 @@ cwire_d1 d1 vss 40f
 cwire_d0 d0 vss 40f
 
 * complements for the banks' hold switches, which carry the same gate load
-* an inverter is one stage to the buffer's two, so n falls before d rises; when the bit falls n
-* rises first, but the two gates cross near vdd/2, below the switches' threshold over vcm
-xn4 c4 vss vss vdd vdd n4 sky130_fd_sc_hd__inv_4
-xn3 c3 vss vss vdd vdd n3 sky130_fd_sc_hd__inv_4
-xn2 c2 vss vss vdd vdd n2 sky130_fd_sc_hd__inv_4
-xn1 c1 vss vss vdd vdd n1 sky130_fd_sc_hd__inv_4
-xn0 c0 vss vss vdd vdd n0 sky130_fd_sc_hd__inv_4
+* A branch's two switches must never conduct together: in a c1 bank they would short the
+* inner nodes. Each bit's pair is a non-overlapping generator: d's nor waits for n to fall and
+* n's for d, each fed back from the buffered output, so one rises only after the other is down.
+xcb4 c4 vss vss vdd vdd cb4 sky130_fd_sc_hd__inv_1
+xcb3 c3 vss vss vdd vdd cb3 sky130_fd_sc_hd__inv_1
+xcb2 c2 vss vss vdd vdd cb2 sky130_fd_sc_hd__inv_1
+xcb1 c1 vss vss vdd vdd cb1 sky130_fd_sc_hd__inv_1
+xcb0 c0 vss vss vdd vdd cb0 sky130_fd_sc_hd__inv_1
+xdp4 cb4 n4 vss vss vdd vdd dp4 sky130_fd_sc_hd__nor2_1
+xdp3 cb3 n3 vss vss vdd vdd dp3 sky130_fd_sc_hd__nor2_1
+xdp2 cb2 n2 vss vss vdd vdd dp2 sky130_fd_sc_hd__nor2_1
+xdp1 cb1 n1 vss vss vdd vdd dp1 sky130_fd_sc_hd__nor2_1
+xdp0 cb0 n0 vss vss vdd vdd dp0 sky130_fd_sc_hd__nor2_1
+xnp4 c4 d4 vss vss vdd vdd np4 sky130_fd_sc_hd__nor2_1
+xnp3 c3 d3 vss vss vdd vdd np3 sky130_fd_sc_hd__nor2_1
+xnp2 c2 d2 vss vss vdd vdd np2 sky130_fd_sc_hd__nor2_1
+xnp1 c1 d1 vss vss vdd vdd np1 sky130_fd_sc_hd__nor2_1
+xnp0 c0 d0 vss vss vdd vdd np0 sky130_fd_sc_hd__nor2_1
+xn4 np4 vss vss vdd vdd n4 sky130_fd_sc_hd__buf_4
+xn3 np3 vss vss vdd vdd n3 sky130_fd_sc_hd__buf_4
+xn2 np2 vss vss vdd vdd n2 sky130_fd_sc_hd__buf_4
+xn1 np1 vss vss vdd vdd n1 sky130_fd_sc_hd__buf_4
+xn0 np0 vss vss vdd vdd n0 sky130_fd_sc_hd__buf_4
 cwire_n4 n4 vss 40f
 cwire_n3 n3 vss 40f
 cwire_n2 n2 vss 40f

@@ -1,0 +1,48 @@
+code_edges: both switches of a branch at a code step, through the drivers into every bank's gates
+
+.include cells/drivers.spice
+
+vsup vdd 0 {vdd}
+* the banks' channels sit at vcm: top plates, switch nodes and the hold node at 0.6 V
+vchannel channel 0 0.6
+
+* the logic's word steps 15 to 16 at 1 us and back at 2 us, with the d_cosim bridge's 0.3 ns edges
+vc4 c4 0 pwl 0 0 1u 0 1.0003u {vdd} 2u {vdd} 2.0003u 0
+vc3 c3 0 pwl 0 {vdd} 1u {vdd} 1.0003u 0 2u 0 2.0003u {vdd}
+vc2 c2 0 pwl 0 {vdd} 1u {vdd} 1.0003u 0 2u 0 2.0003u {vdd}
+vc1 c1 0 pwl 0 {vdd} 1u {vdd} 1.0003u 0 2u 0 2.0003u {vdd}
+vc0 c0 0 pwl 0 {vdd} 1u {vdd} 1.0003u 0 2u 0 2.0003u {vdd}
+vlow low 0 0
+xdrv c4 c3 c2 c1 c0 low low low d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 rst clk en vdd 0 drivers
+
+* every bank on the bus: four c2 banks, the two c1 banks and the replica's two
+xc2a channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 channel 0 capbank2
+xc2b channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 channel 0 capbank2
+xc2c channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 channel 0 capbank2
+xc2d channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 channel 0 capbank2
+xc7 channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 0 capbank7
+xc14 channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 0 capbank14
+xrepa channel channel d4 d3 d2 d1 d0 vdd 0 capbank_rep
+xrepb channel channel d4 d3 d2 d1 d0 vdd 0 capbank_rep
+
+.control
+tran 20p 3u 0.9u
+* the highest gate voltage that both switches of one branch see at once, above the channel;
+* under 0 V neither conducts while the other does
+let shared = -1
+foreach bit 4 3 2 1 0
+  let both = (v(d$bit) + v(n$bit) - abs(v(d$bit) - v(n$bit))) / 2 - 0.6
+  let worst = vecmax(both)
+  echo "note: bit $bit: both gates at once at most $&worst V above the channel"
+  let shared = (shared + worst + abs(shared - worst)) / 2
+end
+let half = v(vdd)[0] / 2
+meas tran delay_d4 trig v(c4) val=$&half rise=1 targ v(d4) val=$&half rise=1
+meas tran delay_n4 trig v(c4) val=$&half rise=1 targ v(n4) val=$&half fall=1
+let delay_d4_ns = delay_d4 * 1e9
+let delay_n4_ns = delay_n4 * 1e9
+echo "shared_gate_v = $&shared"
+echo "delay_d4_ns = $&delay_d4_ns"
+echo "delay_n4_ns = $&delay_n4_ns"
+.endc
+.end
