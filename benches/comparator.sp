@@ -23,8 +23,28 @@ xdut inp inn clk ib q vdd vss comparator
 * flop input of the logic
 cload_flop q 0 5f
 
+* trip point: a second comparator, on its own supply, whose input difference an integrator moves
+* against every decision by a step that halves each 1 us clock period (4 mV first, 10 decisions,
+* last step 8 uV), through the same 1 kOhm sources, so that its kickback is in the figure
+vtrip_supply vdd_trip 0 {vdd}
+vtrip_clock trip_clock_source 0 pulse(0 {vdd} 1u 0.2n 0.2n 0.5u 1u)
+rtrip_clock trip_clock_source trip_clk 100
+itrip trip_ib 0 pwl(0 2u 11.2u 2u 11.21u 0)
+btrip_rate trip_rate 0 v = u(time-1u)*exp(-(time-1u)/1.4427u)
+ctrip trial 0 1n
+* holds the trial at zero in the operating point
+rtrip trial 0 1g
+btrip 0 trial i = -5.545e-6*v(trip_rate)*(2*v(trip_q)/v(vdd_trip)-1)
+btrip_inp trip_inp_source 0 v = 0.6 + v(trial)/2
+btrip_inn trip_inn_source 0 v = 0.6 - v(trial)/2
+rtrip_inp trip_inp_source trip_inp 1k
+rtrip_inn trip_inn_source trip_inn 1k
+xtrip trip_inp trip_inn trip_clk trip_ib trip_q vdd_trip vss comparator
+ctrip_flop trip_q 0 5f
+
 .control
-tran 0.2n 20u
+* steps of 1 ns at most: 3.5 s a corner with the trip search, decision times within 0.5 ns of 0.2 ns steps
+tran 0.2n 20u 0 1n
 
 * decision time, clk at half supply to q at half supply
 let clock_level = v(clk)/v(vdd)
@@ -46,6 +66,8 @@ let kick_dm = abs(v(inp)-v(inn)-v(inp_source)+v(inn_source))
 let kick_cm = abs(v(inp)+v(inn)-v(inp_source)-v(inn_source))/2
 meas tran kick_dm_max max kick_dm from=1.9u to=3.9u
 meas tran kick_cm_max max kick_cm from=1.9u to=3.9u
+* trial difference just before the eleventh edge, after ten decisions
+meas tran trip_v find v(trial) at=10.99u
 
 let t_dec_ns = max(t_rise, t_fall)*1e9
 let t_dec_100uv_ns = max(t_rise_small, t_fall_small)*1e9
@@ -58,6 +80,7 @@ let idd_off_ua = -idd_off_avg*1e6
 let kickback_mv = kick_dm_max*1e3
 let kickback_cm_mv = kick_cm_max*1e3
 * pelgrom estimate of the lvt pair alone (10.9 mV um a device, w=100 l=4 as in the cell)
+let trip_mv = trip_v*1e3
 let sigma_vos_mv_est = 10.9*sqrt(2)/sqrt(100*4)
 
 echo "t_dec_ns = $&t_dec_ns"
@@ -70,6 +93,7 @@ echo "idd_ua = $&idd_ua"
 echo "idd_off_ua = $&idd_off_ua"
 echo "kickback_mv = $&kickback_mv"
 echo "kickback_cm_mv = $&kickback_cm_mv"
+echo "trip_mv = $&trip_mv"
 echo "sigma_vos_mv_est = $&sigma_vos_mv_est"
 .endc
 .end
