@@ -26,7 +26,7 @@ $(BUILD)/model/sundew.osdi: model/sundew.va
 
 # layouts, one script a drawn block (layout/); quick, so always redrawn
 PYTHON_EXE ?= python3
-LAYOUTS := opamp
+LAYOUTS := opamp comparator
 GDS := $(BUILD)/gds/opamp_core.gds $(BUILD)/gds/opamp_sense.gds
 DRAWN := opamp_core opamp_sense
 

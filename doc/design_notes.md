@@ -30,7 +30,49 @@ a large part of the 0.7 V ramp. The tail now runs continuously from the bias tre
 the latch is released and reset by weak nfets on the inner nodes. A fast reset of the winning node
 still kicked the inputs by over 150 mV, so the reset devices are 0.42/1 um. The comparator keeps
 the StrongARM's pfet pair and regenerative nfet latch, and is cut off with the replica after
-calibration through its bias input.
+calibration through its bias input. A tail clocked at its gate with a slow edge was tried later
+("Comparator: a StrongARM tail with a shaped edge").
+
+## Comparator: a StrongARM tail with a shaped edge
+
+The specification names a StrongARM comparator, so the tail was tried clocked again, at its gate:
+while clk is low a pfet holds the gate at vdd, and while it is high a weak nfet (0.42 by 1 um)
+joins it to the bias line, whose 2 uA diode lets it down in about 100 ns. The pair and the tail
+turn on slowly, and the kick stays that of the latch and its weak reset. Schematic, tt, bench
+comparator through its 1 kOhm sources, 16 mismatch draws (seeds 1 to 16) of each cell:
+
+| Cell | Kickback (dm) | Trip sigma | Trip mean | Decision at 0.1 mV | Supply |
+|---|---|---|---|---|---|
+| continuous tail | 15.5 mV | 0.76 mV | +0.16 mV | 24 ns | 12.0 uA |
+| clocked tail gate | 15.3 mV | 0.82 mV | -0.11 mV | 139 ns | 6.4 uA |
+
+A fast reset (1 by 0.15 um) kicked 163 mV common-mode with the clocked tail as well. On the
+bench the two cells are alike, but in the whole circuit (signoff sim of signoff/sundew.toml, cal
+and nearest at tt, schematic) the clocked tail calibrated to code 15 and 94.49 kHz against the
+nearest code 13 (code error 2), where the continuous tail gives code 13 and 100.91 kHz. The
+slow turn-on delays the decision by over 100 ns, while the replica's outputs still move, so the
+cell keeps the continuous tail. The 1 kOhm sources do not show this: they hold still.
+
+## Comparator layout: risers over one inner node
+
+The first extracted comparator never decided for inp at 1 mV. The clock's met3 risers crossed one
+inner node's tracks only (clk to inner_m 1.38 fF against 0.17 fF), and the clock edge kicked that
+side. With the clock, clock_bar, ib and tail-gate risers outside the rows the trip point was
++0.92 mV; the first pair row put inner_m beside the tail's track, which moves by 0.6 V at the
+edge (12.2 against 10.8 fF). The second pair row now takes the two sides' tracks in the other
+order, and the trip point at tt is +0.67 mV on the extraction (signoff sim of
+signoff/comparator.toml at tt). The rest is in the lower rows (vdd 5.45 against 4.59 fF, clock_bar
+0.96 against 0.64 fF to inner_p and inner_m); its 0.1 mV decisions go the offset's way.
+
+## Comparator trip-point limit
+
+At tt one code moves the replica's outputs at the strobe by 12.3 mV, so the residual row's
+±0.5 LSB is ±6.15 mV there. The residuals measured without the comparator are +0.070, +0.050 and
++0.097 LSB at tt, slow_cold and fast_hot, which leaves 0.40 LSB (4.96 mV at tt); a systematic trip
+point of +7 mV would move a die one code with every row still met. The row trip_point allows
+±1.0 mV, 0.081 LSB at tt, 16 % of the half-LSB, and leaves the other 84 % to the residual and to
+the random offset (3 sigma of 0.8 mV is 0.20 LSB). The sigma over 16 samples is printed beside it
+(trip_point_sigma, stretch).
 
 ## Threshold switches nearly open at slow_cold
 
