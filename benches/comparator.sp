@@ -46,7 +46,12 @@ ctrip_flop trip_q 0 5f
 * steps of 1 ns at most: 3.5 s a corner with the trip search, decision times within 0.5 ns of 0.2 ns steps
 tran 0.2n 20u 0 1n
 
-* decision time, clk at half supply to q at half supply
+* decision time, clk at half supply to q at half supply; a decision that goes the offset's way
+* finds no edge and keeps 1 s, which reads as 1e9 ns
+let t_rise = 1
+let t_fall = 1
+let t_rise_small = 1
+let t_fall_small = 1
 let clock_level = v(clk)/v(vdd)
 let q_level = v(q)/v(vdd)
 meas tran t_rise trig clock_level val=0.5 rise=2 targ q_level val=0.5 rise=1 td=1.9u

@@ -57,12 +57,15 @@ cell keeps the continuous tail. The 1 kOhm sources do not show this: they hold s
 
 The first extracted comparator never decided for inp at 1 mV. The clock's met3 risers crossed one
 inner node's tracks only (clk to inner_m 1.38 fF against 0.17 fF), and the clock edge kicked that
-side. With the clock, clock_bar, ib and tail-gate risers outside the rows the trip point was
+side. With the clock, clock_bar, ib and tail-gate risers outside the rows (the tail then clocked) the trip point was
 +0.92 mV; the first pair row put inner_m beside the tail's track, which moves by 0.6 V at the
 edge (12.2 against 10.8 fF). The second pair row now takes the two sides' tracks in the other
-order, and the trip point at tt is +0.67 mV on the extraction (signoff sim of
-signoff/comparator.toml at tt). The rest is in the lower rows (vdd 5.45 against 4.59 fF, clock_bar
-0.96 against 0.64 fF to inner_p and inner_m); its 0.1 mV decisions go the offset's way.
+order. With the continuous tail the extracted trip point is +0.66, +0.55 and +0.81 mV at tt,
+slow_cold and fast_hot, and its sigma over 16 samples at tt 0.39 mV (signoff run of
+signoff/comparator.toml on 6b7868e with the bench's decision times made safe). The rest is in the
+lower rows (vdd 5.45 against 4.59 fF, clock_bar 0.96 against 0.64 fF to inner_p and inner_m). The
+0.1 mV decisions of the bench go the offset's way and print a decision time of 1e9 ns, which marks
+no edge.
 
 ## Comparator trip-point limit
 
