@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from sundew.measure import (  # noqa: E402
     MeasureError,
+    butterworth_deviation,
     cutoff_from_ac,
     harmonic_ratios,
     im3_dbc,
@@ -33,6 +34,9 @@ IM3_TONE_PEAK = 0.1
 DRAWN = ("opamp_core", "opamp_sense")
 # the code sweep's grid, fine enough that a code step reads within 0.05 LSB
 SWEEP = "dec 200 1k 1meg"
+# the final sweep at the chosen code: 200 points a decade read the passband's deviation from the
+# ideal Butterworth within 0.002 dB, where 40 left 0.01 dB of interpolation error at the cutoff
+FINAL_SWEEP = "dec 200 1k 10meg"
 CODES = 32
 # the code steps in the stopband are read at the sweep's last point, where both biquads are far
 # past their f0 at every code: at code 0 at fast_hot the cutoff is about 234 kHz
@@ -101,7 +105,7 @@ op
 let cm1 = (v(xf.midp) + v(xf.midn)) / 2 - v(vcm)
 let cm2 = (v(outp) + v(outn)) / 2 - v(vcm)
 echo "cm check $&cm1 $&cm2"
-ac dec 40 1k 10meg
+ac {final_sweep}
 let h = v(outp) - v(outn)
 let hmag = abs(h)
 wrdata ac.txt hmag
@@ -155,7 +159,7 @@ def tone_scale():
 
 def search_deck(title, header, netlist, after=""):
     """The filter's deck: the search for the code nearest 100 kHz, then `after` at that code."""
-    control = SEARCH.format(target=TARGET_HZ, codes=CODES, sweep=SWEEP) + after
+    control = SEARCH.format(target=TARGET_HZ, codes=CODES, sweep=SWEEP, final_sweep=FINAL_SWEEP) + after
     return (
         f"{title}\n"
         f".include {header}\n.include {netlist}\n"
@@ -265,6 +269,10 @@ def main(mode):
             print(f"fc_khz = {fc / 1e3:.3f}")
             print(f"gain_10k_db = {gain_10k:.3f}")
             print(f"atten_1m_db = {gain_10k - gain_1m:.2f}")
+            deviation, deviation_at, _ = butterworth_deviation(freq, mag)
+            print(f"note: passband deviation from the ideal Butterworth at {fc / 1e3:.3f} kHz peaks at "
+                  f"{deviation_at / 1e3:.1f} kHz, {deviation:+.4f} dB")
+            print(f"bw_dev_db = {abs(deviation):.4f}")
             sweep_freq, responses = sweep_responses(work)
             cutoffs = cutoffs_of(sweep_freq, responses)
             step_code, step_error = worst_code_step(cutoffs)

@@ -1,4 +1,4 @@
-"""Measurements on simulated waveforms and spectra: cutoff, THD, IM3 and integrated noise."""
+"""Measurements on simulated waveforms and spectra: cutoff, passband shape, THD, IM3 and integrated noise."""
 
 import numpy as np
 
@@ -70,6 +70,26 @@ def cutoff_from_ac(freq, magnitude):
         raise MeasureError("frequencies must be positive and rise")
     ratio = np.abs(magnitude) / abs(magnitude[0])
     return _first_crossing(freq, ratio, 10 ** (-3.0103 / 20), "ac response")
+
+
+def butterworth_deviation(freq, magnitude, order=4):
+    """Largest passband deviation in dB of a magnitude response from the ideal Butterworth lowpass
+    1 / sqrt(1 + (f/fc)^(2 order)) at the response's own -3 dB cutoff fc, taken against its first
+    point, over the points from the first up to fc.
+
+    Returns (deviation, frequency, fc): the deviation of largest size with its sign (positive where
+    the response stands above the ideal), the frequency of that point and the cutoff, in Hz.
+    """
+    freq, magnitude = _series("ac response", freq, magnitude)
+    if order < 1:
+        raise MeasureError("butterworth deviation: order must be at least one")
+    fc = cutoff_from_ac(freq, magnitude)
+    passband = freq <= fc
+    ratio_db = 20 * np.log10(np.abs(magnitude[passband]) / abs(magnitude[0]))
+    ideal_db = -10 * np.log10(1 + (freq[passband] / fc) ** (2 * order))
+    deviation = ratio_db - ideal_db
+    index = int(np.argmax(np.abs(deviation)))
+    return float(deviation[index]), float(freq[passband][index]), fc
 
 
 def _first_crossing(freq, ratio, level, name):

@@ -99,6 +99,63 @@ def test_ac_cutoff_reversed_frequencies():
         measure.cutoff_from_ac(f[::-1], butterworth_mag(f, 1e5)[::-1])
 
 
+# 200 points a decade, as bench ac's final sweep: the cutoff's interpolation then reads an ideal
+# response within 0.002 dB
+BW_GRID = np.logspace(3, 7, 801)
+
+
+def two_stage_mag(f, f0, q1, q2):
+    """Two biquads at one f0; Butterworth for q1 = 0.5412 and q2 = 1.3066."""
+    s = 1j * f / f0
+    return np.abs(1 / ((1 + s / q1 + s * s) * (1 + s / q2 + s * s)))
+
+
+@pytest.mark.parametrize("fc", [94e3, 100e3, 106e3])
+def test_butterworth_deviation_zero_on_ideal(fc):
+    deviation, _, found = measure.butterworth_deviation(BW_GRID, 4 * butterworth_mag(BW_GRID, fc))
+    assert deviation == pytest.approx(0, abs=2e-3)
+    assert found == pytest.approx(fc, rel=1e-3)
+
+
+def test_butterworth_deviation_known_peak():
+    # a bump of 0.2 dB at 50 kHz, gaussian in log frequency, on an ideal response
+    bump = 0.2 * np.exp(-0.5 * (np.log10(BW_GRID / 50e3) / 0.05) ** 2)
+    magnitude = butterworth_mag(BW_GRID, 100e3) * 10 ** (bump / 20)
+    deviation, at, _ = measure.butterworth_deviation(BW_GRID, magnitude)
+    assert deviation == pytest.approx(0.2, abs=2e-3)
+    assert at == pytest.approx(50e3, rel=0.02)
+
+
+def test_butterworth_deviation_dip_keeps_its_sign():
+    bump = -0.15 * np.exp(-0.5 * (np.log10(BW_GRID / 60e3) / 0.05) ** 2)
+    magnitude = butterworth_mag(BW_GRID, 100e3) * 10 ** (bump / 20)
+    deviation, _, _ = measure.butterworth_deviation(BW_GRID, magnitude)
+    assert deviation == pytest.approx(-0.15, abs=2e-3)
+
+
+def test_butterworth_deviation_of_high_q_stages():
+    exact = measure.butterworth_deviation(BW_GRID, two_stage_mag(BW_GRID, 1e5, 0.5412, 1.3066))[0]
+    peaked = measure.butterworth_deviation(BW_GRID, two_stage_mag(BW_GRID, 1e5, 0.58, 1.39))[0]
+    assert abs(exact) < 2e-3
+    assert peaked > 0.3
+
+
+@pytest.mark.parametrize("freq, magnitude", [
+    ([1e3], [1.0]),
+    ([1e3, 1e4, 1e5, 1e6], [1.0, 1.0, np.nan, 0.01]),
+    ([1e3, 1e5, 1e4, 1e6], [1.0, 0.5, 0.9, 0.01]),
+    ([1e3, 1e4, 1e5], [1.0, 1.0]),
+])
+def test_butterworth_deviation_garbled(freq, magnitude):
+    with pytest.raises(measure.MeasureError):
+        measure.butterworth_deviation(freq, magnitude)
+
+
+def test_butterworth_deviation_no_cutoff():
+    with pytest.raises(measure.MeasureError, match="crossing"):
+        measure.butterworth_deviation(BW_GRID, 1 / butterworth_mag(BW_GRID, 1e5))
+
+
 def tone(t, parts):
     return sum(a * np.sin(2 * np.pi * f * t + phase) for f, a, phase in parts)
 
