@@ -7,11 +7,19 @@ xnet inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss biquad1_net
 * be placed between them
 .subckt biquad1_net inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss
 
-* two unit segments in series
+* two segments in series, of r1 and r2 and of r3
+* The lengths predistort the network against the op-amp (64 dB, 8.4 MHz), which raises q and
+* lowers f0, and the banks' bottom plates on the inner nodes, which raise q (doc/design_notes.md):
+* r3/r2 = 0.0660 against 0.0833 sets q 5 % under the counts' 0.539 alone, r2 r3 sets f0 6 % over,
+* and r1, r2 share one length for r2/r1 = 4.
 .subckt pair a b vss
-xa a m vss sky130_fd_pr__res_high_po w=0.35 l=54
-xb m b vss sky130_fd_pr__res_high_po w=0.35 l=54
+xa a m vss sky130_fd_pr__res_high_po w=0.35 l=57.35
+xb m b vss sky130_fd_pr__res_high_po w=0.35 l=57.35
 .ends pair
+.subckt pair3 a b vss
+xa a m vss sky130_fd_pr__res_high_po w=0.35 l=45.4
+xb m b vss sky130_fd_pr__res_high_po w=0.35 l=45.4
+.ends pair3
 
 * r1, 6 segments: gain r2/r1 = 4
 xr1p1 inp r1p1 vss pair
@@ -47,15 +55,15 @@ xr2n10 r2n9 r2n10 vss pair
 xr2n11 r2n10 r2n11 vss pair
 xr2n12 r2n11 xn vss pair
 
-* r3, 2 segments
-xr3p xp vm vss pair
-xr3n xn vp vss pair
+* r3, 2 short segments
+xr3p xp vm vss pair3
+xr3n xn vp vss pair3
 
 * c2 from each output to its virtual ground, 2 cells a unit
 xc2p outp vm d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 hold vss capbank2
 xc2n outn vp d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 hold vss capbank2
 
-* c1/2 across the inner nodes, 7 cells a unit: c1 = 7 c2 for q = 0.54
+* c1/2 across the inner nodes, 7 cells a unit: c1 = 7 c2, q = 0.54 with the r3 above
 xc1 xp xn d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss capbank7
 
 cwire_xp xp vss 20f $ estimate

@@ -7,11 +7,19 @@ xnet inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss biquad2_net
 * be placed between them
 .subckt biquad2_net inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss
 
-* two unit segments in series
+* two segments in series, of r1 and r2 and of r3
+* The lengths predistort the network against the op-amp (64 dB, 8.4 MHz), which raises q and
+* lowers f0, and the banks' bottom plates on the inner nodes, which raise q (doc/design_notes.md):
+* r3/r2 = 0.903 against 0.667 sets q 3 % under the counts' 1.309 alone, r2 r3 sets f0 2 % over,
+* and r1, r2 share one length for r2/r1 = 1.
 .subckt pair a b vss
-xa a m vss sky130_fd_pr__res_high_po w=0.35 l=54
-xb m b vss sky130_fd_pr__res_high_po w=0.35 l=54
+xa a m vss sky130_fd_pr__res_high_po w=0.35 l=45.4
+xb m b vss sky130_fd_pr__res_high_po w=0.35 l=45.4
 .ends pair
+.subckt pair3 a b vss
+xa a m vss sky130_fd_pr__res_high_po w=0.35 l=61.5
+xb m b vss sky130_fd_pr__res_high_po w=0.35 l=61.5
+.ends pair3
 
 * r1 and r2, 6 segments each: unity gain
 xr1p1 inp r1p1 vss pair
@@ -27,17 +35,17 @@ xr2n1 outn r2n1 vss pair
 xr2n2 r2n1 r2n2 vss pair
 xr2n3 r2n2 xn vss pair
 
-* r3, 4 segments
-xr3p1 xp r3p1 vss pair
-xr3p2 r3p1 vm vss pair
-xr3n1 xn r3n1 vss pair
-xr3n2 r3n1 vp vss pair
+* r3, 4 long segments
+xr3p1 xp r3p1 vss pair3
+xr3p2 r3p1 vm vss pair3
+xr3n1 xn r3n1 vss pair3
+xr3n2 r3n1 vp vss pair3
 
 * c2 from each output to its virtual ground, 2 cells a unit
 xc2p outp vm d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 hold vss capbank2
 xc2n outn vp d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 hold vss capbank2
 
-* c1/2 across the inner nodes, 14 cells a unit: c1 = 14 c2 for q = 1.31
+* c1/2 across the inner nodes, 14 cells a unit: c1 = 14 c2, q = 1.31 with the r3 above
 xc1 xp xn d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss capbank14
 
 cwire_xp xp vss 20f $ estimate
