@@ -43,10 +43,11 @@ module sundew_biquad(inp, inn, outp, outn, vp, vm, d4, d3, d2, d1, d0);
     electrical inp, inn, outp, outn, vp, vm, d4, d3, d2, d1, d0;
     electrical xp, xn;
 
-    // segments of r1, r2, r3 and cells a unit of c1/2 and c2
-    parameter integer n1 = 6 from [1:inf);
-    parameter integer n2 = 24 from [1:inf);
-    parameter integer n3 = 2 from [1:inf);
+    // r1, r2, r3 in unit segments (w = 0.35, l = 54 um), each segment counted by its resistance
+    // against the unit's, and cells a unit of c1/2 and c2
+    parameter real n1 = 6 from (0:inf);
+    parameter real n2 = 24 from (0:inf);
+    parameter real n3 = 2 from (0:inf);
     parameter integer k1 = 7 from [1:inf);
     parameter integer k2 = 2 from [1:inf);
 
