@@ -45,6 +45,7 @@ CHARACTERISTICS = (
     ("Attenuation at 1 MHz", "ac", "atten_1m_db", "dB", 1),
     ("Worst code step against one unit, at -3 dB", "ac", "step_err_lsb", "LSB", 4),
     ("Worst code step against one unit, in the stopband at 1 MHz", "ac", "stop_step_err_lsb", "LSB", 4),
+    ("Passband deviation from the ideal Butterworth at the measured cutoff", "ac", "bw_dev_db", "dB", 3),
     ("Input-referred noise, 1 to 100 kHz", "noise", "vn_in_uvrms", "uVrms", 1),
     ("THD, 20 kHz, 0.6 Vpp differential out", "thd", "thd_db", "dB", 1),
     ("IM3, 400 and 750 kHz tones, input-referred", "im3", "im3_dbc", "dBc", 1),

@@ -109,7 +109,8 @@ distortion and model plots.
 model/sundew.va is a Verilog-A model of the filter and the replica, compiled by OpenVAF
 (`make model`) and loaded through signoff's `[spice] osdi`. Its op-amp has one pole with A0, GBW,
 input capacitance and input offset, and holds its output common mode at vcm. Each biquad is the
-multiple-feedback network with the cells' resistor segment counts and capacitor cell counts, the
+multiple-feedback network with the cells' resistors in unit segments (each segment counted by its
+resistance against the 54 um unit's) and capacitor cell counts, the
 code, the banks' switch and bottom-plate parasitics, and the thermal noise of every resistor. The
 replica integrates on 15.5 + D units and stores its op-amp's offset in reset, and the comparator
 tracks while its clock is low, holds while it is high and gives the sign of the held difference

@@ -432,3 +432,69 @@ it, a die whose filter sits at its code's centre is calibrated one code off. The
 from the replica's ramp, so the comparator's own trip point is not in it. In the CI run on 4608870
 the residual was +0.070, +0.050 and +0.097 LSB at tt, slow_cold and fast_hot, and at the seven
 crossings +0.03 to +0.11 LSB as above.
+
+## Passband peaking against the ideal Butterworth
+
+Bench ac's figure bw_dev_db is the largest deviation of |H(f)| / |H(1 kHz)| from the ideal
+fourth-order Butterworth 1 / sqrt(1 + (f/fc)^8) at the bench's own measured cutoff fc, over the
+passband up to fc, at the code nearest 100 kHz (sundew/measure.py, butterworth_deviation). The
+final sweep has 200 points a decade, since 40 left up to 0.01 dB of interpolation error in fc
+itself. With the biquads as first drawn, every segment 54 um long (`signoff sim signoff/sundew.toml
+ac` on 5ab6845), the response stood +0.330 dB over the ideal at 73.3 kHz at tt (code 13), +0.365 dB
+at 72.4 kHz at slow_cold (code 7) and +0.286 dB at 72.4 kHz at fast_hot (code 22), and fell 1.0 dB
+faster at 200 kHz at tt.
+
+Cause. The counts alone (r1, r2, r3 of 6, 24, 2 and 6, 6, 4 segments, c1 = 7 and 14 c2) give
+q = 0.5391 and 1.3093 against Butterworth's 0.5412 and 1.3066 at one f0, which is -0.02 dB.
+The runs below are bench ac's circuit at code 13 and tt, swept at 400 points a decade, on copies
+of the cells with one part at a time made ideal; each biquad's gain, f0 and q are fitted to its
+complex response up to 200 kHz, and dev is bw_dev_db with its sign.
+
+| Op-amp | Resistors | Wire estimates | Bank estimates | q1 | q2 | f01, f02 (kHz) | dev (dB) |
+|---|---|---|---|---|---|---|---|
+| extracted | kit | in | in | 0.5794 | 1.3942 | 94.6, 97.8 | +0.330 |
+| one pole, 64 dB, 8.4 MHz | kit | in | in | 0.5755 | 1.3748 | 94.7, 97.8 | +0.286 |
+| ideal | kit | in | in | 0.5513 | 1.3338 | 100.8, 101.0 | +0.195 |
+| ideal | kit | out | in | 0.5508 | 1.3332 | 100.9, 101.0 | +0.190 |
+| ideal | no body capacitance | out | in | 0.5480 | 1.3307 | 101.1, 101.1 | +0.159 |
+| ideal | no body capacitance | out | out | 0.5446 | 1.3224 | 101.7, 101.7 | +0.093 |
+
+Two causes add up. The op-amp's finite bandwidth raises q (by 5.1 % and 4.5 % against the ideal
+op-amp's) and lowers f0 unequally, by 6.2 % in the first biquad (gain 4) and 3.2 % in the second;
+a single-pole op-amp of the extracted one's A0 and GBW gives most of it. With an ideal op-amp the
+passive parasitics still raise q by 2.3 % and 1.9 %: in the first biquad the banks' bottom-plate
+estimates take 0.6 % (the c1 banks' closed bottom plates sit on xn and the open ones on xp, and add
+to c1), the resistors' body capacitance 0.5 % and the cells' wire estimates 0.1 %; the last 1.0 %
+(0.5446 against 0.5391) was not split further, and holds the banks' switch junctions and the
+bench's 1 kOhm source. The "no body capacitance" runs take each segment as a plain resistor of a
+54 um segment's resistance at tt. The q fitted to
+the extracted op-amp's response grows with the fit's upper frequency (0.5715 and 1.347 up to
+100 kHz), since its excess phase grows with frequency.
+
+Fix. The resistor lengths predistort each biquad, with the counts and the banks unchanged: r1 and
+r2 share one segment length, so the gain is kept; r3/r2 sets q and r2 r3 sets f0. The q and f0
+multipliers were found from five runs of the same circuit around a first guess, each moving one of
+them, by minimising the largest deviation over a linear model of the response, with the common f0
+then set to keep the cutoff at code 13 where it was (so calibration's code and the replica stay as
+they are). Biquad 1: r1 and r2 segments 57.35 um, r3 45.4 um (q 5 % under the counts', f0 6 %
+over). Biquad 2: r1 and r2 45.4 um, r3 61.5 um (q 3 % under, f0 2 % over). The model
+(model/sundew.spice) now gives r1, r2, r3 in unit segments by resistance: the segments of 45.4,
+57.35 and 61.5 um are 0.8435, 1.0609 and 1.1364 of the 54 um unit at tt, their heads not scaling
+with length.
+
+After the change (bench ac on bda1878, crossings on 614473f), bw_dev_db is 0.0038 dB at tt
+(+, at 49.0 kHz), 0.0368 dB at slow_cold (+, 69.2 kHz) and 0.0398 dB at fast_hot (-, 72.4 kHz),
+under the project row passband_deviation's 0.1 dB. At the crossings (`signoff sim
+crossings/sundew.toml ac`): slow_cold at 85 C 0.0773 (+), fast_hot at 1.62 V 0.0361 (-),
+fast_hot at -20 C 0.0716 (-), fast_passives_high 0.0912 (+, code 4), slow_passives_low 0.0695
+(-, code 27), tt at 1.62 V 0.0057 and at 1.98 V 0.0019 dB. The spread follows the code and the
+op-amp's speed at the corner: the lowest code (4, fast_passives_high) stands highest and the
+highest (27, slow_passives_low) lowest, and fast_passives_high keeps 0.009 dB of room. Its split between the banks and the op-amp was not
+traced further.
+
+The other figures on 614473f: cutoff at code 13 at tt 100.72 kHz (100.90 before); gain_10k
+11.996, 12.003 and 11.987 dB, attenuation_1m 79.82, 80.22 and 79.80 dB, code_steps 0.0052,
+0.0045 and 0.0057 LSB, stopband_code_steps 0.0072, 0.0059 and 0.0100 LSB at tt, slow_cold and
+fast_hot; noise 84.6 uVrms and THD -107.1 dB at tt; bench nearest code_error 0 at the three
+corners with residuals +0.140, +0.101 and +0.180 LSB (filter's code at 100 kHz 13.213, 7.065 and
+21.978); cal at tt code 13 and 100.70 kHz; model_agree at tt 0.561 % and model residual +0.188 LSB.
