@@ -495,6 +495,10 @@ traced further.
 The other figures on 614473f: cutoff at code 13 at tt 100.72 kHz (100.90 before); gain_10k
 11.996, 12.003 and 11.987 dB, attenuation_1m 79.82, 80.22 and 79.80 dB, code_steps 0.0052,
 0.0045 and 0.0057 LSB, stopband_code_steps 0.0072, 0.0059 and 0.0100 LSB at tt, slow_cold and
-fast_hot; noise 84.6 uVrms and THD -107.1 dB at tt; bench nearest code_error 0 at the three
-corners with residuals +0.140, +0.101 and +0.180 LSB (filter's code at 100 kHz 13.213, 7.065 and
-21.978); cal at tt code 13 and 100.70 kHz; model_agree at tt 0.561 % and model residual +0.188 LSB.
+fast_hot; noise 84.6, 80.1 and 89.7 uVrms at tt, slow_cold and fast_hot; THD -107.1 dB at tt;
+bench nearest code_error 0 at the three corners with residuals +0.140, +0.101 and +0.180 LSB
+(filter's code at 100 kHz 13.213, 7.065 and 21.978); cal at tt code 13 and 100.70 kHz;
+model_agree 0.561, 0.458 and 0.742 % with model residuals +0.188, +0.092 and +0.274 LSB; the
+lowest phase margin of bench stab at the three corners 61.7 degrees (pm_bq2_cm, fast_hot, code 0);
+startup at tt 10.33 us, as with the first lengths. THD and im3 at the extremes, cal at the
+extremes and under mismatch, and the fault runs were not rerun for this change.
