@@ -502,3 +502,10 @@ model_agree 0.561, 0.458 and 0.742 % with model residuals +0.188, +0.092 and +0.
 lowest phase margin of bench stab at the three corners 61.7 degrees (pm_bq2_cm, fast_hot, code 0);
 startup at tt 10.33 us, as with the first lengths. THD and im3 at the extremes, cal at the
 extremes and under mismatch, and the fault runs were not rerun for this change.
+
+The planted faults c1_switch_tied_off, c2_switch_tied_off and c2_bits_crossed no longer applied:
+they were written against the banks' ports before the complements and the hold node (712cba0)
+and did not apply there either. They are rewritten on the present cells, with the complement bits
+crossed along with d4 and d3 in c2_bits_crossed. At tt (`signoff sim`, each patch applied alone
+on ee35a5b) they read stopband_code_steps 0.258 LSB, code_steps 0.254 LSB and model_agree 7.20 %,
+each failing its row.
