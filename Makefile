@@ -28,7 +28,7 @@ $(BUILD)/model/sundew.osdi: model/sundew.va
 PYTHON_EXE ?= python3
 LAYOUTS := opamp comparator
 GDS := $(BUILD)/gds/opamp_core.gds $(BUILD)/gds/opamp_sense.gds
-DRAWN := opamp_core opamp_sense
+DRAWN := opamp_core opamp_sense comparator
 
 gds:
 	for block in $(LAYOUTS); do $(PYTHON_EXE) layout/$$block.py $(BUILD)/gds || exit 1; done
@@ -37,6 +37,7 @@ gds:
 # that the whole-circuit runs carry a third of the instances
 extract: gds
 	signoff extract signoff/opamp.toml opamp_core opamp_sense
+	signoff extract signoff/comparator.toml comparator
 	for cell in $(DRAWN); do \
 		python3 -m sundew.parallel $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
 	done

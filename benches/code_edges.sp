@@ -27,8 +27,8 @@ xrepb channel channel d4 d3 d2 d1 d0 vdd 0 capbank_rep
 
 .control
 tran 20p 3u 0.9u
-* the highest gate voltage that both switches of one branch see at once, above the channel;
-* under 0 V neither conducts while the other does
+* the highest gate voltage that both switches of one branch see at once, against the channel:
+* the margin by which it stays under the channel, where neither conducts while the other does
 let shared = -1
 foreach bit 4 3 2 1 0
   let both = (v(d$bit) + v(n$bit) - abs(v(d$bit) - v(n$bit))) / 2 - 0.6
@@ -41,7 +41,8 @@ meas tran delay_d4 trig v(c4) val=$&half rise=1 targ v(d4) val=$&half rise=1
 meas tran delay_n4 trig v(c4) val=$&half rise=1 targ v(n4) val=$&half fall=1
 let delay_d4_ns = delay_d4 * 1e9
 let delay_n4_ns = delay_n4 * 1e9
-echo "shared_gate_v = $&shared"
+let margin = -shared
+echo "overlap_margin_v = $&margin"
 echo "delay_d4_ns = $&delay_d4_ns"
 echo "delay_n4_ns = $&delay_n4_ns"
 .endc

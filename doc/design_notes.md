@@ -22,6 +22,9 @@ The open branches then load the op-amp outputs, which cost 4 degrees of common-m
 second biquad at code 0 (60.7 degrees at fast_hot). The C1 banks sit between inner nodes that swing
 by under 20 mV and keep their floating plates.
 
+That note was wrong on the C1 banks and left a code step under signal unsafe; see "Open plates
+held for a code step under signal", which replaced the pull-ups.
+
 ## Comparator kickback with a clocked tail
 
 The first comparator switched its tail with the clock, as a textbook StrongARM does. Each clock edge
@@ -554,3 +557,61 @@ and did not apply there either. They are rewritten on the present cells, with th
 crossed along with d4 and d3 in c2_bits_crossed. At tt (`signoff sim`, each patch applied alone
 on ee35a5b) they read stopband_code_steps 0.258 LSB, code_steps 0.254 LSB and model_agree 7.20 %,
 each failing its row.
+
+## Open plates held for a code step under signal
+
+With the C2 plates at vdd and the C1 plates floating near 30 mV, a branch that closed carried
+0.57 to 1.2 V onto a signal node, about 40 % of the tone's peak at the output for one code step.
+Every branch now has a second nfet of its switch's size, driven by the bit's complement, that holds
+the bottom plate while the branch is open: at a buffered copy of vcm in the C2 banks, where the
+virtual ground sits, and shorted to the branch's own top plate in the C1 banks. Held at vcm, an
+open C1 branch would load one inner node alone and keep about a quarter of its value (tuning
+range 2.43 against 2.89 times, stopband step 1.37 LSB at tt); shorted, it holds no charge, and a
+branch that closes moves only the charge of the inner nodes' differential swing. The replica's
+bank changes code only while the replica is in reset and keeps its pull-ups to vdd.
+
+On the schematic banks at tt (signoff sim of bench ac on 712cba0) the cutoff at code 13 is
+100.83 kHz, the code step 0.0049 LSB and the stopband step 0.0069 LSB, against 100.90 kHz, 0.0049
+and 0.0094 LSB before. The open C2 branches load the op-amp outputs as the pull-ups' did: the
+lowest margin of the three corners, pm_bq2_cm at fast_hot and code 0, is 61.7 degrees.
+
+## Hold node apart from vcm
+
+Held at refdiv's vcm (about 750 kOhm) the open plates would couple every output's common mode into
+vcm: at start-up, with the outputs released from a rail, vcm was dragged below 0.1 V and took up
+to 17.4 us to come back. The hold node is a follower of its own (cells/holdbuf.spice: lvt pfet
+pair, 4 uA tail from a 2 uA leg of the bias tree, 6 uA in all), whose input is vcm's gate and whose
+output only the banks see. The single stage is stable with any capacitive load; a 1 pF MIM on
+its output keeps the crossover near 3.8 MHz at code 31, where no branch is open, and the banks'
+6 pF of open plates bring it to 0.5 MHz at code 0. Bench stab breaks its loop at the follower's
+sense input (row pm_hold): 89.8 to 91.5 degrees over the three corners and both codes (signoff sim
+on 712cba0). Bench startup now judges vcm and the hold node against their own final values as well
+as the outputs against vcm: with the outputs released from either rail vcm is within 10 mV 6.4,
+8.1 and 5.0 us after the supply reaches 90 % at tt, slow_cold and fast_hot, as before the change,
+and the hold node with it. In the slow ramp vref itself, and vcm with it, is still rising when the
+supply reaches 90 %, so that case sets the figure: 10.3, 11.0 and 9.9 us, under the 20 us row.
+
+## Both switches of a branch at a code step
+
+The complements came first from an inverter beside each bit's buffer. One stage against two, the
+complement rose before the bit fell, and bench code_edges (a step 15 to 16 and back through the
+drivers into all eight banks, with their channels at 0.6 V) found both gates of a branch up to
+0.73 V above the channel together at fast_hot (bit 0), where both switches conduct and a C1 bank
+shorts the inner nodes. Each bit and its complement now come from a non-overlapping generator (two
+nor2 gates, each fed back from the other's buffered output), so one rises only once the other is
+down. The gate voltage that both share at once then stays 0.49, 0.58 and 0.54 V under the channel
+at fast_hot, slow_cold and tt (row switch_overlap), and the bit reaches its banks 1.0 to 2.0 ns
+after the logic's edge.
+
+## Nodes under the banks' switches at the largest swing
+
+The old comment on the C1 banks said that an open switch never conducts because the inner nodes
+swing by under 20 mV; at 0.6 Vpp the open plates floated near 30 mV and reached -5 mV at fast_hot.
+With every open plate held, the bottom plates sit on the virtual grounds, the inner nodes or the
+hold node, all at vcm. Bench thd prints the range of these nodes over its run: at the
+specification's 0.6 Vpp at fast_hot 0.592 to 0.605 V, and at the THD sweep's largest tone (18 dB
+over it, 2.96 Vpp with the outputs clipping) 0.501 to 0.702 V (signoff sim on 682b627). An off
+nfet switch, its gate at 0 V, would need a node below about -0.4 V, and a junction one below about
+-0.3 V; an on switch, its gate at vdd, holds a node up to vdd less a threshold, about 1.2 V. None
+comes near.
+
