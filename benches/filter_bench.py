@@ -23,7 +23,7 @@ from sundew.measure import (  # noqa: E402
     worst_code_step,
     worst_step,
 )
-from sundew.netlist import NetlistError, require_extracted  # noqa: E402
+from sundew.netlist import DRAWN_FILTER, NetlistError, require_extracted  # noqa: E402
 
 TARGET_HZ = 100e3
 CM_LIMIT_V = 0.010
@@ -31,7 +31,6 @@ THD_TONE_HZ = 20e3
 THD_OUT_PEAK = 0.3
 IM3_TONES_HZ = (400e3, 750e3)
 IM3_TONE_PEAK = 0.1
-DRAWN = ("opamp_core", "opamp_sense")
 # the code sweep's grid, fine enough that a code step reads within 0.05 LSB
 SWEEP = "dec 200 1k 1meg"
 # the final sweep at the chosen code: 200 points a decade read the passband's deviation from the
@@ -251,14 +250,14 @@ def stopband_gains(freq, responses):
     return responses[:, index] / responses[:, 0]
 
 
-def refuse_schematics(bench, netlist):
-    """The op-amp's rows are judged on its extraction, so a netlist with its schematic is refused."""
+def refuse_schematics(bench, netlist, drawn=DRAWN_FILTER):
+    """Rows are judged on the drawn cells' extraction, so a netlist with a drawn cell's schematic is refused."""
     cells = Path(netlist).read_text()
-    for cell in DRAWN:
+    for cell in drawn:
         try:
             require_extracted(cells, cell, (ROOT / "cells" / f"{cell}.spice").read_text())
         except NetlistError as error:
-            raise SystemExit(f"{bench}: {error}; this bench measures the extracted op-amp only")
+            raise SystemExit(f"{bench}: {error}; this bench measures drawn cells from their extraction only")
 
 
 def main(mode):

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+from sundew.netlist import DRAWN_WHOLE  # noqa: E402
 from filter_bench import TARGET_HZ, chosen, refuse_schematics, run_ngspice, search_deck, sweep_cutoffs  # noqa: E402
 from sundew.measure import MeasureError, crossings, decision_code  # noqa: E402
 from model.fit import FitError, cpu_seconds  # noqa: E402
@@ -100,7 +101,7 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    refuse_schematics("nearest", netlist)
+    refuse_schematics("nearest", netlist, DRAWN_WHOLE)
 
     code = calibrate(work, header, netlist)
     log = run_ngspice(work, "filter", search_deck("the filter's code nearest 100 kHz", header, netlist))

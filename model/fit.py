@@ -7,10 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from sundew.netlist import NetlistError, require_extracted
+from sundew.netlist import DRAWN_WHOLE, NetlistError, require_extracted
 
 ROOT = Path(__file__).resolve().parents[1]
-DRAWN = ("opamp_core", "opamp_sense")
 
 # cells a unit and the fixed units of each bank
 BANKS = {"capbank2": (2, 16), "capbank7": (7, 16), "capbank14": (14, 16), "capbank_rep": (2, 15.5)}
@@ -162,13 +161,13 @@ class Corner:
             raise FitError(f"bad corner value: {error}") from None
         self.name = environ.get("SIGNOFF_CORNER", "")
 
-    def require_extracted_opamp(self):
+    def require_extracted_cells(self):
         cells = Path(self.netlist).read_text()
-        for cell in DRAWN:
+        for cell in DRAWN_WHOLE:
             try:
                 require_extracted(cells, cell, (ROOT / "cells" / f"{cell}.spice").read_text())
             except NetlistError as error:
-                raise FitError(f"{error}; the model is fitted to the extracted op-amp only") from None
+                raise FitError(f"{error}; the model is fitted to drawn cells' extraction only") from None
 
     def deck(self, title, body, mismatch=False):
         # the kit's mismatch is switched on after the header, whose seed stays
@@ -495,7 +494,7 @@ def fit_offsets(corner, draws=MISMATCH_DRAWS, comparator_draws=COMPARATOR_DRAWS)
 
 def fit(corner):
     """Every model parameter at the corner, from the transistors."""
-    corner.require_extracted_opamp()
+    corner.require_extracted_cells()
     params = {"vdd": corner.vdd, "temp": corner.temp}
     params.update(fit_resistor(corner))
     params.update(fit_banks(corner))

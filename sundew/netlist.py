@@ -3,6 +3,12 @@
 import re
 
 
+# drawn cells, which every bench simulates from their extraction: those of the filter, and with the
+# replica's banks and the comparator those of the whole circuit
+DRAWN_FILTER = ("opamp_core", "opamp_sense")
+DRAWN_WHOLE = DRAWN_FILTER + ("comparator",)
+
+
 class NetlistError(ValueError):
     pass
 
