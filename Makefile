@@ -45,6 +45,9 @@ extract: gds
 doc/opamp_layout.png: gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $@ $(GDS)
 
+doc/comparator_layout.png: gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $@ $(BUILD)/gds/comparator.gds
+
 # the logic's self-checking bench and reset test, and the stock OpenROAD flow, as signoff runs them
 logic:
 	SIGNOFF_DIR=$(BUILD)/logic python3 benches/logic.py
@@ -105,10 +108,10 @@ crossings: rtl
 
 # datasheet plots and generated tables, from the run folders of signoff and of the crossings
 SIGNOFF_RUNS ?= $(BUILD)/signoff/sundew
-OPAMP_RUNS ?= $(BUILD)/signoff/opamp
+DRAWN_RUNS ?= $(BUILD)/signoff/opamp $(BUILD)/signoff/comparator
 
-datasheet: doc/opamp_layout.png
-	python3 -m sundew.datasheet $(SIGNOFF_RUNS) --opamp $(OPAMP_RUNS) --crossings $(CROSSINGS_OUT) \
+datasheet: doc/opamp_layout.png doc/comparator_layout.png
+	python3 -m sundew.datasheet $(SIGNOFF_RUNS) --drawn $(DRAWN_RUNS) --crossings $(CROSSINGS_OUT) \
 		--thd doc/thd_sweep.csv --doc doc
 
 # THD against output swing at tt, outside CI: one thd run a tone level against the

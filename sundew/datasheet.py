@@ -1,11 +1,11 @@
 """Plots and generated tables of doc/datasheet.md, from signoff's run folders.
 
-usage: python3 -m sundew.datasheet RUNS --opamp OPAMP_RUNS --crossings CROSSINGS --thd CSV
+usage: python3 -m sundew.datasheet RUNS --drawn DRAWN_RUNS... --crossings CROSSINGS --thd CSV
            [--doc DIR] [--config CONFIG]
 
 RUNS is the folder of `signoff run signoff/sundew.toml` (build/signoff/sundew) or of
-`signoff sim ... --out DIR`, with spec/BENCH/RUN/ folders; OPAMP_RUNS that of
-`signoff run signoff/opamp.toml`; CROSSINGS the folder that `make crossings` fills.
+`signoff sim ... --out DIR`, with spec/BENCH/RUN/ folders; DRAWN_RUNS those of
+`signoff run` on each drawn block's configuration (build/signoff/opamp and the others); CROSSINGS the folder that `make crossings` fills.
 """
 
 import argparse
@@ -298,23 +298,39 @@ def read_residual(path):
     return float(found.group(1))
 
 
-def read_opamp_area(root):
-    """Drawn area of the op-amp's two cells from signoff's report of the opamp configuration."""
+def read_drawn_areas(root):
+    """Drawn area of each cell of one analog configuration, from signoff's report of its run."""
     path = Path(root) / "report.json"
     if not path.is_file():
-        raise DatasheetError(f"{path} is missing: run signoff run signoff/opamp.toml")
+        raise DatasheetError(f"{path} is missing: run signoff run on the drawn block's configuration")
     try:
         report = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path} is not JSON: {error}") from None
-    figures = report.get("figures", {})
     areas = {}
-    for cell in ("opamp_core", "opamp_sense"):
-        value = figures.get(f"{cell}.area_um2")
-        if not isinstance(value, (int, float)) or value <= 0:
-            raise DatasheetError(f"{path} gives no area for {cell}")
-        areas[cell] = float(value)
+    for name, value in report.get("figures", {}).items():
+        if name.endswith(".area_um2"):
+            if not isinstance(value, (int, float)) or value <= 0:
+                raise DatasheetError(f"{path} gives no area for {name[:-len('.area_um2')]}")
+            areas[name[:-len(".area_um2")]] = float(value)
+    if not areas:
+        raise DatasheetError(f"{path} gives no drawn area")
     return areas, report.get("verdict", "unknown")
+
+
+def drawn_areas(roots):
+    """Drawn areas of every cell over the configurations' run folders, with each folder's verdict."""
+    areas, verdicts = {}, {}
+    for root in roots:
+        found, verdicts[str(root)] = read_drawn_areas(root)
+        for cell, area in found.items():
+            if cell in areas:
+                raise DatasheetError(f"{cell} has a drawn area in two run folders")
+            areas[cell] = area
+    for cell in ("opamp_core", "opamp_sense"):
+        if cell not in areas:
+            raise DatasheetError(f"no run folder gives a drawn area for {cell}")
+    return areas, verdicts
 
 
 # calibration events
@@ -731,8 +747,11 @@ def subcircuits(texts):
 
 
 def device_content(bodies, top, stop=("opamp",)):
-    """MIM cells, resistor segments with their lengths, and MOS gate area under `top`; `stop` cells counted apart."""
-    totals = {"mim_cells": 0.0, "res_segments": 0.0, "res_length_um": 0.0, "mos_wl_um2": 0.0}
+    """MIM footprint, resistor segments with their lengths, and MOS gate area under `top`; `stop`
+    cells counted apart. A MIM counts with the 0.84 um spacing that the drawn arrays keep."""
+    from layout.primitives import MIM, MIM_PITCH
+
+    totals = {"mim_um2": 0.0, "res_segments": 0.0, "res_length_um": 0.0, "mos_wl_um2": 0.0}
     stopped = {name: 0 for name in stop}
 
     def walk(name, count):
@@ -748,7 +767,8 @@ def device_content(bodies, top, stop=("opamp",)):
             if model in stopped:
                 stopped[model] += count
             elif model.startswith("sky130_fd_pr__cap_mim"):
-                totals["mim_cells"] += count * size
+                space = MIM_PITCH - MIM
+                totals["mim_um2"] += count * size * (float(params["w"]) + space) * (float(params["l"]) + space)
             elif model.startswith("sky130_fd_pr__res"):
                 totals["res_segments"] += count * size
                 totals["res_length_um"] += count * size * float(params["l"])
@@ -763,43 +783,42 @@ def device_content(bodies, top, stop=("opamp",)):
     return totals, stopped
 
 
-def area_lines(opamp_root, cells_folder="cells"):
-    from layout.primitives import HEAD, MIM_PITCH
+def area_lines(drawn_roots, cells_folder="cells"):
+    from layout.primitives import HEAD
 
-    areas, verdict = read_opamp_area(opamp_root)
+    areas, verdicts = drawn_areas(drawn_roots)
     texts = [path.read_text() for path in sorted(Path(cells_folder).glob("*.spice"))]
     bodies = subcircuits(texts)
     opamp_content, _ = device_content(bodies, "opamp_core", stop=())
-    rest, stopped = device_content(bodies, "sundew")
+    rest, placed = device_content(bodies, "sundew", stop=tuple(areas))
     resistor_pitch = 1.4
 
-    def footprint(content):
-        mim = content["mim_cells"] * MIM_PITCH ** 2
-        res = resistor_pitch * (content["res_length_um"] + 2 * HEAD * content["res_segments"])
-        return mim, res
+    def resistors(content):
+        return resistor_pitch * (content["res_length_um"] + 2 * HEAD * content["res_segments"])
 
-    core_mim, core_res = footprint(opamp_content)
-    density = (areas["opamp_core"] - core_mim - core_res) / opamp_content["mos_wl_um2"]
-    mim, res = footprint(rest)
+    density = (areas["opamp_core"] - opamp_content["mim_um2"] - resistors(opamp_content)) / opamp_content["mos_wl_um2"]
+    res = resistors(rest)
     mos = density * rest["mos_wl_um2"]
-    drawn = stopped["opamp"] * (areas["opamp_core"] + areas["opamp_sense"])
-    total = drawn + mim + res + mos
-    return [
-        "| Part | Area (um2) | Source |",
-        "|---|---|---|",
-        f"| Op-amp, drawn (opamp_core {areas['opamp_core']:,.0f} and opamp_sense {areas['opamp_sense']:,.0f}), "
-        f"{stopped['opamp']:.0f} placed | {drawn:,.0f} | drawn, from signoff's LVS in a run of signoff/opamp.toml (verdict {verdict}) |",
-        f"| MIM capacitors, {rest['mim_cells']:,.0f} unit cells | {mim:,.0f} | estimate |",
+    lines = ["| Part | Area (um2) | Source |", "|---|---|---|"]
+    drawn = 0.0
+    for cell, area in areas.items():
+        drawn += placed[cell] * area
+        lines.append(f"| {cell}, drawn ({area:,.0f} um2), {placed[cell]:.0f} placed | {placed[cell] * area:,.0f} | "
+                     "drawn, signoff's LVS |")
+    total = drawn + rest["mim_um2"] + res + mos
+    return lines + [
+        f"| Drawn cells | {drawn:,.0f} | drawn |",
+        f"| MIM capacitors outside the drawn cells | {rest['mim_um2']:,.0f} | estimate |",
         f"| res_high_po resistors, {rest['res_segments']:,.0f} segments, {rest['res_length_um']:,.0f} um | "
         f"{res:,.0f} | estimate |",
-        f"| Transistors outside the op-amp, {rest['mos_wl_um2']:,.0f} um2 of gate | {mos:,.0f} | estimate |",
-        f"| Total, without the calibration logic | {total:,.0f} | estimate |",
+        f"| Transistors outside the drawn cells, {rest['mos_wl_um2']:,.0f} um2 of gate | {mos:,.0f} | estimate |",
+        f"| Total, without the calibration logic | {total:,.0f} | drawn and estimate |",
     ], density
 
 
 # datasheet text
 
-def runs_lines(runs, opamp, crossings, thd):
+def runs_lines(runs, drawn_roots, crossings, thd):
     """What each part was made from: the kind of run, its benches and their run counts."""
     report = Path(runs) / "report.json"
     if report.is_file():
@@ -813,13 +832,14 @@ def runs_lines(runs, opamp, crossings, thd):
     benches = sorted(path.name for path in (Path(runs) / "spec").iterdir() if path.is_dir())
     counts = ", ".join(f"{bench} {len(run_folders(runs, bench))}" for bench in benches)
     cases = ", ".join(source.case for source in crossings)
-    _, verdict = read_opamp_area(opamp)
+    _, verdicts = drawn_areas(drawn_roots)
     lines = [
         "| Run folder | Made by | Contents |",
         "|---|---|---|",
         f"| `{runs}` | {kind} | runs of {counts} |",
         f"| `{crossings[0].root.parent}` | `make crossings` | {len(crossings)} cases: {cases} |",
-        f"| `{opamp}` | `signoff run signoff/opamp.toml` (verdict {verdict}) | the op-amp's drawn area |",
+        *(f"| `{root}` | `signoff run signoff/{Path(root).name}.toml` (verdict {verdict}) | drawn areas |"
+          for root, verdict in verdicts.items()),
         f"| `{thd}` | `make thd-sweep` | THD against swing at tt |",
     ]
     return lines
@@ -839,7 +859,7 @@ def fill(text, name, lines, sources):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sundew.datasheet")
     parser.add_argument("runs")
-    parser.add_argument("--opamp", required=True)
+    parser.add_argument("--drawn", nargs="+", required=True)
     parser.add_argument("--crossings", required=True)
     parser.add_argument("--thd", required=True)
     parser.add_argument("--doc", default="doc")
@@ -883,8 +903,9 @@ def build(args):
     text = fill(text, "characteristics", characteristics_table(ci, crossings, rows, entries, view), "from " + all_text)
     text = fill(text, "codes", codes_table(ci, crossings, corners), "from " + all_text)
     text = fill(text, "timing", timing_table(events), f"from `{runs}/spec/cal/tt`")
-    area, _ = area_lines(args.opamp)
-    text = fill(text, "area", area, f"from `{args.opamp}/report.json` and the cells' netlists")
+    area, _ = area_lines(args.drawn)
+    text = fill(text, "area", area, "from the report.json of " + ", ".join(f"`{root}`" for root in args.drawn)
+                + " and the cells' netlists")
     thd_lines = [f"The sweep (`{args.thd}`) ran {len(thd_points)} tone levels from "
                  f"{min(p['tone_db'] for p in thd_points):g} to {max(p['tone_db'] for p in thd_points):g} dB "
                  "against the specification's tone."]
@@ -894,7 +915,7 @@ def build(args):
     else:
         thd_lines.append("THD stayed under -55 dB at every level of the sweep.")
     text = fill(text, "thd", thd_lines, f"from `{args.thd}`")
-    text = fill(text, "runs", runs_lines(runs, args.opamp, crossings, args.thd),
+    text = fill(text, "runs", runs_lines(runs, args.drawn, crossings, args.thd),
                 "from the run folders named below")
     text = fill(text, "model", model, f"from `{runs}/spec/model_agree` and `{runs}/spec/model_mc`")
 

@@ -283,7 +283,7 @@ xp a b a b sky130_fd_pr__pfet_01v8 w=100 l=1
 .ends op
 """
     totals, stopped = datasheet.device_content(datasheet.subcircuits([text]), "top", stop=("op",))
-    assert totals == {"mim_cells": 8, "res_segments": 4, "res_length_um": 40, "mos_wl_um2": 3}
+    assert totals == pytest.approx({"mim_um2": 8 * 4.34 ** 2, "res_segments": 4, "res_length_um": 40, "mos_wl_um2": 3})
     assert stopped == {"op": 1}
 
 
@@ -292,16 +292,36 @@ def test_undefined_subcircuit_fails():
         datasheet.device_content(datasheet.subcircuits([".subckt top a\nxa a missing\n.ends top\n"]), "top")
 
 
-def test_opamp_report(tmp_path):
-    (tmp_path / "report.json").write_text('{"verdict": "PASS", "figures": {"opamp_core.area_um2": 12139.5, '
-                                          '"opamp_sense.area_um2": 4307.7}}')
-    assert datasheet.read_opamp_area(tmp_path) == ({"opamp_core": 12139.5, "opamp_sense": 4307.7}, "PASS")
-    (tmp_path / "report.json").write_text('{"verdict": "PASS", "figures": {"opamp_core.area_um2": 12139.5}}')
-    with pytest.raises(DatasheetError, match="opamp_sense"):
-        datasheet.read_opamp_area(tmp_path)
-    (tmp_path / "report.json").write_text("{")
+def test_drawn_areas(tmp_path):
+    opamp, comparator = tmp_path / "opamp", tmp_path / "comparator"
+    opamp.mkdir()
+    comparator.mkdir()
+    (opamp / "report.json").write_text('{"verdict": "PASS", "figures": {"opamp_core.area_um2": 12139.5, '
+                                       '"opamp_sense.area_um2": 4307.7, "opamp.pm_dm_deg": 70}}')
+    (comparator / "report.json").write_text('{"verdict": "FAIL", "figures": {"comparator.area_um2": 3092.4}}')
+    areas, verdicts = datasheet.drawn_areas([opamp, comparator])
+    assert areas == {"opamp_core": 12139.5, "opamp_sense": 4307.7, "comparator": 3092.4}
+    assert verdicts == {str(opamp): "PASS", str(comparator): "FAIL"}
+    with pytest.raises(DatasheetError, match="two run folders"):
+        datasheet.drawn_areas([opamp, opamp])
+    with pytest.raises(DatasheetError, match="opamp_core"):
+        datasheet.drawn_areas([comparator])
+    (comparator / "report.json").write_text('{"verdict": "PASS", "figures": {"comparator.area_um2": -1}}')
+    with pytest.raises(DatasheetError, match="no area for comparator"):
+        datasheet.read_drawn_areas(comparator)
+    (comparator / "report.json").write_text('{"verdict": "PASS", "figures": {}}')
+    with pytest.raises(DatasheetError, match="no drawn area"):
+        datasheet.read_drawn_areas(comparator)
+    (comparator / "report.json").write_text("{")
     with pytest.raises(DatasheetError, match="JSON"):
-        datasheet.read_opamp_area(tmp_path)
+        datasheet.read_drawn_areas(comparator)
+
+
+def test_mim_counted_by_size():
+    bodies = datasheet.subcircuits([".subckt top a b\nxc a b sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2 mult=2\n"
+                                    "xu a b sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=1\n.ends top\n"])
+    content, _ = datasheet.device_content(bodies, "top", stop=())
+    assert content["mim_um2"] == pytest.approx(2 * 25.84 ** 2 + 4.34 ** 2)
 
 
 # datasheet text and the thd sweep
@@ -362,5 +382,5 @@ def test_png_chunk_names_generator(tmp_path):
 
 def test_generator_stops_on_a_missing_run_folder(tmp_path):
     with pytest.raises(SystemExit, match="no signoff run folder"):
-        datasheet.main([str(tmp_path / "none"), "--opamp", str(tmp_path), "--crossings", str(tmp_path),
+        datasheet.main([str(tmp_path / "none"), "--drawn", str(tmp_path), "--crossings", str(tmp_path),
                         "--thd", str(tmp_path / "thd.csv"), "--doc", str(tmp_path)])
