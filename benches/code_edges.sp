@@ -6,12 +6,12 @@ vsup vdd 0 {vdd}
 * the banks' channels sit at vcm: top plates, switch nodes and the hold node at 0.6 V
 vchannel channel 0 0.6
 
-* the logic's word steps 15 to 16 at 1 us and back at 2 us, with the d_cosim bridge's 0.3 ns edges
-vc4 c4 0 pwl 0 0 1u 0 1.0003u {vdd} 2u {vdd} 2.0003u 0
-vc3 c3 0 pwl 0 {vdd} 1u {vdd} 1.0003u 0 2u 0 2.0003u {vdd}
-vc2 c2 0 pwl 0 {vdd} 1u {vdd} 1.0003u 0 2u 0 2.0003u {vdd}
-vc1 c1 0 pwl 0 {vdd} 1u {vdd} 1.0003u 0 2u 0 2.0003u {vdd}
-vc0 c0 0 pwl 0 {vdd} 1u {vdd} 1.0003u 0 2u 0 2.0003u {vdd}
+* the logic's word steps 15 to 16 at 50 ns and back at 150 ns, with the d_cosim bridge's 0.3 ns edges
+vc4 c4 0 pwl 0 0 50n 0 50.3n {vdd} 150n {vdd} 150.3n 0
+vc3 c3 0 pwl 0 {vdd} 50n {vdd} 50.3n 0 150n 0 150.3n {vdd}
+vc2 c2 0 pwl 0 {vdd} 50n {vdd} 50.3n 0 150n 0 150.3n {vdd}
+vc1 c1 0 pwl 0 {vdd} 50n {vdd} 50.3n 0 150n 0 150.3n {vdd}
+vc0 c0 0 pwl 0 {vdd} 50n {vdd} 50.3n 0 150n 0 150.3n {vdd}
 vlow low 0 0
 xdrv c4 c3 c2 c1 c0 low low low d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 rst clk en vdd 0 drivers
 
@@ -26,7 +26,7 @@ xrepa channel channel d4 d3 d2 d1 d0 vdd 0 capbank_rep
 xrepb channel channel d4 d3 d2 d1 d0 vdd 0 capbank_rep
 
 .control
-tran 20p 3u 0.9u
+tran 20p 250n 40n
 * the highest gate voltage that both switches of one branch see at once, against the channel:
 * the margin by which it stays under the channel, where neither conducts while the other does
 let shared = -1
