@@ -195,3 +195,90 @@ so rows were added that catch them. No limit was eased.
        ``c1_switch_tied_off`` (d0 of the c1 bank of the first biquad, capbank7, tied to vss)
        fails ``stopband_code_steps`` with 0.259, 0.262 and 0.255 LSB at tt, slow_cold and
        fast_hot, in the CI run on 4608870
+
+The signed-off design was reviewed again before its banks and comparator were drawn, together
+with the plan for the stages that follow. The findings below are those that this stage covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A code step under signal dumped the stored charge of the branch that closes: open C1
+       bottom plates floated near 30 mV and open C2 plates sat at vdd, so a closing branch
+       carried 0.57 to 1.2 V onto a signal node (13 to 14 put 116 mV on the output at tt, 15 to
+       16 about 0.9 V).
+     - major
+     - Every branch has a second switch of its own size, driven by the bit's complement, that
+       holds the open bottom plate: at the hold node in the C2 banks, shorted to the branch's top
+       plate in the C1 banks. Each bit and its complement come from a non-overlapping generator
+       in the drivers, so that a branch's two switches never conduct together.
+     - project row ``switch_overlap`` (bench ``code_edges``: a step 15 to 16 and back through the
+       drivers into every bank, three corners); the rows on the code steps at -3 dB and in the
+       stopband (bench ``ac``). Pending: bench ``code_step``, a one-step change under a tone,
+       which comes with the manual mode, the first that changes the code under signal.
+   * - B1, corrected
+     - Held at vcm, an open C1 branch loads one inner node alone and keeps about a quarter of its
+       value: tuning range 2.43 against 2.89 times, stopband step 1.37 LSB at tt.
+     - major
+     - The C1 banks short their open plates to their own top plate.
+     - rows ``code_steps`` and ``stopband_code_steps`` (bench ``ac``, three corners); the tuning
+       range in the datasheet
+   * - R2
+     - Open C2 plates held at refdiv's vcm (about 750 kOhm) couple every output's common mode into
+       vcm; at start-up vcm came within 10 mV of its final value 17.4 and 13.3 us after the supply
+       reached 90 %, and bench startup, which judged the outputs against vcm, passed.
+     - major
+     - The hold node has its own follower (cells/holdbuf.spice, 6 uA, 1 pF on its output), whose
+       input is vcm's gate only.
+     - project row ``pm_hold`` (bench ``stab``, codes 0 and 31, three corners); row ``startup``,
+       whose bench now judges vcm and the hold node against their own final values as well
+   * - R3
+     - Bench nearest's residual is fitted from the replica's ramp and leaves the comparator's
+       offset out; a +7 mV systematic trip offset of a drawn comparator would move a die one code
+       with every row met.
+     - major
+     - The comparator is drawn with a common-centroid pair and its extraction's trip point has a
+       row, its limit derived from the residual's budget in the design notes.
+     - row ``trip_point`` of ``signoff/comparator.toml`` (bench ``comparator`` on the extraction,
+       three corners, within -1.0 to +1.0 mV), with its sigma over 16 samples printed beside it
+       (stretch row ``trip_point_sigma``)
+   * - R5
+     - The planted fault comparator_inputs_crossed patched cells/comparator.spice, which no bench
+       reads once the comparator's extraction is simulated.
+     - minor
+     - The fault is planted in layout/comparator.py; the circuit faults stay on cells that remain
+       schematics (the biquads and the replica).
+     - the fault of ``signoff/comparator.toml``, caught by LVS; faults ``c2_bits_crossed``
+       (row ``model_agree``), ``replica_segment_short``, ``c2_switch_tied_off`` and
+       ``c1_switch_tied_off`` of ``signoff/sundew.toml`` on the biquads and the replica
+   * - D2
+     - The banks' comment said an open switch never conducts because the inner nodes swing by
+       under 20 mV; the open plates floated near 30 mV and reached -5 mV at fast_hot.
+     - minor
+     - With every open plate held, each bottom plate sits on a virtual ground, an inner node or
+       the hold node; the comments and the design note say what was measured.
+     - bench ``thd`` prints the range of those nodes, and ``make thd-sweep`` records it at every
+       level up to the largest (``doc/thd_sweep.csv``)
+   * - D3
+     - The response peaked against the ideal Butterworth at the measured cutoff, 0.29 to 0.37 dB
+       near 72 kHz at the three corners, from the op-amp's finite bandwidth and the passive
+       parasitics.
+     - minor
+     - The biquads' resistor lengths predistort each biquad's q and f0.
+     - project row ``passband_deviation`` (bench ``ac``, figure ``bw_dev_db``, at most 0.1 dB,
+       three corners); the crossings in ``doc/crossings.md``
+   * - D4
+     - The comparator has a continuous tail and was called a StrongARM; the area estimate counted
+       refdiv's two 25 by 25 um capacitors as unit cells.
+     - minor
+     - A tail clocked at its gate was tried and calibrated two codes off in the whole circuit
+       (design notes), so the comparator keeps its continuous tail and is named a latched
+       comparator with a continuous tail; drawn cells' areas come from signoff, and MIM
+       capacitors outside them count at their own size.
+     - README and datasheet; the datasheet's area table
