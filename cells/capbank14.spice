@@ -16,33 +16,19 @@ xfixed top sw sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=224 mult=224
 * 7 um of switch per 14 cells gives every branch of every bank the same ron*c,
 * under 0.4 ns at slow_cold. Narrower fingers lose it to the narrow-width threshold rise.
 xcap0 top bottom0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=14 mult=14
-xswitch0 bottom0 d0 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xhold0 bottom0 n0 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xswitch0 bottom0 d0 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=1 ad=2.52 as=2.52 pd=14.72 ps=14.72
+xhold0 bottom0 n0 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=1 ad=2.52 as=2.52 pd=14.72 ps=14.72
 xcap1 top bottom1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=28 mult=28
-xswitch1 bottom1 d1 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xhold1 bottom1 n1 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xswitch1 bottom1 d1 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=2 ad=1.26 as=2.52 pd=7.36 ps=14.72
+xhold1 bottom1 n1 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=2 ad=1.26 as=2.52 pd=7.36 ps=14.72
 xcap2 top bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=56 mult=56
-xswitch2 bottom2 d2 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xhold2 bottom2 n2 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xswitch2 bottom2 d2 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=4 ad=1.26 as=1.89 pd=7.36 ps=11.04
+xhold2 bottom2 n2 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=4 ad=1.26 as=1.89 pd=7.36 ps=11.04
 xcap3 top bottom3 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=112 mult=112
-xswitch3 bottom3 d3 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xhold3 bottom3 n3 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xswitch3 bottom3 d3 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=8 ad=1.26 as=1.575 pd=7.36 ps=9.2
+xhold3 bottom3 n3 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=8 ad=1.26 as=1.575 pd=7.36 ps=9.2
 xcap4 top bottom4 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=224 mult=224
-xswitch4 bottom4 d4 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xhold4 bottom4 n4 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-
-* bottom plates, 0.8 fF a cell
-* The bottom plates face sw and follow its small swing in a closed branch; an open branch's
-* follow the top plate.
-cwire_bottom_fixed sw vss 179.2f $ estimate
-cwire_bottom0 bottom0 vss 11.2f $ estimate
-cwire_bottom1 bottom1 vss 22.4f $ estimate
-cwire_bottom2 bottom2 vss 44.8f $ estimate
-cwire_bottom3 bottom3 vss 89.6f $ estimate
-cwire_bottom4 bottom4 vss 179.2f $ estimate
-
-* routing
-cwire_top top vss 12f $ estimate
-cwire_sw sw vss 12f $ estimate
+xswitch4 bottom4 d4 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=16 ad=1.26 as=1.418 pd=7.36 ps=8.28
+xhold4 bottom4 n4 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=16 ad=1.26 as=1.418 pd=7.36 ps=8.28
 
 .ends capbank14

@@ -16,33 +16,19 @@ xfixed top sw sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=112 mult=112
 * 3.5 um of switch per 7 cells gives every branch of every bank the same ron*c,
 * under 0.4 ns at slow_cold. Narrower fingers lose it to the narrow-width threshold rise.
 xcap0 top bottom0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=7 mult=7
-xswitch0 bottom0 d0 sw vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xhold0 bottom0 n0 top vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xswitch0 bottom0 d0 sw vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=1 ad=1.26 as=1.26 pd=7.72 ps=7.72
+xhold0 bottom0 n0 top vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=1 ad=1.26 as=1.26 pd=7.72 ps=7.72
 xcap1 top bottom1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=14 mult=14
-xswitch1 bottom1 d1 sw vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xhold1 bottom1 n1 top vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xswitch1 bottom1 d1 sw vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=2 ad=0.63 as=1.26 pd=3.86 ps=7.72
+xhold1 bottom1 n1 top vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=2 ad=0.63 as=1.26 pd=3.86 ps=7.72
 xcap2 top bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=28 mult=28
-xswitch2 bottom2 d2 sw vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xhold2 bottom2 n2 top vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xswitch2 bottom2 d2 sw vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=4 ad=0.63 as=0.945 pd=3.86 ps=5.79
+xhold2 bottom2 n2 top vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=4 ad=0.63 as=0.945 pd=3.86 ps=5.79
 xcap3 top bottom3 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=56 mult=56
-xswitch3 bottom3 d3 sw vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xhold3 bottom3 n3 top vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xswitch3 bottom3 d3 sw vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=8 ad=0.63 as=0.7875 pd=3.86 ps=4.825
+xhold3 bottom3 n3 top vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=8 ad=0.63 as=0.7875 pd=3.86 ps=4.825
 xcap4 top bottom4 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=112 mult=112
-xswitch4 bottom4 d4 sw vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=16 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xhold4 bottom4 n4 top vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=16 ad=1.015 as=1.015 pd=7.58 ps=7.58
-
-* bottom plates, 0.8 fF a cell
-* The bottom plates face sw and follow its small swing in a closed branch; an open branch's
-* follow the top plate.
-cwire_bottom_fixed sw vss 89.6f $ estimate
-cwire_bottom0 bottom0 vss 5.6f $ estimate
-cwire_bottom1 bottom1 vss 11.2f $ estimate
-cwire_bottom2 bottom2 vss 22.4f $ estimate
-cwire_bottom3 bottom3 vss 44.8f $ estimate
-cwire_bottom4 bottom4 vss 89.6f $ estimate
-
-* routing
-cwire_top top vss 8f $ estimate
-cwire_sw sw vss 8f $ estimate
+xswitch4 bottom4 d4 sw vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=16 ad=0.63 as=0.7088 pd=3.86 ps=4.343
+xhold4 bottom4 n4 top vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 m=16 ad=0.63 as=0.7088 pd=3.86 ps=4.343
 
 .ends capbank7

@@ -317,3 +317,8 @@ def symmetric(width, gap):
 
 def island_width(count, length):
     return count * length + (count + 1) * STRIP
+
+
+# capacitor banks
+# pins on the MIM's plates' metals
+PINS.update({"met3": (70, 16, 5), "met4": (71, 16, 5)})
