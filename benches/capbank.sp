@@ -43,9 +43,27 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 set worst = 0
+* running sums for each bank's code steps: the previous code's value, the widest and narrowest
+* step, and the sum of (code - 15.5) * C for the least-squares slope, the bank's LSB
+set prev2 = 0
+set prev7 = 0
+set prev14 = 0
+set prevrep = 0
+set max2 = -1
+set max7 = -1
+set max14 = -1
+set maxrep = -1
+set min2 = 1e9
+set min7 = 1e9
+set min14 = 1e9
+set minrep = 1e9
+set sxy2 = 0
+set sxy7 = 0
+set sxy14 = 0
+set sxyrep = 0
 
-* capacitance in pF at 100 kHz for each code
-foreach code 0 1 2 4 8 16 13 31
+* capacitance in pF at 100 kHz at every code
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let b4 = floor($code/16)
   let b3 = floor($code/8) - 2*floor($code/16)
   let b2 = floor($code/4) - 2*floor($code/8)
@@ -72,9 +90,53 @@ foreach code 0 1 2 4 8 16 13 31
   set c14_$code = "$&c14"
   set crep_$code = "$&crep"
 
+* steps from the previous code
+  if $code gt 0
+    let step = c2 - $prev2
+    if step gt $max2
+      set max2 = "$&step"
+    end
+    if step lt $min2
+      set min2 = "$&step"
+    end
+    let step = c7 - $prev7
+    if step gt $max7
+      set max7 = "$&step"
+    end
+    if step lt $min7
+      set min7 = "$&step"
+    end
+    let step = c14 - $prev14
+    if step gt $max14
+      set max14 = "$&step"
+    end
+    if step lt $min14
+      set min14 = "$&step"
+    end
+    let step = crep - $prevrep
+    if step gt $maxrep
+      set maxrep = "$&step"
+    end
+    if step lt $minrep
+      set minrep = "$&step"
+    end
+  end
+  set prev2 = "$&c2"
+  set prev7 = "$&c7"
+  set prev14 = "$&c14"
+  set prevrep = "$&crep"
+  let sxy = $sxy2 + ($code - 15.5)*c2
+  set sxy2 = "$&sxy"
+  let sxy = $sxy7 + ($code - 15.5)*c7
+  set sxy7 = "$&sxy"
+  let sxy = $sxy14 + ($code - 15.5)*c14
+  set sxy14 = "$&sxy"
+  let sxy = $sxyrep + ($code - 15.5)*crep
+  set sxyrep = "$&sxy"
+
 * single-bit step against a unit taken from the fixed part
   let weight = $code
-  if (weight gt 0) and (weight ne 13) and (weight ne 31)
+  if (weight eq 1) or (weight eq 2) or (weight eq 4) or (weight eq 8) or (weight eq 16)
     let error2 = abs((c2 - $c2_0)/(weight*$c2_0/16) - 1)*100
     let error7 = abs((c7 - $c7_0)/(weight*$c7_0/16) - 1)*100
     let error14 = abs((c14 - $c14_0)/(weight*$c14_0/16) - 1)*100
@@ -85,6 +147,47 @@ foreach code 0 1 2 4 8 16 13 31
       end
     end
   end
+end
+
+* worst step between adjacent codes against the ideal binary step, in LSB, with the least-squares
+* slope over the 32 codes as the LSB (sum of (code - 15.5)^2 is 2728)
+let slope = $sxy2/2728
+let high = $max2/slope - 1
+let low = 1 - $min2/slope
+let c2_step = high
+if low gt high
+  let c2_step = low
+end
+let slope = $sxy7/2728
+let high = $max7/slope - 1
+let low = 1 - $min7/slope
+let c7_step = high
+if low gt high
+  let c7_step = low
+end
+let slope = $sxy14/2728
+let high = $max14/slope - 1
+let low = 1 - $min14/slope
+let c14_step = high
+if low gt high
+  let c14_step = low
+end
+let slope = $sxyrep/2728
+let high = $maxrep/slope - 1
+let low = 1 - $minrep/slope
+let crep_step = high
+if low gt high
+  let crep_step = low
+end
+let step_worst = c2_step
+if c7_step gt step_worst
+  let step_worst = c7_step
+end
+if c14_step gt step_worst
+  let step_worst = c14_step
+end
+if crep_step gt step_worst
+  let step_worst = crep_step
 end
 
 echo "c2_d0_pf = $c2_0"
@@ -100,5 +203,10 @@ echo "crep_d0_pf = $crep_0"
 echo "crep_d13_pf = $crep_13"
 echo "crep_d31_pf = $crep_31"
 echo "step_err_pct = $worst"
+echo "c2_step_lsb = $&c2_step"
+echo "c7_step_lsb = $&c7_step"
+echo "c14_step_lsb = $&c14_step"
+echo "crep_step_lsb = $&crep_step"
+echo "step_worst_lsb = $&step_worst"
 .endc
 .end

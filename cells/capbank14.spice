@@ -13,22 +13,49 @@ xfixed top sw sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=224 mult=224
 * an open branch would load one inner node alone. The two gates are driven in antiphase from
 * the same bit, and with both channels near vcm (0.6 V) they cross at about vdd/2, where neither
 * conducts, so the inner nodes are never shorted.
-* 7 um of switch per 14 cells gives every branch of every bank the same ron*c,
-* under 0.4 ns at slow_cold. Narrower fingers lose it to the narrow-width threshold rise.
-xcap0 top bottom0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=14 mult=14
-xswitch0 bottom0 d0 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=1 ad=2.52 as=2.52 pd=14.72 ps=14.72
-xhold0 bottom0 n0 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=1 ad=2.52 as=2.52 pd=14.72 ps=14.72
-xcap1 top bottom1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=28 mult=28
-xswitch1 bottom1 d1 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=2 ad=1.26 as=2.52 pd=7.36 ps=14.72
-xhold1 bottom1 n1 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=2 ad=1.26 as=2.52 pd=7.36 ps=14.72
-xcap2 top bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=56 mult=56
-xswitch2 bottom2 d2 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=4 ad=1.26 as=1.89 pd=7.36 ps=11.04
-xhold2 bottom2 n2 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=4 ad=1.26 as=1.89 pd=7.36 ps=11.04
-xcap3 top bottom3 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=112 mult=112
-xswitch3 bottom3 d3 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=8 ad=1.26 as=1.575 pd=7.36 ps=9.2
-xhold3 bottom3 n3 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=8 ad=1.26 as=1.575 pd=7.36 ps=9.2
-xcap4 top bottom4 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=224 mult=224
-xswitch4 bottom4 d4 sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=16 ad=1.26 as=1.418 pd=7.36 ps=8.28
-xhold4 bottom4 n4 top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=16 ad=1.26 as=1.418 pd=7.36 ps=8.28
+* Each unit has its own switch and hold finger, so that no plate of one branch runs beside
+* another's: with the open plates at the top plate and the closed ones at sw, any coupling
+* between two branches' plates would count whenever their states differ.
+xunit0_0 top sw d0 n0 vss capbank14_unit
+xunit1_0 top sw d1 n1 vss capbank14_unit
+xunit1_1 top sw d1 n1 vss capbank14_unit
+xunit2_0 top sw d2 n2 vss capbank14_unit
+xunit2_1 top sw d2 n2 vss capbank14_unit
+xunit2_2 top sw d2 n2 vss capbank14_unit
+xunit2_3 top sw d2 n2 vss capbank14_unit
+xunit3_0 top sw d3 n3 vss capbank14_unit
+xunit3_1 top sw d3 n3 vss capbank14_unit
+xunit3_2 top sw d3 n3 vss capbank14_unit
+xunit3_3 top sw d3 n3 vss capbank14_unit
+xunit3_4 top sw d3 n3 vss capbank14_unit
+xunit3_5 top sw d3 n3 vss capbank14_unit
+xunit3_6 top sw d3 n3 vss capbank14_unit
+xunit3_7 top sw d3 n3 vss capbank14_unit
+xunit4_0 top sw d4 n4 vss capbank14_unit
+xunit4_1 top sw d4 n4 vss capbank14_unit
+xunit4_2 top sw d4 n4 vss capbank14_unit
+xunit4_3 top sw d4 n4 vss capbank14_unit
+xunit4_4 top sw d4 n4 vss capbank14_unit
+xunit4_5 top sw d4 n4 vss capbank14_unit
+xunit4_6 top sw d4 n4 vss capbank14_unit
+xunit4_7 top sw d4 n4 vss capbank14_unit
+xunit4_8 top sw d4 n4 vss capbank14_unit
+xunit4_9 top sw d4 n4 vss capbank14_unit
+xunit4_10 top sw d4 n4 vss capbank14_unit
+xunit4_11 top sw d4 n4 vss capbank14_unit
+xunit4_12 top sw d4 n4 vss capbank14_unit
+xunit4_13 top sw d4 n4 vss capbank14_unit
+xunit4_14 top sw d4 n4 vss capbank14_unit
+xunit4_15 top sw d4 n4 vss capbank14_unit
 
 .ends capbank14
+
+.subckt capbank14_unit top sw d n vss
+* one unit of 14 cells with its two fingers
+* 7 um of switch per 14 cells gives every branch of every bank the same ron*c,
+* under 0.4 ns at slow_cold. Narrower fingers lose it to the narrow-width threshold rise.
+xcap top plate sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 m=14 mult=14
+xswitch plate d sw vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=1.26 as=2.52 pd=7.36 ps=14.72
+xhold plate n top vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=1.26 as=2.52 pd=7.36 ps=14.72
+
+.ends capbank14_unit

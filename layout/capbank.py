@@ -29,6 +29,12 @@ BITS = 5
 # must keep 1.34 um from another plate's MIM (Magic's capm.11), with 0.15 um of met3 round each
 COLUMN = MIM + 0.84
 ROW = 5.0
+# in the c1 banks an open branch's plate sits at the top plate and a closed one's at sw, so the
+# coupling between two rows' plates counts whenever their branches differ. A met3 shield on the
+# top plate's net between every two rows takes that coupling: each row then couples to the top
+# plate alike, so every unit carries the same share. The shield keeps 1.34 um from each MIM.
+SHIELDED_ROW = 6.55
+SHIELD = (MIM + 1.35, MIM + 1.69)
 EDGE = 0.15
 # met3 trunks at the array's left, one a bottom-plate net
 TRUNK_PITCH = 1.0
@@ -90,12 +96,17 @@ def draw_row(cell, y, slots, net_left_via):
     return left, right
 
 
-def join_rows(cell, y, lower, upper):
-    """Top-plate straps across the gap between two rows, at every column where both are top."""
+def join_rows(cell, y, lower, upper, pitch, shield):
+    """Top-plate straps across the gap between two rows, at every column where both are top,
+    and the shield between the rows, tied to them."""
+    if shield:
+        cell.box("met3", -2.0, y + SHIELD[0], len(lower) * COLUMN - 0.84 + 1.2, y + SHIELD[1])
     for c, (a, b) in enumerate(zip(lower, upper)):
         if a in "AT" and b in "AT":
             x = c * COLUMN + MIM / 2
-            cell.box("met4", x - 0.25, y + MIM - 0.35, x + 0.25, y + ROW + 0.35)
+            cell.box("met4", x - 0.25, y + MIM - 0.35, x + 0.25, y + pitch + 0.35)
+            if shield:
+                cell.square("via3", x, y + sum(SHIELD) / 2, 0.2)
 
 
 def switch_island(row, x0, width, strips, gates, names, drains):
@@ -167,6 +178,7 @@ def row_taps(cell, row, xs, net, well):
 
 
 def bank(layout, name, cells, fixed, width, hold):
+    """A c2 bank or the replica's: the branches' plates on trunks to two rows of switches."""
     cell = Cell(layout, name)
     devices = Devices()
     pull = hold is None
@@ -245,11 +257,14 @@ def bank(layout, name, cells, fixed, width, hold):
     nets = plates + sorted(net for net in shared if net not in plates)
     trunk_x = {net: -3.0 - i * TRUNK_PITCH for i, net in enumerate(nets)}
     reach = {net: [] for net in nets}
+    # here an open plate sits at hold or vdd and a closed one at sw, all quiet nodes, so the
+    # plates' mutual coupling and the trunks side by side move no charge from the top plate
+    pitch = ROW
     for r, slots in enumerate(rows):
-        y = base + r * ROW
+        y = base + r * pitch
         draw_row(cell, y, slots, None)
         if r + 1 < len(rows):
-            join_rows(cell, y, slots, rows[r + 1])
+            join_rows(cell, y, slots, rows[r + 1], pitch, False)
         if 0 < r < len(rows) - 1:
             # the row's plate to its branch's trunk
             net = plate(order[r - 1])
@@ -267,18 +282,12 @@ def bank(layout, name, cells, fixed, width, hold):
                 reach[net].append(track)
         cell.vwire("met3", trunk_x[net], min(reach[net]), max(reach[net]), width=0.5)
 
-    # top plate: the lower ring row's met3 down to the holds' track (the c1 banks)
     top_x = snap((cells + 2) * COLUMN / 2)
-    if hold == "top":
-        track = lower.strips.y("top")
-        cell.box("met3", top_x - 0.3, track, top_x + 0.3, base)
-        cell.via2(top_x, track)
-        lower.strips.connect("top", top_x)
     for _, channel in channels:
         channel.draw()
 
     # ports, each labelled once on a track
-    top_y = base + (len(rows) - 1) * ROW + MIM / 2
+    top_y = base + (len(rows) - 1) * pitch + MIM / 2
     cell.pin("met4", "top", top_x - 0.25, top_y - 0.25, top_x + 0.25, top_y + 0.25)
     done = {"top"}
     for _, channel in channels:
@@ -292,13 +301,116 @@ def bank(layout, name, cells, fixed, width, hold):
     return cell, devices
 
 
+def unit_switches(cell, devices, y, w, k):
+    """Switch and hold finger of one unit row, beside it: strips sw, plate and top stacked along
+    y with the fingers' width along x, gate heads on the side nearer the array. Returns the
+    heights of the stubs to the lines: sw, top, d and n."""
+    ym = snap(y + MIM / 2)
+    ys = {"sw": snap(ym - 0.51), "plate": ym, "top": snap(ym + 0.51)}
+    xr = -3.0
+    xl = xr - w
+    cell.box("diff", xl, ym - 0.69, xr, ym + 0.69)
+    cell.box("nsdm", xl - 0.125, ym - 0.815, xr + 0.125, ym + 0.815)
+    licons = spread(xl + 0.1, xr - 0.1, 0.17, 0.34)
+    mcons = spread(licons[0] - 0.165, licons[-1] + 0.165, 0.17, 0.36)
+    for yy in ys.values():
+        for x in licons:
+            cell.square("licon", x, yy, 0.17)
+        cell.box("li", licons[0] - 0.165, yy - 0.085, licons[-1] + 0.165, yy + 0.085)
+        for x in mcons:
+            cell.square("mcon", x, yy, 0.17)
+        cell.box("met1", mcons[0] - 0.145, yy - 0.16, mcons[-1] + 0.145, yy + 0.16)
+    # gates: d between sw and the plate, n between the plate and top; heads staggered in x
+    heads = {"d": (snap(ym - 0.255), xr + 0.4, snap(ym - 1.3)), "n": (snap(ym + 0.255), xr + 1.0, snap(ym + 1.3))}
+    for gy, hx, stub in heads.values():
+        cell.box("poly", xl - 0.13, gy - 0.075, hx, gy + 0.075)
+        cell.square("poly", hx, gy, 0.33)
+        cell.square("licon", hx, gy, 0.17)
+        cell.mcon(hx, gy)
+        cell.via1(hx, gy)
+        cell.vwire("met2", hx, gy, stub)
+    cell.box("npc", xr + 0.215, heads["d"][0] - 0.185, xr + 1.185, heads["n"][0] + 0.185)
+    # the plate strip up to the row's bottom plate, which reaches over the island
+    xm = snap((xl + xr) / 2)
+    cell.via1(xm, ym)
+    cell.via2(xm, ym)
+    for net in ("sw", "top"):
+        cell.via1(mcons[0], ys[net])
+    # junctions as Magic counts them: the plate strip shared by both fingers, the others whole
+    end = (STRIP * w, 2 * (STRIP + w))
+    shared = (STRIP * w / 2, STRIP + w)
+    devices.add(f"xswitch{k}", shared, end)
+    devices.add(f"xhold{k}", shared, end)
+    return {"sw": (mcons[0], ys["sw"]), "top": (mcons[0], ys["top"]),
+            f"d{k}": (xr + 0.4, heads["d"][2]), f"n{k}": (xr + 1.0, heads["n"][2])}, xl
+
+
+def local_bank(layout, name, cells, fixed, width, hold):
+    """A c1 bank. Here an open branch's plate sits at the top plate and a closed one's at sw, so
+    any coupling between two branches' plates counts whenever their states differ, and a code
+    step no longer adds one unit: long trunks side by side gave 0.16 LSB in capbank7. Each unit
+    row therefore has its own switch and hold finger beside it (the branch's m fingers, one a
+    row), and only the quiet gate lines, sw and top run along the array. Every unit then carries
+    the same plate wiring, so its parasitics scale with the branch."""
+    cell = Cell(layout, name)
+    devices = Devices()
+    fixed_rows = fixed // cells
+    order = row_order(fixed_rows)
+    ring = ["T"] * (cells + 2)
+    rows = [ring] + [["D"] + ["A"] * cells + ["D"] for _ in order] + [ring]
+    # a shield on the top plate's net between every two rows takes the rows' mutual coupling,
+    # which an interleaved order would otherwise turn into steps (0.05 units a neighbour)
+    pitch = SHIELDED_ROW
+    base = 0.0
+    x_island = -3.0 - width
+    lines = ["top", "sw"] + [f"d{k}" for k in range(BITS)] + [f"n{k}" for k in range(BITS)]
+    line_x = {net: snap(x_island - 1.3 - i * 0.8) for i, net in enumerate(lines)}
+    reach = {net: [] for net in lines}
+    for r, slots in enumerate(rows):
+        y = base + r * pitch
+        draw_row(cell, y, slots, None)
+        # the plate reaches left over its switches
+        cell.box("met3", x_island - 0.5, y - EDGE, -2.0, y + MIM + EDGE)
+        if r + 1 < len(rows):
+            join_rows(cell, y, slots, rows[r + 1], pitch, True)
+            cell.box("met3", x_island - 0.5, y + SHIELD[0], -2.0, y + SHIELD[1])
+        mid = snap(y + MIM / 2)
+        if 0 < r < len(rows) - 1 and order[r - 1] != "f":
+            stubs, _ = unit_switches(cell, devices, y, width, order[r - 1])
+        else:
+            # fixed and ring rows: the plate straight to sw or to top
+            net = "sw" if 0 < r < len(rows) - 1 else "top"
+            cell.via2(x_island, mid)
+            stubs = {net: (x_island, mid)}
+        for net, (x, yy) in stubs.items():
+            cell.hwire("met2", yy, x, line_x[net])
+            cell.via2(line_x[net], yy)
+            reach[net].append(yy)
+    # substrate tap along the switches, within 15 um of every finger (LU.2)
+    tap_x = -1.2
+    low, high = base - 2.0, base + (len(rows) - 1) * pitch + MIM
+    tap_column(cell, tap_x, base, high, False)
+    cell.vwire("met1", tap_x, low, base + 0.5)
+    cell.pin("met1", "vss", tap_x - 0.16, low - 0.16, tap_x + 0.16, low + 0.16)
+    # the lines, labelled at their lower ends
+    for net in lines:
+        x = line_x[net]
+        cell.vwire("met3", x, low, max(reach[net]), width=0.5)
+        cell.pin("met3", net, x - 0.25, low - 0.25, x + 0.25, low + 0.25)
+    top_x = snap((cells + 2) * COLUMN / 2)
+    top_y = base + (len(rows) - 1) * pitch + MIM / 2
+    cell.pin("met4", "top", top_x - 0.25, top_y - 0.25, top_x + 0.25, top_y + 0.25)
+    return cell, devices
+
+
 def main(out_dir):
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     for name, sizes in BANKS.items():
         layout = db.Layout()
         layout.dbu = 0.001
-        cell, devices = bank(layout, name, **sizes)
+        draw = local_bank if sizes["hold"] == "top" else bank
+        cell, devices = draw(layout, name, **sizes)
         if "--junctions" in sys.argv:
             print(name)
             print("\n".join(devices.table()))
