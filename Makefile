@@ -26,9 +26,10 @@ $(BUILD)/model/sundew.osdi: model/sundew.va
 
 # layouts, one script a drawn block (layout/); quick, so always redrawn
 PYTHON_EXE ?= python3
-LAYOUTS := opamp
+LAYOUTS := opamp capbank
 GDS := $(BUILD)/gds/opamp_core.gds $(BUILD)/gds/opamp_sense.gds
-DRAWN := opamp_core opamp_sense
+BANKS := capbank2 capbank7 capbank14 capbank_rep
+DRAWN := opamp_core opamp_sense $(BANKS)
 
 gds:
 	for block in $(LAYOUTS); do $(PYTHON_EXE) layout/$$block.py $(BUILD)/gds || exit 1; done
@@ -37,6 +38,7 @@ gds:
 # that the whole-circuit runs carry a third of the instances
 extract: gds
 	signoff extract signoff/opamp.toml opamp_core opamp_sense
+	signoff extract signoff/capbank.toml $(BANKS)
 	for cell in $(DRAWN); do \
 		python3 -m sundew.parallel $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
 	done

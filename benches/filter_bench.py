@@ -22,7 +22,7 @@ from sundew.measure import (  # noqa: E402
     worst_code_step,
     worst_step,
 )
-from sundew.netlist import NetlistError, require_extracted  # noqa: E402
+from sundew.netlist import NetlistError, require_extracted, subckt  # noqa: E402
 
 TARGET_HZ = 100e3
 CM_LIMIT_V = 0.010
@@ -30,7 +30,7 @@ THD_TONE_HZ = 20e3
 THD_OUT_PEAK = 0.3
 IM3_TONES_HZ = (400e3, 750e3)
 IM3_TONE_PEAK = 0.1
-DRAWN = ("opamp_core", "opamp_sense")
+DRAWN = ("opamp_core", "opamp_sense", "capbank2", "capbank7", "capbank14", "capbank_rep")
 # the code sweep's grid, fine enough that a code step reads within 0.05 LSB
 SWEEP = "dec 200 1k 1meg"
 CODES = 32
@@ -240,13 +240,17 @@ def stopband_gains(freq, responses):
 
 
 def refuse_schematics(bench, netlist):
-    """The op-amp's rows are judged on its extraction, so a netlist with its schematic is refused."""
+    """The op-amp and the capacitor banks are judged on their extraction, so a netlist with the
+    schematic of one of them is refused. The op-amp is in every bench; a bank that the bench does
+    not use (the replica's in the filter benches) may be absent."""
     cells = Path(netlist).read_text()
     for cell in DRAWN:
+        if cell.startswith("capbank") and subckt(cells, cell) is None:
+            continue
         try:
             require_extracted(cells, cell, (ROOT / "cells" / f"{cell}.spice").read_text())
         except NetlistError as error:
-            raise SystemExit(f"{bench}: {error}; this bench measures the extracted op-amp only")
+            raise SystemExit(f"{bench}: {error}; this bench measures the extracted op-amp and capacitor banks only")
 
 
 def main(mode):

@@ -432,3 +432,62 @@ it, a die whose filter sits at its code's centre is calibrated one code off. The
 from the replica's ramp, so the comparator's own trip point is not in it. In the CI run on 4608870
 the residual was +0.070, +0.050 and +0.097 LSB at tt, slow_cold and fast_hot, and at the seven
 crossings +0.03 to +0.11 LSB as above.
+
+## Capacitor banks: layout
+
+layout/capbank.py draws the four banks from each cell's cells per unit. Each row of an array is
+one unit, its cells on one met3 bottom-plate strip, and the rows are ordered so that every
+branch lies symmetric about the centre row, which holds the one-unit branch: a gradient along
+the rows is common to every unit, and one across them cancels in every branch's centroid. Inside
+the two outer fixed rows a side, each branch's rows are spread evenly from the centre outwards.
+A dummy cell at each end of a row (both plates on the row's plate) and a dummy row under and
+over the array (both plates on top) give every active cell the same neighbours. Rows of
+different plates keep 1.34 um of met3 from each other's MIM (Magic's capm.11), so the row pitch is
+5.0 um against 4.34 um between the cells of a row. The narrow arrays are not folded: a fold
+would take the inner units' plates past other branches' plates to the side.
+
+In capbank2 and capbank_rep each row reaches its branch's met3 trunk at the array's side by a
+met2 tab, and the trunks come down to the switches. The switches and the hold fingers (the
+pull-ups in capbank_rep) take a row each under the array; in one row they made the block's box
+45 um wide under a 17 um array, and capbank2 covered 12455 um² against 8828 um² now. The c1 banks
+have a switch and a hold finger beside each unit row instead (next note), and cells/capbank7.spice
+and cells/capbank14.spice now hold a unit subcircuit that LVS can match row by row.
+
+## Capacitor banks: coupling between the c1 banks' plates
+
+The first drawing of capbank7 and capbank14 had the c2 banks' trunks, and bench capbank on the
+extraction read a worst code step of 0.156 LSB in capbank7 and 0.094 LSB in capbank14 at tt
+against 0.0006 LSB in capbank2. In a c1 bank an open branch's plate is shorted to the top plate
+and a closed one sits at sw, so any capacitance between two branches' plates appears between top
+and sw whenever the two branches differ, and the bank is no longer binary. Magic found 25 to
+45 fF between neighbouring trunks that ran side by side along the whole array, and about 5 fF
+between neighbouring rows: with d4 closed, closing d0 added 0.05 units less than with d4 open,
+one neighbour's coupling counted twice. In capbank2 and capbank_rep the same coupling joins quiet
+nodes (sw, hold, vdd) and moves no charge from the top plate.
+
+A met3 shield on the top plate's net between the rows alone left the trunks and read 0.137 LSB.
+Each unit row of a c1 bank now has its own switch and hold finger beside it (the branch's m
+fingers, one a row), so that no plate runs beside another branch's for more than one row, and a
+shield on top between every two rows takes the rows' coupling, the same for every unit. Only the
+gate lines, sw and top run along the array. The worst step is now 0.0078 LSB in capbank7 and
+0.0039 LSB in capbank14 at tt (signoff run signoff/capbank.toml, commit 86f944a). The shields
+raise the row pitch to 6.55 um and add about 4 % to each c1 unit, which the trunked c2 banks
+and the replica's banks do not carry.
+
+## Capacitor banks: code-step limit
+
+Row bank_code_steps (signoff/capbank.toml) holds the worst step of each bank's capacitance between
+adjacent codes, against the ideal binary step, over all 31 steps of all four banks on the
+extraction. The unit is the least-squares slope over the 32 codes, as in row code_steps, so that
+the fixed part and every parasitic that scales with the code fall into the intercept.
+
+Every instance of one bank carries the same drawn error, at the same step and with the same
+sign, so the filter's step moves by the sum of the sensitivities (notes "Code-step limit" and
+"Code steps in the stopband") times the bank's error e. At -3 dB: 2 · 0.246 + 2 · 0.237 = 0.966
+for the four c2 bank sides, and 0.021 + 0.038 for the c1 banks, 1.025 in all. At 1 MHz:
+2 · 0.126 + 2 · 0.134 + 0.259 + 0.279 = 1.058. Row code_steps' budget leaves 0.05 - 0.018 =
+0.032 LSB to the banks, and row stopband_code_steps' 0.05 - 0.035 = 0.015 LSB, so e may reach
+0.032 / 1.025 = 0.031 and 0.015 / 1.058 = 0.014 LSB. The limit is 0.014 LSB; the stopband row
+sets it. A step error of the replica's banks moves the replica's decision by as much, against
+0.40 LSB left to the calibration residual's limit, so the filter's banks bind. The schematic
+banks read 0.00013 LSB (junctions only).
