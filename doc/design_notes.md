@@ -491,3 +491,22 @@ for the four c2 bank sides, and 0.021 + 0.038 for the c1 banks, 1.025 in all. At
 sets it. A step error of the replica's banks moves the replica's decision by as much, against
 0.40 LSB left to the calibration residual's limit, so the filter's banks bind. The schematic
 banks read 0.00013 LSB (junctions only).
+
+## Capacitor banks in place: every code one lower
+
+With the extracted banks in place (commit e9b6a94) the filter's nearest code to 100 kHz fell by
+one or two codes: bench ac gave 98.41 kHz at code 12 at tt, 99.71 kHz at code 6 at slow_cold and
+98.58 kHz at code 20 at fast_hot, against 100.83 kHz at code 13, 100.38 kHz at code 7 and
+100.15 kHz at code 22 with the schematic banks (`signoff sim signoff/sundew.toml ac` at each
+corner, on e9b6a94 and on its parent's parent 712cba0). The extraction adds 6.6 % to each c2 and
+replica unit (fringe from the top plates to the bottom-plate met3 round each cell) and 9 to 11 %
+to each c1 unit, where the shields between the rows add the rest. Code steps at -3 dB read
+0.0089, 0.0070 and 0.0113 LSB at tt, slow_cold and fast_hot (0.0049, 0.0042 and 0.0054 with
+the schematic banks), and in the stopband 0.0101, 0.0095 and 0.0119 LSB (0.0069, 0.0057 and
+0.0092), inside the 0.05 LSB of both rows and inside the room that note "Capacitor banks:
+code-step limit" leaves to the banks. Calibration at tt (`signoff sim signoff/sundew.toml cal
+--corner tt --samples 0`) found code 12, the filter's nearest code, and 98.52 kHz, against code
+13 and 100.87 kHz with the schematic banks. The replica's banks grew as the c2 banks did, but
+nothing in the replica follows the c1 banks' extra 3 to 4 %; its effect on the calibration
+residual (bench nearest) was not measured here. Row function_tt holds (94 to 106 kHz). The lowest phase margin
+at fast_hot, biquad2's common mode at code 0, went from 61.66 to 61.14 degrees.
