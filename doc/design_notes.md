@@ -451,7 +451,8 @@ met2 tab, and the trunks come down to the switches. The switches and the hold fi
 pull-ups in capbank_rep) take a row each under the array; in one row they made the block's box
 45 um wide under a 17 um array, and capbank2 covered 12455 um² against 8828 um² now. The c1 banks
 have a switch and a hold finger beside each unit row instead (next note), and cells/capbank7.spice
-and cells/capbank14.spice now hold a unit subcircuit that LVS can match row by row.
+and cells/capbank14.spice now hold a unit subcircuit that LVS can match row by row. The plot
+doc/capbank_layout.png is layout/plot.py on the GDS of commit e9b6a94.
 
 ## Capacitor banks: coupling between the c1 banks' plates
 
@@ -459,8 +460,9 @@ The first drawing of capbank7 and capbank14 had the c2 banks' trunks, and bench 
 extraction read a worst code step of 0.156 LSB in capbank7 and 0.094 LSB in capbank14 at tt
 against 0.0006 LSB in capbank2. In a c1 bank an open branch's plate is shorted to the top plate
 and a closed one sits at sw, so any capacitance between two branches' plates appears between top
-and sw whenever the two branches differ, and the bank is no longer binary. Magic found 25 to
-45 fF between neighbouring trunks that ran side by side along the whole array, and about 5 fF
+and sw whenever the two branches differ, and the bank is no longer binary. Magic found 13 to
+72 fF between the plates of different branches, most of it where their trunks ran side by side
+along the whole array, and about 5 fF
 between neighbouring rows: with d4 closed, closing d0 added 0.05 units less than with d4 open,
 one neighbour's coupling counted twice. In capbank2 and capbank_rep the same coupling joins quiet
 nodes (sw, hold, vdd) and moves no charge from the top plate.
@@ -469,7 +471,7 @@ A met3 shield on the top plate's net between the rows alone left the trunks and 
 Each unit row of a c1 bank now has its own switch and hold finger beside it (the branch's m
 fingers, one a row), so that no plate runs beside another branch's for more than one row, and a
 shield on top between every two rows takes the rows' coupling, the same for every unit. Only the
-gate lines, sw and top run along the array. The worst step is now 0.0078 LSB in capbank7 and
+gate lines, sw and top run along the array. The worst step is now 0.0079 LSB in capbank7 and
 0.0039 LSB in capbank14 at tt (signoff run signoff/capbank.toml, commit 86f944a). The shields
 raise the row pitch to 6.55 um and add about 4 % to each c1 unit, which the trunked c2 banks
 and the replica's banks do not carry.
@@ -498,7 +500,7 @@ With the extracted banks in place (commit e9b6a94) the filter's nearest code to 
 one or two codes: bench ac gave 98.41 kHz at code 12 at tt, 99.71 kHz at code 6 at slow_cold and
 98.58 kHz at code 20 at fast_hot, against 100.83 kHz at code 13, 100.38 kHz at code 7 and
 100.15 kHz at code 22 with the schematic banks (`signoff sim signoff/sundew.toml ac` at each
-corner, on e9b6a94 and on its parent's parent 712cba0). The extraction adds 6.6 % to each c2 and
+corner, on e9b6a94 and on 712cba0, before the banks were drawn). The extraction adds 6.6 % to each c2 and
 replica unit (fringe from the top plates to the bottom-plate met3 round each cell) and 9 to 11 %
 to each c1 unit, where the shields between the rows add the rest. Code steps at -3 dB read
 0.0089, 0.0070 and 0.0113 LSB at tt, slow_cold and fast_hot (0.0049, 0.0042 and 0.0054 with
@@ -508,5 +510,5 @@ code-step limit" leaves to the banks. Calibration at tt (`signoff sim signoff/su
 --corner tt --samples 0`) found code 12, the filter's nearest code, and 98.52 kHz, against code
 13 and 100.87 kHz with the schematic banks. The replica's banks grew as the c2 banks did, but
 nothing in the replica follows the c1 banks' extra 3 to 4 %; its effect on the calibration
-residual (bench nearest) was not measured here. Row function_tt holds (94 to 106 kHz). The lowest phase margin
-at fast_hot, biquad2's common mode at code 0, went from 61.66 to 61.14 degrees.
+residual (bench nearest) was not measured here. Row function_tt holds (94 to 106 kHz). The
+lowest phase margin at fast_hot, biquad2's common mode at code 0, went from 61.66 to 61.14 degrees.
