@@ -501,7 +501,8 @@ one or two codes: bench ac gave 98.41 kHz at code 12 at tt, 99.71 kHz at code 6 
 98.58 kHz at code 20 at fast_hot, against 100.83 kHz at code 13, 100.38 kHz at code 7 and
 100.15 kHz at code 22 with the schematic banks (`signoff sim signoff/sundew.toml ac` at each
 corner, on e9b6a94 and on 712cba0, before the banks were drawn). The extraction adds 6.6 % to
-each c2 and replica unit (fringe from the top plates to the bottom-plate met3 round each cell) and 9 to 11 %
+each c2 and replica unit (fringe from the top plates to the bottom-plate met3 round each cell)
+and 9 to 11 %
 to each c1 unit, where the shields between the rows add the rest. Code steps at -3 dB read
 0.0089, 0.0070 and 0.0113 LSB at tt, slow_cold and fast_hot (0.0049, 0.0042 and 0.0054 with
 the schematic banks), and in the stopband 0.0101, 0.0095 and 0.0119 LSB (0.0069, 0.0057 and
