@@ -5,8 +5,8 @@ import re
 
 # drawn cells, which every bench simulates from their extraction: those of the filter, and with the
 # replica's banks and the comparator those of the whole circuit
-DRAWN_FILTER = ("opamp_core", "opamp_sense")
-DRAWN_WHOLE = DRAWN_FILTER + ("comparator",)
+DRAWN_FILTER = ("opamp_core", "opamp_sense", "capbank2", "capbank7", "capbank14")
+DRAWN_WHOLE = DRAWN_FILTER + ("capbank_rep", "comparator")
 
 
 class NetlistError(ValueError):

@@ -615,3 +615,83 @@ nfet switch, its gate at 0 V, would need a node below about -0.4 V, and a juncti
 -0.3 V; an on switch, its gate at vdd, holds a node up to vdd less a threshold, about 1.2 V. None
 comes near.
 
+## Capacitor banks: layout
+
+layout/capbank.py draws the four banks from each cell's cells per unit. Each row of an array is
+one unit, its cells on one met3 bottom-plate strip, and the rows are ordered so that every
+branch lies symmetric about the centre row, which holds the one-unit branch: a gradient along
+the rows is common to every unit, and one across them cancels in every branch's centroid. Inside
+the two outer fixed rows a side, each branch's rows are spread evenly from the centre outwards.
+A dummy cell at each end of a row (both plates on the row's plate) and a dummy row under and
+over the array (both plates on top) give every active cell the same neighbours. Rows of
+different plates keep 1.34 um of met3 from each other's MIM (Magic's capm.11), so the row pitch is
+5.0 um against 4.34 um between the cells of a row. The narrow arrays are not folded: a fold
+would take the inner units' plates past other branches' plates to the side.
+
+In capbank2 and capbank_rep each row reaches its branch's met3 trunk at the array's side by a
+met2 tab, and the trunks come down to the switches. The switches and the hold fingers (the
+pull-ups in capbank_rep) take a row each under the array; in one row they made the block's box
+45 um wide under a 17 um array, and capbank2 covered 12455 um² against 8828 um² now. The c1 banks
+have a switch and a hold finger beside each unit row instead (next note), and cells/capbank7.spice
+and cells/capbank14.spice now hold a unit subcircuit that LVS can match row by row. The plot
+doc/capbank_layout.png is layout/plot.py on the GDS of commit e9b6a94.
+
+## Capacitor banks: coupling between the c1 banks' plates
+
+The first drawing of capbank7 and capbank14 had the c2 banks' trunks, and bench capbank on the
+extraction read a worst code step of 0.156 LSB in capbank7 and 0.094 LSB in capbank14 at tt
+against 0.0006 LSB in capbank2. In a c1 bank an open branch's plate is shorted to the top plate
+and a closed one sits at sw, so any capacitance between two branches' plates appears between top
+and sw whenever the two branches differ, and the bank is no longer binary. Magic found 13 to
+72 fF between the plates of different branches, most of it where their trunks ran side by side
+along the whole array, and about 5 fF
+between neighbouring rows: with d4 closed, closing d0 added 0.05 units less than with d4 open,
+one neighbour's coupling counted twice. In capbank2 and capbank_rep the same coupling joins quiet
+nodes (sw, hold, vdd) and moves no charge from the top plate.
+
+A met3 shield on the top plate's net between the rows alone left the trunks and read 0.137 LSB.
+Each unit row of a c1 bank now has its own switch and hold finger beside it (the branch's m
+fingers, one a row), so that no plate runs beside another branch's for more than one row, and a
+shield on top between every two rows takes the rows' coupling, the same for every unit. Only the
+gate lines, sw and top run along the array. The worst step is now 0.0079 LSB in capbank7 and
+0.0039 LSB in capbank14 at tt (signoff run signoff/capbank.toml, commit 86f944a). The shields
+raise the row pitch to 6.55 um and add about 4 % to each c1 unit, which the trunked c2 banks
+and the replica's banks do not carry.
+
+## Capacitor banks: code-step limit
+
+Row bank_code_steps (signoff/capbank.toml) holds the worst step of each bank's capacitance between
+adjacent codes, against the ideal binary step, over all 31 steps of all four banks on the
+extraction. The unit is the least-squares slope over the 32 codes, as in row code_steps, so that
+the fixed part and every parasitic that scales with the code fall into the intercept.
+
+Every instance of one bank carries the same drawn error, at the same step and with the same
+sign, so the filter's step moves by the sum of the sensitivities (notes "Code-step limit" and
+"Code steps in the stopband") times the bank's error e. At -3 dB: 2 · 0.246 + 2 · 0.237 = 0.966
+for the four c2 bank sides, and 0.021 + 0.038 for the c1 banks, 1.025 in all. At 1 MHz:
+2 · 0.126 + 2 · 0.134 + 0.259 + 0.279 = 1.058. Row code_steps' budget leaves 0.05 - 0.018 =
+0.032 LSB to the banks, and row stopband_code_steps' 0.05 - 0.035 = 0.015 LSB, so e may reach
+0.032 / 1.025 = 0.031 and 0.015 / 1.058 = 0.014 LSB. The limit is 0.014 LSB; the stopband row
+sets it. A step error of the replica's banks moves the replica's decision by as much, against
+0.40 LSB left to the calibration residual's limit, so the filter's banks bind. The schematic
+banks read 0.00013 LSB (junctions only).
+
+## Capacitor banks in place: every code one lower
+
+With the extracted banks in place (commit e9b6a94) the filter's nearest code to 100 kHz fell by
+one or two codes: bench ac gave 98.41 kHz at code 12 at tt, 99.71 kHz at code 6 at slow_cold and
+98.58 kHz at code 20 at fast_hot, against 100.83 kHz at code 13, 100.38 kHz at code 7 and
+100.15 kHz at code 22 with the schematic banks (`signoff sim signoff/sundew.toml ac` at each
+corner, on e9b6a94 and on 712cba0, before the banks were drawn). The extraction adds 6.6 % to
+each c2 and replica unit (fringe from the top plates to the bottom-plate met3 round each cell)
+and 9 to 11 %
+to each c1 unit, where the shields between the rows add the rest. Code steps at -3 dB read
+0.0089, 0.0070 and 0.0113 LSB at tt, slow_cold and fast_hot (0.0049, 0.0042 and 0.0054 with
+the schematic banks), and in the stopband 0.0101, 0.0095 and 0.0119 LSB (0.0069, 0.0057 and
+0.0092), inside the 0.05 LSB of both rows and inside the room that note "Capacitor banks:
+code-step limit" leaves to the banks. Calibration at tt (`signoff sim signoff/sundew.toml cal
+--corner tt --samples 0`) found code 12, the filter's nearest code, and 98.52 kHz, against code
+13 and 100.87 kHz with the schematic banks. The replica's banks grew as the c2 banks did, but
+nothing in the replica follows the c1 banks' extra 3 to 4 %; its effect on the calibration
+residual (bench nearest) was not measured here. Row function_tt holds (94 to 106 kHz). The
+lowest phase margin at fast_hot, biquad2's common mode at code 0, went from 61.66 to 61.14 degrees.
