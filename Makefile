@@ -50,6 +50,9 @@ doc/opamp_layout.png: gds layout/plot.py
 doc/comparator_layout.png: gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $@ $(BUILD)/gds/comparator.gds
 
+doc/capbank_layout.png: gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $@ $(foreach bank,$(BANKS),$(BUILD)/gds/$(bank).gds)
+
 # the logic's self-checking bench and reset test, and the stock OpenROAD flow, as signoff runs them
 logic:
 	SIGNOFF_DIR=$(BUILD)/logic python3 benches/logic.py
@@ -71,7 +74,7 @@ JOBS ?= 4
 CROSSINGS_CONFIG := crossings/sundew.toml
 CROSSINGS_OUT := $(BUILD)/crossings
 CROSSINGS_CASES := ss_1v62_85c ff_1v62_85c ff_1v98_m20c ff_passives_high ss_passives_low tt_1v62 tt_1v98
-CROSSINGS_BENCHES := opamp comparator refdiv bias capbank replica ac nearest stab startup
+CROSSINGS_BENCHES := opamp comparator refdiv bias capbank replica code_edges ac nearest stab startup
 ss_1v62_85c.corner := slow_cold --at temp=85
 ff_1v62_85c.corner := fast_hot --at vdd=1.62
 ff_1v98_m20c.corner := fast_hot --at temp=-20
@@ -110,9 +113,9 @@ crossings: rtl
 
 # datasheet plots and generated tables, from the run folders of signoff and of the crossings
 SIGNOFF_RUNS ?= $(BUILD)/signoff/sundew
-DRAWN_RUNS ?= $(BUILD)/signoff/opamp $(BUILD)/signoff/comparator
+DRAWN_RUNS ?= $(BUILD)/signoff/opamp $(BUILD)/signoff/capbank $(BUILD)/signoff/comparator
 
-datasheet: doc/opamp_layout.png doc/comparator_layout.png
+datasheet: doc/opamp_layout.png doc/comparator_layout.png doc/capbank_layout.png
 	python3 -m sundew.datasheet $(SIGNOFF_RUNS) --drawn $(DRAWN_RUNS) --crossings $(CROSSINGS_OUT) \
 		--thd doc/thd_sweep.csv --doc doc
 

@@ -7,9 +7,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROW_BENCHES = ("cal", "ac", "nearest", "stab", "startup")
+from sundew.netlist import DRAWN_WHOLE
+
+ROW_BENCHES = ("cal", "ac", "nearest", "stab", "startup", "code_edges")
 BLOCK_BENCHES = ("opamp", "comparator", "refdiv", "bias", "capbank", "replica")
-OPAMP_CELLS = ("opamp_core", "opamp_sense")
 RUN_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*)( mismatch)?: (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
@@ -181,10 +182,11 @@ def run_label(run):
     return label
 
 
-def opamp_view(case):
+def drawn_view(case):
+    """How the runs of a case simulated the drawn cells (op-amp, banks, comparator)."""
     kinds = set()
     for bench in case["benches"].values():
-        for cell in OPAMP_CELLS:
+        for cell in DRAWN_WHOLE:
             if cell in bench["netlists"]:
                 kinds.add(bench["netlists"][cell])
     if not kinds:
@@ -336,14 +338,14 @@ def write(cases, rows, command):
         "under build/crossings. Edit the generator, not this file.",
         "",
         "Each block's shortest bench and the row benches cal (with its 16 mismatch samples), ac, nearest,",
-        "stab (codes 0 and 31) and startup were run once at the crossings of the specification's ranges,",
+        "stab (codes 0 and 31), startup and code_edges were run once at the crossings of the specification's ranges,",
         "outside CI. A figure is in bold where signoff's verdict on a row that holds it at that case",
         "(a row of the specification or of the project) was other than met. Rows stated at the typical corner alone hold only at the tt cases, and the",
         "block benches have no rows, so their figures are given for reading.",
         "",
         "## Cases",
         "",
-        "| Case | Process | Supply (V) | Temperature (C) | Passives | Run as | Op-amp simulated as |",
+        "| Case | Process | Supply (V) | Temperature (C) | Passives | Run as | Drawn cells simulated as |",
         "|---|---|---|---|---|---|---|",
     ]
     for case in cases:
@@ -351,20 +353,20 @@ def write(cases, rows, command):
         run_as = conditions["corner"] + "".join(f" at {key}={value}" for key, value in conditions["moves"].items())
         lines.append(
             f"| {case['name']} | {conditions['process']} | {conditions['vdd']:g} | {conditions['temp']:g} | "
-            f"{conditions['passives']} | {run_as} | {opamp_view(case)} |"
+            f"{conditions['passives']} | {run_as} | {drawn_view(case)} |"
         )
-    views = {opamp_view(case) for case in cases}
+    views = {drawn_view(case) for case in cases}
     if views == {"schematic"}:
-        lines += ["", "The op-amp (opamp_core and opamp_sense) was simulated as its schematic at every case, so no figure here is from its extraction."]
+        lines += ["", "The drawn cells (op-amp, capacitor banks, comparator) were simulated as their schematics at every case, so no figure here is from their extraction."]
     elif len(views) == 1:
-        lines += ["", f"The op-amp (opamp_core and opamp_sense) was simulated as its {views.pop()} at every case."]
+        lines += ["", f"The drawn cells (op-amp, capacitor banks, comparator) were simulated as their {views.pop()} at every case."]
     else:
-        lines += ["", "The op-amp was not simulated as the same view at every case, as the last column shows."]
+        lines += ["", "The drawn cells were not simulated as the same view at every case, as the last column shows."]
     lines += ["", summary(cases)]
     statuses = {verdict[0] for case in cases for bench in case["benches"].values() for verdict in bench["verdicts"].values()}
     if statuses and all(status.endswith(" on the schematic") for status in statuses):
         lines[-1] += (" signoff printed every verdict as given on the schematic, because the blocks"
-                      " other than the op-amp are not drawn.")
+                      " other than the op-amp, the capacitor banks and the comparator are not drawn.")
     failed = [(case["name"], name) for case in cases for name, bench in case["benches"].items() if bench["status"] != 0]
     lines += ["", "## Calibration", "",
               "Code, cutoff, freeze time and supply current of the nominal run of cal, and the cutoff and",

@@ -55,7 +55,10 @@ CHARACTERISTICS = (
     ("Phase margin, biquad2 common mode", "stab", "pm_bq2_cm_deg", "deg", 1),
     ("Phase margin, replica differential", "stab", "pm_rep_dm_deg", "deg", 1),
     ("Phase margin, replica common mode", "stab", "pm_rep_cm_deg", "deg", 1),
-    ("Output common modes settled after the supply ramp", "startup", "settle_us", "us", 2),
+    ("Phase margin, hold buffer of the open c2 plates", "stab", "pm_hold_deg", "deg", 1),
+    ("Gate voltage of a branch's two switches, margin under the channel in a code step", "code_edges",
+     "overlap_margin_v", "V", 2),
+    ("Output common modes, vcm and the hold node settled after the supply ramp", "startup", "settle_us", "us", 2),
     ("Code change on recalibration after a 20 us reset", "recal", "code_change", "codes", 0),
     ("Code frozen after the second reset release", "recal", "freeze_second_us", "us", 2),
 )
@@ -119,17 +122,20 @@ def figures(run):
 
 
 def netlist_view(root):
-    """How a run folder simulated the blocks: the op-amp's extraction or schematic, and the rest."""
+    """How a run folder simulated the blocks: the drawn cells' extraction or schematic, and the rest."""
+    from sundew.netlist import DRAWN_WHOLE
+
     folder = Path(root) / "netlists"
     if not folder.is_dir():
         raise DatasheetError(f"{folder} is missing")
     schematics = sorted(path.name.split(".")[0] for path in folder.glob("*.schematic.spice"))
-    others = " and the other blocks' schematics" if [name for name in schematics if not name.startswith("opamp")] else ""
-    if "opamp_core" in schematics:
-        return f"the transistors, with the op-amp's schematic{others}"
+    others = " and the other blocks' schematics" if [name for name in schematics if name not in DRAWN_WHOLE] else ""
+    drawn = [name for name in schematics if name in DRAWN_WHOLE]
+    if drawn:
+        return f"the transistors, with the schematics of {', '.join(drawn)}{others}"
     core = folder / "opamp_core.spice"
     if core.is_file() and "extracted" in core.read_text(errors="replace").partition("\n")[0]:
-        return f"the transistors, with the op-amp's extraction{others}"
+        return f"the transistors, with the drawn cells' extraction{others}"
     raise DatasheetError(f"{folder} holds no netlist of opamp_core")
 
 
@@ -816,6 +822,27 @@ def area_lines(drawn_roots, cells_folder="cells"):
     ], density
 
 
+def drawn_lines(drawn_roots):
+    """Each drawn block's own checks from its configuration's report: DRC, LVS and its rows."""
+    lines = ["| Block | Verdict | Area (um2) | DRC | LVS | Rows |", "|---|---|---|---|---|---|"]
+    for root in drawn_roots:
+        path = Path(root) / "report.json"
+        areas, verdict = read_drawn_areas(root)
+        checks = json.loads(path.read_text()).get("checks", {})
+        texts = {}
+        for check in ("drc", "lvs", "spec"):
+            items = checks.get(check, {}).get("items")
+            if not items:
+                raise DatasheetError(f"{path} has no {check} items")
+            texts[check] = [item for item in items if item["name"] != "corners"]
+        drc = "; ".join(f"{item['name']} {item['text']}" for item in texts["drc"])
+        lvs = "; ".join(f"{item['name']} {item['text']}" for item in texts["lvs"])
+        rows = "; ".join(f"{item['name']}: {item['text']}" for item in texts["spec"])
+        area = ", ".join(f"{cell} {value:,.0f}" for cell, value in areas.items())
+        lines.append(f"| {Path(root).name} | {verdict} | {area} | {drc} | {lvs} | {rows} |")
+    return lines
+
+
 # datasheet text
 
 def runs_lines(runs, drawn_roots, crossings, thd):
@@ -906,6 +933,8 @@ def build(args):
     area, _ = area_lines(args.drawn)
     text = fill(text, "area", area, "from the report.json of " + ", ".join(f"`{root}`" for root in args.drawn)
                 + " and the cells' netlists")
+    text = fill(text, "drawn", drawn_lines(args.drawn), "from the report.json of "
+                + ", ".join(f"`{root}`" for root in args.drawn))
     thd_lines = [f"The sweep (`{args.thd}`) ran {len(thd_points)} tone levels from "
                  f"{min(p['tone_db'] for p in thd_points):g} to {max(p['tone_db'] for p in thd_points):g} dB "
                  "against the specification's tone."]

@@ -1,3 +1,4 @@
+import json
 import struct
 import zlib
 from pathlib import Path
@@ -384,3 +385,19 @@ def test_generator_stops_on_a_missing_run_folder(tmp_path):
     with pytest.raises(SystemExit, match="no signoff run folder"):
         datasheet.main([str(tmp_path / "none"), "--drawn", str(tmp_path), "--crossings", str(tmp_path),
                         "--thd", str(tmp_path / "thd.csv"), "--doc", str(tmp_path)])
+
+
+def test_drawn_lines(tmp_path):
+    report = {"verdict": "PASS", "figures": {"comparator.area_um2": 3092.4},
+              "checks": {"drc": {"items": [{"name": "comparator", "status": "pass", "text": "no violation"}]},
+                         "lvs": {"items": [{"name": "comparator", "status": "pass", "text": "22 devices and 7 ports match"}]},
+                         "spec": {"items": [{"name": "trip_point", "status": "pass", "text": "0.81 mV at fast_hot"},
+                                            {"name": "corners", "status": "pass", "text": "tt"}]}}}
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    lines = datasheet.drawn_lines([tmp_path])
+    assert lines[2] == (f"| {tmp_path.name} | PASS | comparator 3,092 | comparator no violation | "
+                        "comparator 22 devices and 7 ports match | trip_point: 0.81 mV at fast_hot |")
+    del report["checks"]["lvs"]
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match="no lvs items"):
+        datasheet.drawn_lines([tmp_path])

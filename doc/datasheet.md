@@ -4,7 +4,7 @@ Sundew-Tune is a self-calibrating channel-select lowpass filter for the I path o
 receiver, on SKY130 with 1.8 V devices. It is a fully differential fourth-order Butterworth filter
 with a 100 kHz cutoff and 12 dB of gain, made of two multiple-feedback biquads. Every filter
 capacitor is a fixed part of 16 units in parallel with a binary array of 1 to 16 units, and one
-5-bit code sets all of them. At start-up a replica integrator, a StrongARM comparator and a
+5-bit code sets all of them. At start-up a replica integrator, a latched comparator and a
 successive-approximation search measure the RC product of the die and set the code, so that the
 cutoff lands near 100 kHz at every process, supply and temperature. After calibration the code is
 held and the replica and comparator are powered down.
@@ -12,19 +12,36 @@ held and the replica and comparator are powered down.
 ```
  inp,inn ──►[biquad1 Q=0.541 K=4]──►[biquad2 Q=1.307 K=1]──► outp,outn   (2 pF a side)
                   ▲ d[4:0]                ▲ d[4:0]
- ibias ──►[bias]──► ib_f1, ib_f2, ib_rep, ib_cmp                    ┌───────────────┐
- vref ───►[refdiv]──► vcm, ramp taps rin±, threshold taps th±       │ sundew_cal    │◄── clk 1 MHz
+ ibias ──►[bias]──► ib_f1, ib_f2, ib_rep, ib_cmp, ib_hold          ┌───────────────┐
+ vref ───►[refdiv]──► vcm ──►[holdbuf]──► hold (open c2 plates)     │ sundew_cal    │◄── clk 1 MHz
+                      ramp taps rin±, threshold taps th±            │               │
                         │                                           │ (SystemVerilog│◄── rst_n
                         ▼                                           │  search)      │──► done
  [replica integrator, 15.5 + D units]──► rep_out± ──►[comparator]──►│               │
- d[4:0], rst, clk, en ◄──[drivers, sky130_fd_sc_hd]◄────────────────┴───────────────┘
+ d[4:0], n[4:0], rst, clk, en ◄──[drivers, sky130_fd_sc_hd]◄───────┴───────────────┘
 ```
 
 The op-amp of both biquads and of the replica is a fully differential two-stage Miller amplifier
-with a pfet_01v8_lvt input pair and resistive common-mode sensing. It is drawn, and every figure
-on the transistors below simulates its extraction. The other analog blocks are simulated as
-schematics with junction areas and estimated wire loads, and the kit's buffers of the drivers
-from their own extracted layout.
+with a pfet_01v8_lvt input pair and resistive common-mode sensing. It, the capacitor banks and the
+comparator are drawn, and every figure on the transistors below simulates their extraction. The
+other analog blocks (the biquads' and replica's resistors and switches, refdiv, bias, the hold
+buffer) are simulated as schematics with junction areas and estimated wire loads, and the kit's
+cells of the drivers from their own extracted layout.
+
+Every open branch of a bank has its bottom plate held by a second switch driven by the bit's
+complement: at the hold node, a buffered copy of vcm, in the c2 banks, and on the branch's own top
+plate in the c1 banks. Each bit and its complement come from a non-overlapping generator in the
+drivers, so a code step moves only charge set by the signal and never shorts a c1 bank's nodes.
+
+The comparator is a latched comparator with a continuous tail: a pfet_01v8_lvt pair on a tail
+current that always runs while calibration is on, a regenerative nfet latch released and reset by
+weak nfets, and an SR latch. The specification names a StrongARM, whose tail is clocked. A tail
+clocked at its gate with a slow edge matched the continuous tail on the comparator's own bench
+(kickback 15.3 against 15.5 mV, trip sigma 0.82 against 0.76 mV at tt), but in the whole circuit
+at tt it calibrated to code 15 and 94.49 kHz against the filter's nearest code 13, because the
+slow turn-on delays the decision by over 100 ns while the replica's outputs still move; a fast
+clocked tail kicked the replica outputs by up to 177 mV. The comparator keeps the continuous tail
+(design notes, "Comparator: a StrongARM tail with a shaped edge").
 
 ## Pins
 
@@ -226,34 +243,53 @@ during calibration, with the replica and comparator on, is not measured.
 
 ## Area
 
-The op-amp's area is that of its drawn cells. The rest is an estimate, since the other blocks are
-not drawn. MIM capacitors are counted at the unit-cell pitch of the drawn op-amp and resistors at
-its segment pitch with their contact heads. Transistors are counted by gate area, scaled by the
-ratio of the drawn opamp_core's area (less its capacitors and resistors) to its own gate area.
-The estimate leaves out the wiring between blocks and the calibration logic with its buffers.
+The op-amp, the capacitor banks and the comparator are drawn, and their areas are those of the
+drawn cells. The rest is an estimate, since those blocks are not drawn: MIM capacitors at their
+own size with the 0.84 um spacing of the drawn arrays (refdiv's two 25 by 25 um and the hold
+buffer's 22 by 22 um among them), resistors at the op-amp's segment pitch with their contact
+heads, and transistors by gate area, scaled by the ratio of the drawn opamp_core's area (less its
+capacitors and resistors) to its own gate area. The estimate leaves out the wiring between blocks
+and the calibration logic with its buffers.
 
 <!-- generated by sundew/datasheet.py: area -->
-Generated by `sundew/datasheet.py` from `build/signoff/opamp/report.json` and the cells' netlists.
-
-| Part | Area (um2) | Source |
-|---|---|---|
-| Op-amp, drawn (opamp_core 12,140 and opamp_sense 4,308), 3 placed | 49,342 | drawn, from signoff's LVS in a run of signoff/opamp.toml (verdict PASS) |
-| MIM capacitors, 1,551 unit cells | 29,214 | estimate |
-| res_high_po resistors, 332 segments, 18,908 um | 28,405 | estimate |
-| Transistors outside the op-amp, 1,303 um2 of gate | 5,067 | estimate |
-| Total, without the calibration logic | 112,028 | estimate |
 <!-- end of area -->
+
+## Drawn blocks
+
+Each drawn block has a configuration of its own with one row on it alone, at the three corners on
+its extraction: the op-amp's differential phase margin in place (signoff/opamp.toml), the worst
+step of capacitance between adjacent codes of any bank against the least-squares unit
+(signoff/capbank.toml), and the comparator's nominal trip point (signoff/comparator.toml), beside
+which the trip point's sigma over 16 mismatch samples is printed. DRC is the kit's KLayout deck and
+Magic's full rules; LVS is Magic and netgen.
+
+<!-- generated by sundew/datasheet.py: drawn -->
+<!-- end of drawn -->
 
 ![op-amp layout](opamp_layout.png)
 
 The op-amp layout, opamp_core on the left and opamp_sense on the right, is drawn by
-sundew/opamp_layout.py and plotted by `make doc/opamp_layout.png`.
+layout/opamp.py and plotted by `make doc/opamp_layout.png`.
+
+![capacitor banks layout](capbank_layout.png)
+
+The capacitor banks, capbank2, capbank7, capbank14 and capbank_rep from the left, are drawn by
+layout/capbank.py and plotted by `make doc/capbank_layout.png`. Each row of an array is one unit on
+one bottom-plate strip, every branch's rows mirrored about the centre row, with a dummy cell at each
+row end and a dummy row at each end of the array.
+
+![comparator layout](comparator_layout.png)
+
+The comparator is drawn by layout/comparator.py and plotted by `make doc/comparator_layout.png`:
+its input pair in two rows of common-centroid fingers with dummies, the latch and resets mirrored
+about the pair's axis.
 
 ## Making this datasheet
 
 The plots and the tables between the generator's markers are written by `make datasheet`, which
 runs sundew/datasheet.py on the run folders of `signoff run signoff/sundew.toml`
-(build/signoff/sundew), of `signoff run signoff/opamp.toml` (build/signoff/opamp), of
+(build/signoff/sundew), of `signoff run` on each drawn block's configuration (build/signoff/opamp,
+build/signoff/capbank, build/signoff/comparator), of
 `make crossings` (build/crossings) and on doc/thd_sweep.csv from `make thd-sweep`. It stops with
 an error when a run folder or a file it needs is missing. The text outside the markers is not
 generated. This version was made from the run folders of the CI job on commit 4608870 (`bash .ci/run`
