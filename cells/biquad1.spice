@@ -13,12 +13,12 @@ xnet inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss biquad1_net
 * r3/r2 = 0.0660 against 0.0833 sets q 5 % under the counts' 0.539 alone, r2 r3 sets f0 6 % over,
 * and r1, r2 share one length for r2/r1 = 4.
 .subckt pair a b vss
-xa a m vss sky130_fd_pr__res_high_po w=0.35 l=57.35
-xb m b vss sky130_fd_pr__res_high_po w=0.35 l=57.35
+xa a m vss sky130_fd_pr__res_high_po w=0.35 l=58.4
+xb m b vss sky130_fd_pr__res_high_po w=0.35 l=58.4
 .ends pair
 .subckt pair3 a b vss
-xa a m vss sky130_fd_pr__res_high_po w=0.35 l=45.4
-xb m b vss sky130_fd_pr__res_high_po w=0.35 l=45.4
+xa a m vss sky130_fd_pr__res_high_po w=0.35 l=45.5
+xb m b vss sky130_fd_pr__res_high_po w=0.35 l=45.5
 .ends pair3
 
 * r1, 6 segments: gain r2/r1 = 4

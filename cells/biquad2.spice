@@ -13,12 +13,12 @@ xnet inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss biquad2_net
 * r3/r2 = 0.903 against 0.667 sets q 3 % under the counts' 1.309 alone, r2 r3 sets f0 2 % over,
 * and r1, r2 share one length for r2/r1 = 1.
 .subckt pair a b vss
-xa a m vss sky130_fd_pr__res_high_po w=0.35 l=45.4
-xb m b vss sky130_fd_pr__res_high_po w=0.35 l=45.4
+xa a m vss sky130_fd_pr__res_high_po w=0.35 l=44.05
+xb m b vss sky130_fd_pr__res_high_po w=0.35 l=44.05
 .ends pair
 .subckt pair3 a b vss
-xa a m vss sky130_fd_pr__res_high_po w=0.35 l=61.5
-xb m b vss sky130_fd_pr__res_high_po w=0.35 l=61.5
+xa a m vss sky130_fd_pr__res_high_po w=0.35 l=61.2
+xb m b vss sky130_fd_pr__res_high_po w=0.35 l=61.2
 .ends pair3
 
 * r1 and r2, 6 segments each: unity gain
