@@ -10,8 +10,8 @@ xnet inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss biquad1_net
 * two segments in series, of r1 and r2 and of r3
 * The lengths predistort the network against the op-amp (64 dB, 8.4 MHz), which raises q and
 * lowers f0, and the banks' bottom plates on the inner nodes, which raise q (doc/design_notes.md):
-* r3/r2 = 0.0660 against 0.0833 sets q 5 % under the counts' 0.539 alone, r2 r3 sets f0 6 % over,
-* and r1, r2 share one length for r2/r1 = 4.
+* r3/r2 = 0.0652 against 0.0833 sets q 5.5 % under the counts' 0.539 alone, r2 r3 sets f0 4.7 %
+* over, tuned with the drawn banks' extraction, and r1, r2 share one length for r2/r1 = 4.
 .subckt pair a b vss
 xa a m vss sky130_fd_pr__res_high_po w=0.35 l=58.4
 xb m b vss sky130_fd_pr__res_high_po w=0.35 l=58.4

@@ -4,10 +4,10 @@
 .model filter_opamp sundew_opamp a0={a0} gbw={gbw} cin={cin}
 .model replica_opamp sundew_opamp a0={a0} gbw={gbw} cin={cin} vos={vos_rep}
 
-* r1, r2, r3 in unit segments: a segment of l = 57.35, 45.4 or 61.5 um is 1.0609, 0.8435 or 1.1364
-* of the 54 um unit at tt (its head resistance does not scale with length)
-* biquad1: r1 6 and r2 24 segments of 57.35 um, r3 2 of 45.4 um
-.model biquad1_net sundew_biquad n1=6.3656 n2=25.4626 n3=1.6871 k1=7 k2=2 vdd={vdd}
+* r1, r2, r3 in unit segments: a segment of l = 58.4, 45.5, 44.05 or 61.2 um is 1.0800, 0.8454, 0.8190
+* or 1.1310 of the 54 um unit at tt (its head resistance does not scale with length)
+* biquad1: r1 6 and r2 24 segments of 58.4 um, r3 2 of 45.5 um
+.model biquad1_net sundew_biquad n1=6.4803 n2=25.9211 n3=1.6907 k1=7 k2=2 vdd={vdd}
 + rseg={rseg*rscale} cseg={cseg*cscale} cunit={cunit*cscale}
 + c1_fixed={c7_fixed*cscale} c1_top={c7_top*cscale} c1_top_cell={c7_top_cell*cscale}
 + c1_sw={c7_sw*cscale} c1_sw_cell={c7_sw_cell*cscale}
@@ -15,8 +15,8 @@
 + c2_sw={c2_sw*cscale} c2_sw_cell={c2_sw_cell*cscale}
 + cwire_x={20f*cscale} cwire_vg={15f*cscale} cwire_out={25f*cscale}
 
-* biquad2: r1 and r2 6 segments of 45.4 um, r3 4 of 61.5 um
-.model biquad2_net sundew_biquad n1=5.0613 n2=5.0613 n3=4.5458 k1=14 k2=2 vdd={vdd}
+* biquad2: r1 and r2 6 segments of 44.05 um, r3 4 of 61.2 um
+.model biquad2_net sundew_biquad n1=4.9139 n2=4.9139 n3=4.5239 k1=14 k2=2 vdd={vdd}
 + rseg={rseg*rscale} cseg={cseg*cscale} cunit={cunit*cscale}
 + c1_fixed={c14_fixed*cscale} c1_top={c14_top*cscale} c1_top_cell={c14_top_cell*cscale}
 + c1_sw={c14_sw*cscale} c1_sw_cell={c14_sw_cell*cscale}
