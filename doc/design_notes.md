@@ -520,36 +520,55 @@ the extracted op-amp's response grows with the fit's upper frequency (0.5715 and
 100 kHz), since its excess phase grows with frequency.
 
 Fix. The resistor lengths predistort each biquad, with the counts and the banks unchanged: r1 and
-r2 share one segment length, so the gain is kept; r3/r2 sets q and r2 r3 sets f0. The q and f0
-multipliers were found from five runs of the same circuit around a first guess, each moving one of
-them, by minimising the largest deviation over a linear model of the response, with the common f0
-then set to keep the cutoff at code 13 where it was (so calibration's code and the replica stay as
-they are). Biquad 1: r1 and r2 segments 57.35 um, r3 45.4 um (q 5 % under the counts', f0 6 %
-over). Biquad 2: r1 and r2 45.4 um, r3 61.5 um (q 3 % under, f0 2 % over). The model
-(model/sundew.spice) now gives r1, r2, r3 in unit segments by resistance: the segments of 45.4,
-57.35 and 61.5 um are 0.8435, 1.0609 and 1.1364 of the 54 um unit at tt, their heads not scaling
-with length.
+r2 share one segment length, so the gain is kept; r3/r2 sets q and r2 r3 sets f0. The lengths are
+found from five runs of bench ac's circuit around a first guess, each moving one of them (and so
+the q and f0 multipliers), by minimising the largest deviation over a linear model of the
+response, with the common f0 then set to keep the cutoff at the calibrated code where it was (so
+calibration's code and the replica stay as they are). The first lengths (57.35 and 45.4 um in
+biquad 1, 45.4 and 61.5 um in biquad 2) were tuned with the banks as schematics. With the drawn
+banks' extraction in every bench, whose c1 units carry 9 to 11 % of parasitics and c2 units 6.6 %
+(note "Capacitor banks in place"), the response peaked again: +0.1395 dB at 70.8 kHz at tt (code
+12, cutoff 98.50 kHz), +0.1725 dB at slow_cold (code 6) and +0.1124 dB at fast_hot (code 20),
+and at the crossings +0.2202 (slow_cold at 85 C), +0.1261 (fast_hot at 1.62 V), +0.0758
+(fast_hot at -20 C), +0.2420 (fast_passives_high, code 3), +0.0792 (slow_passives_low, code 24),
++0.1420 (tt at 1.62 V) and +0.1367 dB (tt at 1.98 V), all near 71 kHz (`signoff sim
+signoff/sundew.toml ac` and `signoff sim crossings/sundew.toml ac` on 0fe8a80). All but fast_hot
+at -20 C and slow_passives_low missed the project row passband_deviation's 0.1 dB.
 
-After the change (bench ac on bda1878, crossings on 614473f), bw_dev_db is 0.0038 dB at tt
-(+, at 49.0 kHz), 0.0368 dB at slow_cold (+, 69.2 kHz) and 0.0398 dB at fast_hot (-, 72.4 kHz),
-under the project row passband_deviation's 0.1 dB. At the crossings (`signoff sim
-crossings/sundew.toml ac`): slow_cold at 85 C 0.0773 (+), fast_hot at 1.62 V 0.0361 (-),
-fast_hot at -20 C 0.0716 (-), fast_passives_high 0.0912 (+, code 4), slow_passives_low 0.0695
-(-, code 27), tt at 1.62 V 0.0057 and at 1.98 V 0.0019 dB. The spread follows the code and the
-op-amp's speed at the corner: the lowest code (4, fast_passives_high) stands highest and the
-highest (27, slow_passives_low) lowest, and fast_passives_high keeps 0.009 dB of room. Its split between the banks and the op-amp was not
-traced further.
+The lengths are now tuned on the banks' extraction. The five runs, at a 1 um step of each length,
+were made at each of the three corners and seven crossings at its own code (bench ac's circuit
+on 0fe8a80 with the lengths as parameters, 200 points a decade), and the largest deviation was
+minimised over all ten at once, with tt's cutoff at code 12 held at 98.50 kHz: the lowest codes
+stand high and the highest low, so the spread is centred. A second set of five runs around the
+rounded result refined the model; the bench ac runs below meet its prediction at the final lengths
+within 0.001 dB. Biquad 1: r1 and r2 segments 58.4 um,
+r3 45.5 um (r3/r2 0.0652 against the counts' 0.0833, q 5.5 % under the counts', f0 4.7 %
+over). Biquad 2: r1 and r2 44.05 um, r3 61.2 um (r3/r2 0.921 against 0.667, q 3.5 % under, f0
+3.9 % over). The model (model/sundew.spice) gives r1, r2, r3 in unit segments by resistance: the
+segments of 44.05, 45.5, 58.4 and 61.2 um are 0.8190, 0.8454, 1.0800 and 1.1310 of the 54 um
+unit at tt (the kit's res_high_po at 27 C), their heads not scaling with length.
 
-The other figures on 614473f: cutoff at code 13 at tt 100.72 kHz (100.90 before); gain_10k
-11.996, 12.003 and 11.987 dB, attenuation_1m 79.82, 80.22 and 79.80 dB, code_steps 0.0052,
-0.0045 and 0.0057 LSB, stopband_code_steps 0.0072, 0.0059 and 0.0100 LSB at tt, slow_cold and
-fast_hot; noise 84.6, 80.1 and 89.7 uVrms at tt, slow_cold and fast_hot; THD -107.1 dB at tt;
-bench nearest code_error 0 at the three corners with residuals +0.140, +0.101 and +0.180 LSB
-(filter's code at 100 kHz 13.213, 7.065 and 21.978); cal at tt code 13 and 100.70 kHz;
-model_agree 0.561, 0.458 and 0.742 % with model residuals +0.188, +0.092 and +0.274 LSB; the
-lowest phase margin of bench stab at the three corners 61.7 degrees (pm_bq2_cm, fast_hot, code 0);
-startup at tt 10.33 us, as with the first lengths. THD and im3 at the extremes, cal at the
-extremes and under mismatch, and the fault runs were not rerun for this change.
+After the change (`signoff sim signoff/sundew.toml ac` at each corner and `signoff sim
+crossings/sundew.toml ac` at each crossing, on 5831409), bw_dev_db is 0.0191 dB at tt (-, at
+72.4 kHz), 0.0214 dB at slow_cold (+, 46.2 kHz) and 0.0458 dB at fast_hot (-, 71.6 kHz), under
+the project row passband_deviation's 0.1 dB. At the crossings: slow_cold at 85 C 0.0612 (+, code
+5), fast_hot at 1.62 V 0.0326 (-, code 19), fast_hot at -20 C 0.0814 (-, code 22),
+fast_passives_high 0.0822 (+, code 3), slow_passives_low 0.0781 (-, code 24), tt at 1.62 V
+0.0168 (-) and at 1.98 V 0.0219 dB (-). The spread follows the code and the op-amp's speed at the
+case: the lowest code (3, fast_passives_high) stands highest and fast_hot at -20 C and the
+highest code (24, slow_passives_low) lowest; the smallest room, fast_passives_high's, is 0.018 dB.
+Its split between the banks and the op-amp was not traced further.
+
+The other figures on 5831409: cutoff 98.495 kHz at code 12 at tt (98.50 before), 99.760 kHz at
+code 6 at slow_cold and 98.616 kHz at code 20 at fast_hot; gain_10k 11.997, 12.003 and 11.988
+dB, attenuation_1m 80.95, 80.76 and 80.67 dB, code_steps 0.0111, 0.0082 and 0.0136 LSB,
+stopband_code_steps 0.0107, 0.0099 and 0.0128 LSB at tt, slow_cold and fast_hot; noise 87.4, 81.8
+and 92.3 uVrms at tt, slow_cold and fast_hot; THD -106.6 dB at tt; bench nearest code_error 0 at
+the three corners with residuals +0.091, +0.059 and +0.132 LSB (filter's code at 100 kHz 11.576,
+5.947 and 19.495); model_agree (on f37d298) 0.915, 0.782 and 1.07 % with model residuals +0.207,
++0.053 and +0.402 LSB (0.880 and 1.032 % with +0.200 and +0.386 LSB at tt and fast_hot with the
+first lengths, on 0fe8a80). Bench stab, startup, cal, THD and im3 at the extremes, and the fault
+runs were not rerun for this change.
 
 The planted faults c1_switch_tied_off, c2_switch_tied_off and c2_bits_crossed no longer applied:
 they were written against the banks' ports before the complements and the hold node (712cba0)
