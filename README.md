@@ -10,13 +10,13 @@ every corner. The whole IP draws under 180 uA after calibration.
 
 ```
  inp,inn ──►[biquad1 Q=0.541 K=4]──►[biquad2 Q=1.307 K=1]──► outp,outn   (2 pF a side)
-                  ▲ d[4:0]                ▲ d[4:0]
- ibias ──►[bias]──► ib_f1, ib_f2, ib_rep, ib_cmp                    ┌───────────────┐
- vref ───►[refdiv]──► vcm, ramp taps rin±, threshold taps th±       │ sundew_cal    │◄── clk 1 MHz
-                        │                                           │ (SystemVerilog│◄── rst_n
-                        ▼                                           │  search)      │──► done
+                  ▲ d[4:0], n[4:0], hold  ▲ d[4:0], n[4:0], hold
+ ibias ──►[bias]──► ib_f1, ib_f2, ib_rep, ib_cmp, ib_hold          ┌───────────────┐
+ vref ───►[refdiv]──► vcm ──►[holdbuf]──► hold (open c2 plates)     │ sundew_cal    │◄── clk 1 MHz
+                      ramp taps rin±, threshold taps th±            │ (SystemVerilog│◄── rst_n
+                        │                                           │  search)      │──► done
  [replica integrator, 15.5 + D units]──► rep_out± ──►[comparator]──►│               │
- d[4:0], rst, clk, en ◄──[drivers, sky130_fd_sc_hd]◄────────────────┴───────────────┘
+ d[4:0], n[4:0], rst, clk, en ◄──[drivers, sky130_fd_sc_hd]◄───────┴───────────────┘
 ```
 
 ## Results
@@ -78,8 +78,8 @@ the gain goes as 1 / (C1 C2 C1' C2'), so the same sweep gives the worst step of 
 which row stopband_code_steps holds at 0.05 LSB: a missing branch moves it by 0.26 to 0.28 LSB in a
 c1 bank and 0.13 LSB in a c2 bank's side (bench ac at tt on copies of the project). The design
 notes derive both limits from the banks' matching. Each filter bench, and nearest, stops with an
-error when the netlist that signoff gives it holds the op-amp's schematic instead of its
-extraction. Phase margins are the lower of codes 0 and 31, and for the replica the
+error when the netlist that signoff gives it holds a drawn cell's schematic (op-amp, capacitor
+banks, comparator) instead of its extraction, and so does the model's fit. Phase margins are the lower of codes 0 and 31, and for the replica the
 lower of its reset and ramp states. The mismatch rows at slow_cold and fast_hot are the project's
 own, beside the specification's row at tt. The 97.51 kHz sample at tt is the one sample of 16 that
 rounded to code 14, and at slow_cold and fast_hot every sample kept the nominal code.
@@ -287,14 +287,14 @@ The tests, as CI runs them (the layout, its extraction and the model, unit tests
 The crossings of the specification's ranges (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at
 1.98 V and -20 C, ff with high passives, ss with low passives, and tt at 1.62 V and 1.98 V) are run
 outside CI. The target runs the block benches and the benches cal (with its 16 mismatch samples),
-ac, nearest, stab and startup at each case, saves each run under build/crossings, and writes
+ac, nearest, stab, startup and code_edges at each case, saves each run under build/crossings, and writes
 `doc/crossings.md`. The two cases with mixed passives are corners of their own in
 `crossings/sundew.toml`, which includes `signoff/sundew.toml`.
 
     make crossings JOBS=6
 
-The datasheet's plots and generated tables come from the run folders of `signoff run
-signoff/sundew.toml` and `signoff run signoff/opamp.toml`, from the crossings, and from the THD
+The datasheet's plots and generated tables come from the run folders of `signoff run` on every
+configuration in signoff/, from the crossings, and from the THD
 sweep against output swing, which `make thd-sweep` runs at tt and records in doc/thd_sweep.csv:
 
     make thd-sweep
@@ -346,13 +346,14 @@ added fault is inside that spread. `make crossings JOBS=6` took 15 minutes of wa
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: opamp (parent), opamp_core, opamp_sense, capbank2, capbank7, capbank14, capbank_rep, biquad1, biquad2, filter, replica, comparator, refdiv, bias, drivers, sundew |
+| cells/ | one SPICE subcircuit a block: opamp (parent), opamp_core, opamp_sense, capbank2, capbank7, capbank14, capbank_rep, biquad1, biquad2, filter, replica, comparator, refdiv, bias, holdbuf, drivers, sundew |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks and bench scripts |
-| sundew/ | measurements (cutoff, THD, IM3, integrated noise), the model's fit and runs, the op-amp layout script and its plot, the merge of parallel devices, the netlist guard, the flow's report readers, the crossings report, the THD sweep and the datasheet generator |
-| signoff/ | sign-off configurations (sundew.toml, and opamp.toml for the drawn op-amp), the locked limits and the pending list |
+| sundew/ | measurements (cutoff, passband shape, THD, IM3, integrated noise), the merge of parallel devices, the netlist guard, the flow's report readers, the crossings report, the THD sweep and the datasheet generator |
+| layout/ | one klayout.db script a drawn block (opamp.py, capbank.py, comparator.py), the primitives that they share and the layout plot |
+| signoff/ | sign-off configurations (sundew.toml, and opamp.toml, capbank.toml and comparator.toml for the drawn blocks), the locked limits and the pending list |
 | crossings/ | configuration of the crossings, with the corners of mixed passives |
-| model/ | Verilog-A model and its wiring as the cells |
+| model/ | Verilog-A model, its wiring as the cells, its fit (fit.py) and its runs (sim.py) |
 | flow/ | OpenROAD-flow-scripts configuration of the calibration logic |
 | tests/ | unit tests, test inputs (tests/cases/), the logic's testbench and reset test (tests/rtl/), and planted faults (tests/faults/) |
-| doc/ | datasheet and its plots, design review, design notes, the crossings report, the THD sweep and the op-amp layout plot |
+| doc/ | datasheet and its plots, design review, design notes, the crossings report, the THD sweep and the layout plots |
