@@ -45,15 +45,18 @@ def comparator(layout):
     devices = Devices()
 
     # latch and reset switches, mirrored about x = 0, then the logic's nfets
-    n_gates = ["inner_m", "clock_bar", "inner_p", "state_bar", "state", "clk"]
-    n_strips = ["inner_p", "inner_m", "vss", "clock_bar", "state", "state_bar", "q", "dummy"]
+    # each inner node's gates lie on the side of its set or clear switch and its drains on the
+    # other, so the two inner nodes share one gate track and one strip track, each on its own side,
+    # with the same neighbours; the clock_bar track beside them reaches as far on both sides
+    n_gates = [("inner_p", "inner_m"), "clock_bar", "state_bar", "state", "clk"]
+    n_strips = [("inner_m", "inner_p"), "vss", "clock_bar", "state", "state_bar", "q", "dummy"]
     nrow = Row(cell, devices, 0.0, 4.0, n_gates, n_strips, False)
     w = island_width(2, 2.0)
-    nrow.island(-w / 2, 4.0, 2.0, ["inner_p", "vss", "inner_m"], ["inner_m", "inner_p"],
-                ["xlatch_p", "xlatch_m"], DRAINS, tap="vss")
+    nrow.island(-w / 2, 4.0, 2.0, ["inner_m", "vss", "inner_p"], ["inner_p", "inner_m"],
+                ["xlatch_m", "xlatch_p"], DRAINS, tap="vss")
     left, right = -w / 2 - GAP, w / 2 + GAP
-    left = place(cell, nrow, left, 0.42, 1.0, ["vss", "inner_p"], ["clock_bar"], ["xreset_p"], -1) - GAP
-    right = place(cell, nrow, right, 0.42, 1.0, ["inner_m", "vss"], ["clock_bar"], ["xreset_m"], 1) + GAP
+    left = place(cell, nrow, left, 0.42, 1.0, ["vss", "inner_m"], ["clock_bar"], ["xreset_m"], -1) - GAP
+    right = place(cell, nrow, right, 0.42, 1.0, ["inner_p", "vss"], ["clock_bar"], ["xreset_p"], 1) + GAP
     left = place(cell, nrow, left, 0.5, 0.15, ["state_bar", "vss"], ["inner_p"], ["xset"], -1) - GAP
     right = place(cell, nrow, right, 0.5, 0.15, ["vss", "state"], ["inner_m"], ["xclear"], 1) + GAP
     left = place(cell, nrow, left, 0.42, 1.0, ["vss", "state_bar"], ["state"], ["xkeep_bar_n"], -1) - GAP
@@ -85,7 +88,9 @@ def comparator(layout):
         y = row.top() + 1.0 + 0.55 + 0.75 + TRACK * (len(pair_gates) - 1) + TRACK
 
     # tail and bias diode, then the logic's pfets, in a well on vdd
-    p_gates = ["ib", "clk", "state_bar", "state"]
+    # the lowest track, vdd as long as the second pair row's vdd track, gives the upper row's top
+    # inner node the same neighbour as the lower row's
+    p_gates = ["ib", "clk", "state_bar", "state", "vdd"]
     p_strips = ["tail", "ib", "vdd", "clock_bar", "state", "state_bar", "q", "dummy"]
     y = rows[-1].top() + 1.0 + 0.55 + 0.75 + TRACK * (len(p_gates) - 1) + TRACK
     prow = Row(cell, devices, y, 4.0, p_gates, p_strips, True)
@@ -99,29 +104,46 @@ def comparator(layout):
     right = place(cell, prow, right, 2.0, 0.15, ["vdd", "dummy"], ["state"], ["xdummy_out_p"], 1) + GAP
     place(cell, prow, left, 1.0, 0.15, ["clock_bar", "vdd"], ["clk"], ["xclock_p"], -1)
     prow.taps("vdd", 4.0)
+    for x in rows[1].gates.reach["vdd"]:
+        prow.gates.connect("vdd", x)
 
     # n-wells: the pair's on the tail, the rest on vdd
-    for row_list in (rows, [prow]):
+    # the pair's well reaches past the upper row's strip tracks as far as the rows' spacing to the
+    # other well allows, so that the upper row's inner tracks lie over it as the lower row's do
+    # (the well's edge under the upper row's inner_p track gave inner_m 0.6 fF more to tail)
+    for row_list, top in ((rows, prow.y0 - 1.0 - 1.4), ([prow], prow.y0 + prow.height + 1.3)):
         x1 = min(r.left for r in row_list) - 0.605 - 0.205 - 0.5
         x2 = max(r.right for r in row_list) + 0.605 + 0.205 + 0.5
-        cell.box("nwell", x1, row_list[0].y0 - 1.0, x2, row_list[-1].y0 + row_list[-1].height + 1.3)
+        cell.box("nwell", x1, row_list[0].y0 - 1.0, x2, top)
 
-    # risers on met3, the pair's nets mirrored about the axis
+    # risers on met3, the pair's nets mirrored about the axis, vdd on both sides; each inner node
+    # rises from its gate track and from its strip track apart, so that neither track crosses
+    # the axis
     # the risers of the nets that move at the clock edge run outside the rows, since one over an
     # inner node's track kicked that node alone
     outside = snap(min(r.left for r in [nrow] + rows + [prow]) - 2.0)
+    nrow.gates.connect("clock_bar", -outside)
     risers = [("tail", 0.0), ("inner_p", -1.0), ("inner_m", 1.0), ("inp", -2.0), ("inn", 2.0),
-              ("vdd", -3.0), ("state_bar", -5.0), ("state", 5.0), ("q", -6.0), ("dummy", 6.0),
+              ("inner_m", -3.0), ("inner_p", 3.0), ("vdd", -4.0), ("vdd", 4.0),
+              ("state_bar", -5.0), ("state", 5.0), ("q", -6.0), ("dummy", 6.0),
               ("clock_bar", outside), ("clk", outside - 1.0), ("ib", outside - 2.0)]
+    skip = {(1.0, nrow.strips), (3.0, nrow.gates)}
     all_rows = [nrow] + rows + [prow]
     for net, x in risers:
         ys = []
         for row in all_rows:
             for channel in (row.gates, row.strips):
+                if (abs(x), channel) in skip:
+                    continue
                 if net in channel.tracks and channel.reach[net]:
                     ys.append(channel.y(net))
                     channel.connect(net, x)
                     cell.via2(x, channel.y(net))
+        # each riser within the pair's width covers both pair rows, so that the strips and tracks
+        # of the two inner nodes have the same metal over them in either row (the tail's over the
+        # upper row's middle strip alone gave inner_m 0.4 fF more to tail)
+        if abs(x) < pair_w / 2:
+            ys += [min(rows[0].gates.tracks.values()), rows[1].top()]
         if len(ys) > 1:
             cell.vwire("met3", x, min(ys), max(ys), width=0.5)
 

@@ -156,12 +156,16 @@ def spread(first, last, size, pitch):
 
 
 class Channel:
-    """Horizontal met2 tracks, one a net, each as long as its connections need."""
+    """Horizontal met2 tracks, one a net, each as long as its connections need. A tuple of nets
+    shares one track, for nets whose reaches lie apart (a mirrored pair, one on each side)."""
 
     def __init__(self, cell, y_first, step, nets):
         self.cell = cell
-        self.tracks = {net: snap(y_first + i * step) for i, net in enumerate(nets)}
-        self.reach = {net: [] for net in nets}
+        self.tracks = {}
+        for i, entry in enumerate(nets):
+            for net in entry if isinstance(entry, tuple) else (entry,):
+                self.tracks[net] = snap(y_first + i * step)
+        self.reach = {net: [] for net in self.tracks}
 
     def y(self, net):
         return self.tracks[net]
