@@ -47,7 +47,7 @@ def comparator(layout):
     # latch and reset switches, mirrored about x = 0, then the logic's nfets
     # each inner node's gates lie on the side of its set or clear switch and its drains on the
     # other, so the two inner nodes share one gate track and one strip track, each on its own side,
-    # with the same neighbours; the clock_bar track beside them reaches as far on both sides
+    # with the same neighbours; the clock_bar track beside them reaches past both
     n_gates = [("inner_p", "inner_m"), "clock_bar", "state_bar", "state", "clk"]
     n_strips = [("inner_m", "inner_p"), "vss", "clock_bar", "state", "state_bar", "q", "dummy"]
     nrow = Row(cell, devices, 0.0, 4.0, n_gates, n_strips, False)
@@ -122,7 +122,7 @@ def comparator(layout):
     # the risers of the nets that move at the clock edge run outside the rows, since one over an
     # inner node's track kicked that node alone
     outside = snap(min(r.left for r in [nrow] + rows + [prow]) - 2.0)
-    nrow.gates.connect("clock_bar", -outside)
+    nrow.gates.connect("clock_bar", snap(nrow.right + 0.605))
     risers = [("tail", 0.0), ("inner_p", -1.0), ("inner_m", 1.0), ("inp", -2.0), ("inn", 2.0),
               ("inner_m", -3.0), ("inner_p", 3.0), ("vdd", -4.0), ("vdd", 4.0),
               ("state_bar", -5.0), ("state", 5.0), ("q", -6.0), ("dummy", 6.0),
