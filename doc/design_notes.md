@@ -70,6 +70,51 @@ lower rows (vdd 5.45 against 4.59 fF, clock_bar 0.96 against 0.64 fF to inner_p 
 0.1 mV decisions of the bench go the offset's way and print a decision time of 1e9 ns, which marks
 no edge.
 
+## Comparator layout: inner nodes' wiring not mirrored
+
+The pair was common-centroid, but the wiring around it was not. In the lower row the latch's gates
+and the set and clear switches put inner_p's gate track one track further from the row than
+inner_m's, with the clock_bar track between them and reaching further on inner_p's side; the vdd
+riser ran on inner_p's side of the axis; the tail's riser started above the lower pair row, so it
+ran over the upper row's middle strip (inner_m) alone; the input risers covered the lower row
+alone; and the pair's well ended under the upper row's inner_p track. The trip point is more
+sensitive to this than the sizes suggest: at tt, 0.32 fF more clock_bar on inner_p alone was
+0.53 mV, and plain load 0.5 to 0.65 mV a fF (ngspice on the bench's tt deck, one capacitor added
+to the extracted netlist of 127b2ce).
+
+Now each inner node's gates lie on the side of its set or clear switch and its drains on the
+other, so the two share one gate track and one strip track in the lower row, each on its own side;
+each rises on met3 from the two tracks apart (at -1 and +3 um for inner_p, mirrored for inner_m),
+up to the same height. vdd rises on both sides, the clock_bar track passes both inner tracks, a vdd
+track below the logic's row gives the upper pair row's top inner track the neighbour that the
+lower row's has, every riser within the pair's width covers both pair rows, and the pair's well
+reaches past the upper row's strip tracks. Extracted wiring to inner_p against inner_m, in fF:
+
+| Net | 127b2ce | 8d41a5f |
+|---|---|---|
+| vdd | 5.45 / 4.59 | 9.92 / 9.92 |
+| clock_bar | 0.97 / 0.64 | 0.66 / 0.66 |
+| tail | 11.46 / 12.16 | 15.08 / 15.07 |
+| own side's input (inn / inp) | 9.01 / 9.51 | 14.61 / 14.60 |
+| other side's input | 3.75 / 3.75 | 6.59 / 6.60 |
+| other side's state node (state / state_bar) | 0.58 / 0.24 | 0.42 / 0.42 |
+| own side's state node | 1.14 / 1.11 | 0.36 / 0.35 |
+| vss | 2.85 / 2.83 | 2.60 / 2.61 |
+| all wiring | 39.30 / 38.92 | 53.92 / 53.91 |
+
+The trip point on the extraction went from +0.66, +0.55 and +0.81 mV to +0.013, +0.009 and
++0.011 mV at tt, slow_cold and fast_hot, and the 0.1 mV decisions now go the input's way at all
+three corners (44.9, 50.8 and 44.0 ns). The added wiring slows the 1 mV decision at tt from 35.4 to
+39.4 ns; kickback is 14.7 mV (14.8). The cell is 3069 um2 (3092). The sigma over 16 samples at tt
+reads 0.80 mV (0.39 mV before): the extraction lists its devices in another order, so each sample
+draws for other devices; the pair alone is estimated at 0.77 mV. The SR latch's state nodes are
+not mirrored (clock_bar 1.80 against 0.37 fF to state_bar and state); they move after the decision
+and do not show in the trip point. With the merged extraction the whole circuit at tt calibrates
+to code 12, the nearest code, at 98.5 kHz, residual +0.088 LSB (`signoff sim signoff/sundew.toml
+nearest --corner tt`). Figures: signoff run of signoff/comparator.toml on 8d41a5f;
+doc/comparator_layout.png from `$PYTHON_EXE layout/plot.py doc/comparator_layout.png
+build/gds/comparator.gds` on 8d41a5f.
+
 ## Comparator trip-point limit
 
 At tt one code moves the replica's outputs at the strobe by 12.3 mV, so the residual row's
