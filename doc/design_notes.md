@@ -756,6 +756,9 @@ the schematic banks), and in the stopband 0.0101, 0.0095 and 0.0119 LSB (0.0069,
 code-step limit" leaves to the banks. Calibration at tt (`signoff sim signoff/sundew.toml cal
 --corner tt --samples 0`) found code 12, the filter's nearest code, and 98.52 kHz, against code
 13 and 100.87 kHz with the schematic banks. The replica's banks grew as the c2 banks did, but
-nothing in the replica follows the c1 banks' extra 3 to 4 %; its effect on the calibration
-residual (bench nearest) was not measured here. Row function_tt holds (94 to 106 kHz). The
+nothing in the replica follows the c1 banks' extra 3 to 4 %. Bench nearest on the merge of the
+drawn banks (0fe8a80, `signoff sim signoff/sundew.toml nearest` at each corner) still found
+calibration on the filter's nearest code at the three corners (code_error 0), with residuals of
++0.091, +0.058 and +0.125 LSB against +0.140, +0.101 and +0.180 LSB before: the filter moved by
+about a third of a code more than the replica, towards the middle of the residual's range. Row function_tt holds (94 to 106 kHz). The
 lowest phase margin at fast_hot, biquad2's common mode at code 0, went from 61.66 to 61.14 degrees.
