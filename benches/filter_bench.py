@@ -164,12 +164,17 @@ def tone_scale():
     return 10 ** (level / 20)
 
 
-def search_deck(title, header, netlist, after=""):
-    """The filter's deck: the search for the code nearest 100 kHz, then `after` at that code."""
+def search_deck(title, header, netlist, after="", solver_klu=True):
+    """The filter's deck: the search for the code nearest 100 kHz, then `after` at that code.
+
+    KLU, ngspice's sparse solver for larger circuits, shortens the transients on the drawn banks'
+    extraction; it breaks .noise, so the noise bench keeps ngspice's own solver.
+    """
     control = SEARCH.format(target=TARGET_HZ, codes=CODES, sweep=SWEEP, final_sweep=FINAL_SWEEP) + after
     return (
         f"{title}\n"
         f".include {header}\n.include {netlist}\n"
+        + (".option klu\n" if solver_klu else "")
         + CIRCUIT.format(root=ROOT)
         + ".control\n" + control + ".endc\n.end\n"
     )
@@ -184,7 +189,7 @@ def deck(mode, header, netlist):
         after = MODES["im3"].format(amp=amp, f1=IM3_TONES_HZ[0], f2=IM3_TONES_HZ[1])
     else:
         after = MODES[mode]
-    return search_deck(f"{mode} bench of the filter", header, netlist, after)
+    return search_deck(f"{mode} bench of the filter", header, netlist, after, solver_klu=mode != "noise")
 
 
 def run_ngspice(work, name, text):

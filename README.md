@@ -180,7 +180,16 @@ larger c1 lowers f0 but raises Q and the two nearly cancel at the -3 dB point. R
 stopband_code_steps see them: with d4 and d3 crossed at the first biquad's c1 bank, bench ac at tt
 on a copy of the project read 0.316 and 4.24 LSB.
 
-## Op-amp layout
+## Layout
+
+Three blocks are drawn, each by one klayout.db script in layout/ on the shapes that
+layout/primitives.py shares (MOS islands with their taps, MIM unit cells, res_high_po segments,
+contacts and vias): the op-amp (layout/opamp.py), the capacitor banks (layout/capbank.py) and the
+comparator (layout/comparator.py). `make gds` writes every cell to build/gds, and each block has a
+configuration of kind analog with one row on it alone: signoff/opamp.toml, signoff/capbank.toml
+and signoff/comparator.toml.
+
+### Op-amp
 
 The op-amp is drawn by one klayout.db script, layout/opamp.py, as its two leaf cells:
 opamp_core (amplifier and common-mode amplifier) and opamp_sense (sense resistors and bypass
@@ -223,6 +232,33 @@ Bench `opamp` on the extraction, from the same run (the row is the phase margin)
 | GBW | | 8.41 MHz | 8.06 MHz | 8.84 MHz |
 | A0 | | 64.4 dB | 66.0 dB | 62.3 dB |
 | Supply current | | 32.0 uA | 31.9 uA | 32.1 uA |
+
+### Capacitor banks
+
+layout/capbank.py draws capbank2, capbank7, capbank14 and capbank_rep from each cell's cells per
+unit. Each row of an array is one unit on one met3 bottom-plate strip, and the rows are ordered so
+that every branch is mirrored about the centre row, which holds the one-unit branch: a gradient
+along the rows is common to every unit and one across them cancels in every branch. A dummy cell
+ends each row and a dummy row ends the array. In capbank2 and capbank_rep each row joins its
+branch's met3 trunk at the side, and the switches and hold switches (the pull-ups in capbank_rep)
+sit in two rows under the array. In the c1 banks, where an open plate sits on the top plate and a
+closed one on sw, any capacitance between two branches' plates makes the bank non-binary: each unit
+row there has its own switch and hold finger beside it, and a met3 shield on the top plate runs
+between every two rows (design notes, "Capacitor banks: coupling between the c1 banks' plates").
+
+![capacitor banks layout](doc/capbank_layout.png)
+
+### Comparator
+
+layout/comparator.py draws the comparator: the pfet_01v8_lvt input pair in two rows of
+common-centroid fingers with dummies, the latch and reset nfets mirrored about the pair's axis, and
+every wire that meets an inner node mirrored with it, so that both inner nodes see the same
+coupling to each switching and supply net (design notes, "Comparator layout: inner nodes' wiring
+not mirrored").
+
+![comparator layout](doc/comparator_layout.png)
+
+<!-- drawn blocks' checks -->
 
 ## Pins
 
