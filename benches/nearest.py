@@ -32,7 +32,7 @@ calibration of the whole circuit, up to the code it holds
 {circuit}
 .control
 save v(vdd_level) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(cmp_clk) v(xdut.rep_outp) v(xdut.rep_outn)
-tran 20n {stop:g}
+tran 20n {stop:g} 0 100n
 foreach node done c4 c3 c2 c1 c0
   let level = v($node) / v(vdd_level)
   meas tran level_$node find level at={read:g}

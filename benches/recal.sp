@@ -4,7 +4,7 @@ recal: a second calibration from cal_en low, after the shortest reset allowed (2
 
 .control
 save v(vdd_level) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 20n 112u
+tran 20n 112u 0 100n
 let rst_frac = v(rst_n) / v(vdd_level)
 let done_frac = v(done) / v(vdd_level)
 

@@ -762,3 +762,24 @@ calibration on the filter's nearest code at the three corners (code_error 0), wi
 +0.091, +0.058 and +0.125 LSB against +0.140, +0.101 and +0.180 LSB before: the filter moved by
 about a third of a code more than the replica, towards the middle of the residual's range. Row function_tt holds (94 to 106 kHz). The
 lowest phase margin at fast_hot, biquad2's common mode at code 0, went from 61.66 to 61.14 degrees.
+
+## Whole-circuit runs slowed by the drawn banks
+
+With the banks and the comparator drawn, one cal run at tt (`signoff sim signoff/sundew.toml cal
+--corner tt --samples 0`) took 93 s of CPU time, against 35 s before this stage: the c1 banks'
+extraction carries a switch and a hold finger for every unit row (124 transistors and 574 wiring
+capacitors for the two), and the drivers' non-overlapping generators add 20 kit cells. With the
+banks as schematics the same run took 53 s (both while `make crossings` ran on six other
+processors). Two changes bring it down without touching the circuit:
+
+- KLU, ngspice's sparse solver for larger circuits, in the transients of the whole circuit
+  (benches/whole_circuit.inc, startup, code_edges) and of the filter benches but noise, whose
+  .noise KLU breaks: 62 s against 93 s under the same load, the cutoff 98.469 against 98.481 kHz.
+- A longest time step of 100 ns in cal, recal and nearest, where 20 ns had been the printing step
+  and, by ngspice's default, the longest step too. Half of cal's 14,541 time points sat at that
+  cap between the clock's edges. With three runs side by side, cal took 59 s at 20 ns, 46 s at
+  50 ns and 38 s at 100 ns, and the cutoff read 98.469, 98.466 and 98.458 kHz, with the code,
+  freeze time and supply current unchanged; recal gave the same codes and times, and nearest a
+  residual of +0.094 against +0.092 LSB. Bench startup keeps 20 ns, which sets the resolution of
+  its settling time.
+
