@@ -22,11 +22,13 @@ every corner. The whole IP draws under 180 uA after calibration.
 ## Results
 
 The figures below come from the CI run on commit 4608870, `bash .ci/run` on a clean clone, which makes
-`signoff run signoff/sundew.toml` and `signoff run signoff/opamp.toml`. In every bench the three
-op-amps (both biquads and the replica) are the extraction of the drawn op-amp, and the other
-blocks are schematics with the kit's models, junction areas on every transistor and estimated wire
-loads. The kit's buffers of the drivers are simulated from the kit's own layout, extracted. signoff
-marks these verdicts "on the schematic" because the blocks other than the op-amp are not drawn.
+`signoff run` on every configuration in signoff/: sundew.toml, and opamp.toml, capbank.toml and
+comparator.toml for the drawn blocks. In every bench the drawn cells are their extraction: the
+three op-amps (both biquads and the replica), the eight capacitor banks and the comparator. The
+other blocks (the biquads' and replica's resistors and switches, refdiv, bias and the hold buffer)
+are schematics with the kit's models, junction areas on every transistor and estimated wire loads,
+and the kit's cells of the drivers are simulated from the kit's own layout, extracted. signoff
+marks these verdicts "on the schematic" because those blocks are not drawn.
 The corners are those of the specification's Rows section: tt (1.8 V, 27 C), slow_cold (ss,
 1.62 V, -20 C, passives high) and fast_hot (ff, 1.98 V, 85 C, passives low).
 
