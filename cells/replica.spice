@@ -16,7 +16,9 @@ xd m3 b vss sky130_fd_pr__res_high_po w=0.35 l=54
 .ends four_segments
 
 * input resistors, 93 segments a side: 92 set the tt code at 14 against the filter's 13, and one
-* segment more moves the replica's time constant by the 1.1 % that separates the two
+* segment more moves the replica's time constant by the 1.1 % that separates the two. The last
+* segment is 74 um, 0.36 of a unit segment longer, which centres the calibration residual: with
+* all 54 um it sat at +0.06 to +0.15 LSB over the corners and crossings on the drawn banks
 * rinn feeds the inverting input of outp, so outp rises during the ramp
 xrn1 rinn rn1 vss four_segments
 xrn2 rn1 rn2 vss four_segments
@@ -41,7 +43,7 @@ xrn20 rn19 rn20 vss four_segments
 xrn21 rn20 rn21 vss four_segments
 xrn22 rn21 rn22 vss four_segments
 xrn23 rn22 rn23 vss four_segments
-xrn24 rn23 vm vss sky130_fd_pr__res_high_po w=0.35 l=54
+xrn24 rn23 vm vss sky130_fd_pr__res_high_po w=0.35 l=74
 xrp1 rinp rp1 vss four_segments
 xrp2 rp1 rp2 vss four_segments
 xrp3 rp2 rp3 vss four_segments
@@ -65,7 +67,7 @@ xrp20 rp19 rp20 vss four_segments
 xrp21 rp20 rp21 vss four_segments
 xrp22 rp21 rp22 vss four_segments
 xrp23 rp22 rp23 vss four_segments
-xrp24 rp23 vp vss sky130_fd_pr__res_high_po w=0.35 l=54
+xrp24 rp23 vp vss sky130_fd_pr__res_high_po w=0.35 l=74
 
 * integrating capacitors, sw side on the virtual grounds
 xcapp platep vm d4 d3 d2 d1 d0 vdd vss capbank_rep

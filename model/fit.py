@@ -19,7 +19,8 @@ BANK_PORTS = {"capbank2": "n4 n3 n2 n1 n0 hold", "capbank7": "n4 n3 n2 n1 n0", "
               "capbank_rep": "vdd"}
 BANK_CODES = (0, 1, 2, 4, 8, 16, 31)
 REPLICA_CODES = (0, 31)
-REPLICA_SEGMENTS = 93
+# the replica's input resistors in unit segments by resistance: 92 of 54 um and one of 74 um
+REPLICA_SEGMENTS = 93.3636
 MISMATCH_DRAWS = 32
 GAIN_FREQS = (10.0, 100e3)
 
@@ -428,7 +429,7 @@ def fit_opamp(corner):
 
 
 def fit_replica(corner, rseg):
-    """Time constant at two codes; the model's replica capacitance follows from it and 93 segments."""
+    """Time constant at two codes; the model's replica capacitance follows from it and the resistors."""
     replicas, measures = [], []
     for code in REPLICA_CODES:
         level = "high" if code else "0"

@@ -24,8 +24,10 @@
 + c2_sw={c2_sw*cscale} c2_sw_cell={c2_sw_cell*cscale}
 + cwire_x={20f*cscale} cwire_vg={15f*cscale} cwire_out={25f*cscale}
 
-* the replica's capacitance follows its own time constant against 93 unit segments
-.model replica_net sundew_replica nseg=93 rseg={rseg*rscale} vdd={vdd}
+* the replica's capacitance follows its own time constant against its resistors in unit segments:
+* 92 of 54 um and one of 74 um, which is 1.3636 units by resistance (75 against 55 um of body and
+* heads), 93.3636 in all
+.model replica_net sundew_replica nseg=93.3636 rseg={rseg*rscale} vdd={vdd}
 + cunit={crep_cell*cscale} c_fixed={crep_fixed*cscale}
 
 .model comparator_model sundew_comparator vos={vos_cmp} vdd={vdd}

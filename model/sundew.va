@@ -125,7 +125,7 @@ module sundew_replica(rinp, rinn, thp, thn, outp, outn, vp, vm, rst, d4, d3, d2,
     electrical rinp, rinn, thp, thn, outp, outn, vp, vm, rst, d4, d3, d2, d1, d0;
     electrical platep, platen;
 
-    parameter integer nseg = 93 from [1:inf);
+    parameter real nseg = 93 from (0:inf);
     parameter real rseg = 33e3 from (0:inf);
 
     // 15.5 + D units of two cells

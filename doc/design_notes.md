@@ -783,3 +783,17 @@ processors). Two changes bring it down without touching the circuit:
   residual of +0.094 against +0.092 LSB. Bench startup keeps 20 ns, which sets the resolution of
   its settling time.
 
+## Calibration residual centred
+
+On the drawn banks the calibration residual on the transistors sat at +0.06 to +0.15 LSB at every
+corner and crossing, and at the crossing ff_1v62_85c, where the filter's 100 kHz lies at code
+19.478, 0.022 code from the rounding boundary, calibration gave code 20 against the filter's
+nearest 19 (`make crossings` on f936e64; cutoff 98.53 kHz, inside the specification). A
+longer replica resistor lowers the decision code: the last of the 93 segments a side at 32 um
+(0.4 of a unit shorter) moved the residual to +0.21 LSB at tt, and at 74 um (0.36 of a unit
+longer) to -0.014, -0.038 and 0.000 LSB at tt, slow_cold and fast_hot and -0.003 LSB at
+ff_1v62_85c, which then calibrated to code 19 (`signoff sim ... nearest` on copies). The replica's
+last segment is now 74 um. The model counts the replica's resistors by resistance, 93.36 unit
+segments, and its own residual moved from +0.207, +0.053 and +0.402 to +0.096, -0.035 and +0.264
+LSB (bench model_agree), with cal at tt unchanged (code 12, 98.458 kHz).
+
