@@ -5,7 +5,7 @@ cal: whole circuit calibrates itself, then filters a step
 .control
 save v(vdd_level) v(inp) v(inn) v(outp) v(outn) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) i(vsup) i(vref_src) v(vcm)
 save v(cmp_clk) v(rep_rst) v(cmp_q) v(xdut.rep_outp) v(xdut.rep_outn)
-tran 20n 170u 0 100n
+tran 20n 140u 0 100n
 let rst_frac = v(rst_n) / v(vdd_level)
 let done_frac = v(done) / v(vdd_level)
 

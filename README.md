@@ -165,11 +165,14 @@ routed logic has 123 cells (1,056 um2, 18 flip-flops) in a 2,919 um2 die, and it
 
 ## Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project, and each was caught in CI:
+Each fault is a patch that signoff applies to a copy of the project, and each was caught in CI. The
+faults on drawn cells are planted in their layout scripts and caught by LVS; the circuit faults
+are planted in cells that stay schematics (the biquads and the replica):
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Comparator inputs crossed | tests/faults/comparator_inputs_crossed.patch | row function_tt, 62.61 kHz at code 31 |
+| Comparator pair fingers on the other input's track (layout) | tests/faults/comparator_inputs_crossed.patch | LVS of comparator (signoff/comparator.toml) |
+| One-unit branch's plate on the next branch's trunk in capbank2 and capbank_rep (layout) | tests/faults/bank_plate_on_wrong_switch.patch | LVS of capbank2 (signoff/capbank.toml) |
 | Bits d4 and d3 crossed at one c2 bank of the second biquad | tests/faults/c2_bits_crossed.patch | row model_agree, 6.74 to 7.11 % at the three corners |
 | Input pair gate on the wrong track (layout) | tests/faults/pair_diagonal_crossed.patch | LVS of opamp_core (signoff/opamp.toml) |
 | Replica reset rising with the strobe | tests/faults/reset_on_strobe_edge.patch | row logic_bench, 44,820 failures |

@@ -782,6 +782,11 @@ processors). Two changes bring it down without touching the circuit:
   freeze time and supply current unchanged; recal gave the same codes and times, and nearest a
   residual of +0.094 against +0.092 LSB. Bench startup keeps 20 ns, which sets the resolution of
   its settling time.
+- Bench cal stops at 140 us, 50 us after its input step, where the slowest pole of the filter
+  (q 1.31, decaying in 4.2 us) has fallen by e^-12: the cutoff read 98.459 against 98.458 kHz
+  with the run to 170 us. Moving the step itself earlier, to 70 us, read 96.16 kHz, since the
+  filter still settles from the search's trial codes, which reach its banks too; the step stays
+  at 90 us.
 
 ## Calibration residual centred
 
