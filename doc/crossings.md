@@ -23,7 +23,7 @@ block benches have no rows, so their figures are given for reading.
 
 The drawn cells (op-amp, capacitor banks, comparator) were simulated as their extraction (Magic's, parallel fingers merged by make extract) at every case.
 
-Calibration gave 98.43 kHz (tt_1v62) to 101.90 kHz (ff_passives_high), at codes 3 to 24, and the mismatch samples 96.84 kHz (ff_passives_high) to 102.04 kHz (ff_passives_high). The lowest phase margin was 60.9 degrees (pm_rep_dm_deg, code 0, ff_1v62_85c), and the output common modes settled within 11.47 us (ff_passives_high) after the supply ramp.
+Calibration gave 98.43 kHz (tt_1v62) to 101.90 kHz (ff_passives_high), at codes 3 to 24, and the mismatch samples 96.99 kHz (ff_passives_high) to 102.05 kHz (ff_passives_high). The lowest phase margin was 60.9 degrees (pm_rep_dm_deg, code 0, ff_1v62_85c), and the output common modes settled within 11.47 us (ff_passives_high) after the supply ramp.
 
 ## Calibration
 
@@ -33,13 +33,13 @@ nearest 100 kHz by its own search at the same case.
 
 | Case | Code | Filter's nearest code (ac) | Cutoff (kHz) | Freeze (us) | Supply current (uA) | Mismatch cutoff (kHz) | Spread (kHz) | Sigma (kHz) | Mismatch codes |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_1v62_85c | 5 | 5 | 98.734 | 26.503 | 72.54 | 98.571 to 98.871 | 0.3 | 0.0889 | 5 |
-| ff_1v62_85c | 20 | 19 | 98.528 | 26.503 | 73.028 | 98.356 to 98.653 | 0.297 | 0.0872 | 20 |
-| ff_1v98_m20c | 22 | 22 | 98.78 | 26.503 | 73.361 | 98.607 to 98.906 | 0.299 | 0.0874 | 22 |
-| ff_passives_high | 3 | 3 | 101.9 | 26.503 | 72.859 | 96.842 to 102.04 | 5.2 | 2.39 | 3, 4 |
-| ss_passives_low | 24 | 24 | 100.27 | 26.503 | 71.777 | 97.802 to 100.4 | 2.6 | 1.02 | 24, 25 |
-| tt_1v62 | 12 | 12 | 98.429 | 26.503 | 72.278 | 98.269 to 98.56 | 0.291 | 0.0881 | 12 |
-| tt_1v98 | 12 | 12 | 98.482 | 26.503 | 73.447 | 98.321 to 98.612 | 0.291 | 0.0882 | 12 |
+| ss_1v62_85c | 5 | 5 | 98.735 | 26.503 | 72.539 | 98.572 to 98.872 | 0.3 | 0.0889 | 5 |
+| ff_1v62_85c | 19 | 19 | 101.3 | 26.503 | 73.027 | 98.403 to 101.43 | 3.03 | 1.31 | 19, 20 |
+| ff_1v98_m20c | 22 | 22 | 98.78 | 26.503 | 73.36 | 98.64 to 101.57 | 2.93 | 1.21 | 21, 22 |
+| ff_passives_high | 3 | 3 | 101.9 | 26.503 | 72.859 | 96.988 to 102.05 | 5.06 | 1.61 | 3, 4 |
+| ss_passives_low | 24 | 24 | 100.27 | 26.503 | 71.775 | 100.1 to 100.4 | 0.295 | 0.0884 | 24 |
+| tt_1v62 | 12 | 12 | 98.43 | 26.503 | 72.277 | 98.27 to 101.9 | 3.63 | 0.848 | 11, 12 |
+| tt_1v98 | 12 | 12 | 98.483 | 26.503 | 73.446 | 98.322 to 101.95 | 3.63 | 0.848 | 11, 12 |
 
 ## Rows
 
@@ -48,20 +48,20 @@ verdict other than met is in bold.
 
 | Row | ss_1v62_85c | ff_1v62_85c | ff_1v98_m20c | ff_passives_high | ss_passives_low | tt_1v62 | tt_1v98 |
 |---|---|---|---|---|---|---|---|
-| function_tt | 98.734 kHz, held at tt alone | 98.528 kHz, held at tt alone | 98.78 kHz, held at tt alone | 101.9 kHz, held at tt alone | 100.269 kHz, held at tt alone | 98.429 kHz, met | 98.482 kHz, met |
-| cutoff | 98.734 kHz, met | 98.528 kHz, met | 98.78 kHz, met | 101.9 kHz, met | 100.269 kHz, met | 98.429 kHz, met | 98.482 kHz, met |
-| cutoff_mismatch | 98.571 kHz, met | 98.356 kHz, met | 98.607 kHz, met | 96.842 kHz, met | 97.802 kHz, met | 98.269 kHz, met | 98.321 kHz, met |
-| freeze | 26.5031 us, met | 26.5031 us, met | 26.5031 us, met | 26.5026 us, met | 26.5031 us, met | 26.5026 us, met | 26.5031 us, met |
-| supply_current | 72.5399 uA, held at tt alone | 73.0278 uA, held at tt alone | 73.3613 uA, held at tt alone | 72.8593 uA, held at tt alone | 71.7766 uA, held at tt alone | 72.278 uA, met | 73.4467 uA, met |
-| cutoff_mismatch_slow_cold | 98.571 kHz, met | 98.356 kHz, held at slow_cold alone | 98.607 kHz, held at slow_cold alone | 96.842 kHz, held at slow_cold alone | 97.802 kHz, held at slow_cold alone | 98.269 kHz, held at slow_cold alone | 98.321 kHz, held at slow_cold alone |
-| cutoff_mismatch_fast_hot | 98.571 kHz, held at fast_hot alone | 98.356 kHz, met | 98.607 kHz, met | 96.842 kHz, held at fast_hot alone | 97.802 kHz, held at fast_hot alone | 98.269 kHz, held at fast_hot alone | 98.321 kHz, held at fast_hot alone |
+| function_tt | 98.735 kHz, held at tt alone | 101.303 kHz, held at tt alone | 98.78 kHz, held at tt alone | 101.901 kHz, held at tt alone | 100.269 kHz, held at tt alone | 98.43 kHz, met | 98.483 kHz, met |
+| cutoff | 98.735 kHz, met | 101.303 kHz, met | 98.78 kHz, met | 101.901 kHz, met | 100.269 kHz, met | 98.43 kHz, met | 98.483 kHz, met |
+| cutoff_mismatch | 98.572 kHz, met | 98.403 kHz, met | 101.567 kHz, met | 96.988 kHz, met | 100.398 kHz, met | 101.899 kHz, met | 101.953 kHz, met |
+| freeze | 26.5031 us, met | 26.5031 us, met | 26.5031 us, met | 26.5031 us, met | 26.5031 us, met | 26.503 us, met | 26.5025 us, met |
+| supply_current | 72.5391 uA, held at tt alone | 73.0267 uA, held at tt alone | 73.3602 uA, held at tt alone | 72.8585 uA, held at tt alone | 71.7755 uA, held at tt alone | 72.2771 uA, met | 73.4457 uA, met |
+| cutoff_mismatch_slow_cold | 98.572 kHz, met | 98.403 kHz, held at slow_cold alone | 101.567 kHz, held at slow_cold alone | 96.988 kHz, held at slow_cold alone | 100.398 kHz, held at slow_cold alone | 101.899 kHz, held at slow_cold alone | 101.953 kHz, held at slow_cold alone |
+| cutoff_mismatch_fast_hot | 98.572 kHz, held at fast_hot alone | 98.403 kHz, met | 101.567 kHz, met | 96.988 kHz, held at fast_hot alone | 100.398 kHz, held at fast_hot alone | 101.899 kHz, held at fast_hot alone | 101.953 kHz, held at fast_hot alone |
 | gain_10k | 12.003 dB, met | 11.988 dB, met | 11.99 dB, met | 12.005 dB, met | 11.987 dB, met | 11.997 dB, met | 11.997 dB, met |
 | attenuation_1m | 81.3 dB, met | 79.79 dB, met | 80.47 dB, met | 80.36 dB, met | 79.95 dB, met | 80.97 dB, met | 80.92 dB, met |
 | code_steps | 0.0086 LSB, met | 0.0134 LSB, met | 0.0127 LSB, met | 0.0087 LSB, met | 0.0137 LSB, met | 0.0109 LSB, met | 0.0111 LSB, met |
 | passband_deviation | 0.0612 dB, met | 0.0326 dB, met | 0.0814 dB, met | 0.0822 dB, met | 0.0781 dB, met | 0.0168 dB, met | 0.0219 dB, met |
 | stopband_code_steps | 0.0115 LSB, met | 0.0131 LSB, met | 0.0119 LSB, met | 0.0115 LSB, met | 0.0134 LSB, met | 0.0109 LSB, met | 0.0106 LSB, met |
-| nearest_code | 0 codes, met | **1 codes, missed** | 0 codes, met | 0 codes, met | 0 codes, met | 0 codes, met | 0 codes, met |
-| calibration_residual_transistors | 0.085 LSB, met | 0.139 LSB, met | 0.108 LSB, met | 0.084 LSB, met | 0.154 LSB, met | 0.09 LSB, met | 0.09 LSB, met |
+| nearest_code | 0 codes, met | 0 codes, met | 0 codes, met | 0 codes, met | 0 codes, met | 0 codes, met | 0 codes, met |
+| calibration_residual_transistors | 0.003 LSB, met | -0.003 LSB, met | -0.039 LSB, met | 0.007 LSB, met | -0.003 LSB, met | -0.017 LSB, met | -0.018 LSB, met |
 | pm_bq1_dm | 99.85 deg, met | 97.43 deg, met | 98.13 deg, met | 89.8 deg, met | 98.4 deg, met | 100.16 deg, met | 99.33 deg, met |
 | pm_bq1_cm | 84.25 deg, met | 73.65 deg, met | 76.07 deg, met | 86.61 deg, met | 73.87 deg, met | 80.79 deg, met | 80.98 deg, met |
 | pm_bq2_dm | 81.56 deg, met | 71.99 deg, met | 75.53 deg, met | 82.78 deg, met | 74.49 deg, met | 79.39 deg, met | 79.27 deg, met |
@@ -77,15 +77,15 @@ verdict other than met is in bold.
 | Figure | ss_1v62_85c | ff_1v62_85c | ff_1v98_m20c | ff_passives_high | ss_passives_low | tt_1v62 | tt_1v98 |
 |---|---|---|---|---|---|---|---|
 | t_release | 3.0003e-05 | 3.0003e-05 | 3.0003e-05 | 3.0003e-05 | 3.0003e-05 | 3.0003e-05 | 3.0003e-05 |
-| t_done | 5.6506e-05 | 5.6506e-05 | 5.6506e-05 | 5.6505e-05 | 5.6506e-05 | 5.6505e-05 | 5.6506e-05 |
+| t_done | 5.6506e-05 | 5.6506e-05 | 5.6506e-05 | 5.6506e-05 | 5.6506e-05 | 5.6506e-05 | 5.6505e-05 |
 | freeze_us | 26.503 | 26.503 | 26.503 | 26.503 | 26.503 | 26.503 | 26.503 |
 | i_supply | -7.001e-05 | -7.0356e-05 | -7.0664e-05 | -7.0356e-05 | -6.9031e-05 | -6.9675e-05 | -7.0844e-05 |
-| i_ref | -5.3018e-07 | -6.7197e-07 | -6.9742e-07 | -5.0354e-07 | -7.4575e-07 | -6.0259e-07 | -6.0263e-07 |
-| idd_ua | 72.54 | 73.028 | 73.361 | 72.859 | 71.777 | 72.278 | 73.447 |
-| code_v | 5 | 20 | 22 | 3 | 24 | 12 | 12 |
-| code | 5 | 20 | 22 | 3 | 24 | 12 | 12 |
+| i_ref | -5.2939e-07 | -6.7087e-07 | -6.9638e-07 | -5.0278e-07 | -7.4464e-07 | -6.0169e-07 | -6.0173e-07 |
+| idd_ua | 72.539 | 73.027 | 73.36 | 72.859 | 71.775 | 72.277 | 73.446 |
+| code_v | 5 | 19 | 22 | 3 | 24 | 12 | 12 |
+| code | 5 | 19 | 22 | 3 | 24 | 12 | 12 |
 | vcm_v | 0.59996 | 0.59995 | 0.59996 | 0.59996 | 0.59996 | 0.59996 | 0.59996 |
-| fc_khz | 98.734 | 98.528 | 98.78 | 101.9 | 100.27 | 98.429 | 98.482 |
+| fc_khz | 98.735 | 101.3 | 98.78 | 101.9 | 100.27 | 98.43 | 98.483 |
 
 ## Bench ac
 
@@ -103,12 +103,12 @@ verdict other than met is in bold.
 
 | Figure | ss_1v62_85c | ff_1v62_85c | ff_1v98_m20c | ff_passives_high | ss_passives_low | tt_1v62 | tt_1v98 |
 |---|---|---|---|---|---|---|---|
-| code | 5 | 20 | 22 | 3 | 24 | 12 | 12 |
+| code | 5 | 19 | 22 | 3 | 24 | 12 | 12 |
 | nearest_code | 5 | 19 | 22 | 3 | 24 | 12 | 12 |
-| code_error | 0 | **1 (miss)** | 0 | 0 | 0 | 0 | 0 |
-| fc_khz | 98.771 | 98.57 | 98.829 | 101.94 | 100.32 | 98.465 | 98.519 |
+| code_error | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| fc_khz | 98.771 | 101.35 | 98.829 | 101.94 | 100.32 | 98.465 | 98.519 |
 | target_code | 4.736 | 19.478 | 21.552 | 3.375 | 24.13 | 11.568 | 11.583 |
-| residual_lsb | 0.085 | 0.139 | 0.108 | 0.084 | 0.154 | 0.09 | 0.09 |
+| residual_lsb | 0.003 | -0.003 | -0.039 | 0.007 | -0.003 | -0.017 | -0.018 |
 
 ## Bench stab
 
@@ -278,26 +278,25 @@ verdict other than met is in bold.
 | Figure | ss_1v62_85c | ff_1v62_85c | ff_1v98_m20c | ff_passives_high | ss_passives_low | tt_1v62 | tt_1v98 |
 |---|---|---|---|---|---|---|---|
 | ramp_start | 5.0002e-06 | 5.0002e-06 | 5.0002e-06 | 5.0002e-06 | 5.0002e-06 | 5.0002e-06 | 5.0002e-06 |
-| cross13 | 1.046e-05 | 8.217e-06 | 8.0439e-06 | 1.084e-05 | 7.8475e-06 | 9.1277e-06 | 9.1271e-06 |
-| early13 | -0.3279 | -0.30571 | -0.30215 | -0.33017 | -0.29766 | -0.31754 | -0.31758 |
-| late13 | -0.26185 | -0.19319 | -0.18337 | -0.26841 | -0.17097 | -0.23003 | -0.23003 |
-| drive13 | 0.71875 | 0.71845 | 0.71837 | 0.71883 | 0.71826 | 0.71859 | 0.71859 |
-| cross0 | 7.9941e-06 | 6.7722e-06 | 6.6728e-06 | 8.2025e-06 | 6.5662e-06 | 7.2667e-06 | 7.2655e-06 |
-| early0 | -0.30211 | -0.2621 | -0.25515 | -0.30622 | -0.24741 | -0.2833 | -0.28325 |
-| late0 | -0.18108 | -0.056065 | -0.037557 | -0.19301 | -0.015349 | -0.12297 | -0.12281 |
-| drive0 | 0.71875 | 0.71846 | 0.71837 | 0.71883 | 0.71826 | 0.71859 | 0.71859 |
-| cross31 | 1.3879e-05 | 1.022e-05 | 9.9442e-06 | 1.4495e-05 | 9.6237e-06 | 1.1707e-05 | 1.1707e-05 |
-| early31 | -0.34003 | -0.32615 | -0.32408 | -0.3414 | -0.32122 | -0.33356 | -0.33362 |
-| late31 | -0.2995 | -0.25705 | -0.25116 | -0.30351 | -0.24338 | -0.27983 | -0.27988 |
-| drive31 | 0.71875 | 0.71845 | 0.71837 | 0.71883 | 0.71825 | 0.71859 | 0.71859 |
-| t_cross_us_d13 | 5.4598 | 3.2168 | 3.0438 | 5.8396 | 2.8473 | 4.1275 | 4.1269 |
-| t_cross_us_d0 | 2.994 | 1.7721 | 1.6726 | 3.2024 | 1.566 | 2.2665 | 2.2653 |
-| t_cross_us_d31 | 8.8787 | 5.22 | 4.944 | 9.4951 | 4.6235 | 6.7067 | 6.7067 |
-| v_start_mv | -360.93 | -361.97 | -361.54 | -361.06 | -361 | -361.3 | -361.36 |
-| tau_us_d13 | 10.882 | 6.3852 | 6.0479 | 11.638 | 5.6696 | 8.2112 | 8.2079 |
-| tau_ratio | 2.9864 | 2.9818 | 2.9838 | 2.9873 | 2.9811 | 2.9843 | 2.9852 |
+| cross13 | 1.0481e-05 | 8.2294e-06 | 8.0557e-06 | 1.0862e-05 | 7.8585e-06 | 9.1437e-06 | 9.1431e-06 |
+| early13 | -0.32802 | -0.30592 | -0.30238 | -0.33029 | -0.2979 | -0.31771 | -0.31775 |
+| late13 | -0.26223 | -0.19384 | -0.18406 | -0.26876 | -0.17171 | -0.23054 | -0.23054 |
+| drive13 | 0.71876 | 0.71846 | 0.71837 | 0.71884 | 0.71826 | 0.71859 | 0.71859 |
+| cross0 | 8.0057e-06 | 6.779e-06 | 6.6792e-06 | 8.2149e-06 | 6.5722e-06 | 7.2754e-06 | 7.2742e-06 |
+| early0 | -0.30233 | -0.26248 | -0.25556 | -0.30643 | -0.24785 | -0.2836 | -0.28354 |
+| late0 | -0.18177 | -0.057242 | -0.038805 | -0.19366 | -0.016681 | -0.12389 | -0.12373 |
+| drive0 | 0.71876 | 0.71846 | 0.71838 | 0.71884 | 0.71827 | 0.7186 | 0.7186 |
+| cross31 | 1.3913e-05 | 1.024e-05 | 9.9634e-06 | 1.4532e-05 | 9.6417e-06 | 1.1733e-05 | 1.1733e-05 |
+| early31 | -0.34011 | -0.32628 | -0.32422 | -0.34147 | -0.32137 | -0.33366 | -0.33372 |
+| late31 | -0.29974 | -0.25745 | -0.25158 | -0.30373 | -0.24383 | -0.28014 | -0.28019 |
+| drive31 | 0.71876 | 0.71846 | 0.71837 | 0.71884 | 0.71826 | 0.71859 | 0.71859 |
+| t_cross_us_d13 | 5.481 | 3.2292 | 3.0556 | 5.8623 | 2.8583 | 4.1436 | 4.143 |
+| t_cross_us_d0 | 3.0055 | 1.7789 | 1.679 | 3.2147 | 1.572 | 2.2752 | 2.2741 |
+| t_cross_us_d31 | 8.9133 | 5.2403 | 4.9633 | 9.5321 | 4.6415 | 6.7328 | 6.7329 |
+| v_start_mv | -360.92 | -361.96 | -361.54 | -361.05 | -361 | -361.3 | -361.35 |
+| tau_us_d13 | 10.925 | 6.4101 | 6.0715 | 11.684 | 5.6917 | 8.2433 | 8.24 |
+| tau_ratio | 2.9864 | 2.9819 | 2.9838 | 2.9873 | 2.9811 | 2.9843 | 2.9853 |
 
 ## Misses
 
-- ff_1v62_85c: nearest.code_error is 1; signoff printed row nearest_code missed on the schematic: 1 codes (at least 0, at most 0) at fast_hot vdd=1.62.
-- ff_1v62_85c: signoff sim of bench nearest ended with an error.
+No figure missed a row that holds it, and every run finished.
