@@ -29,7 +29,7 @@ xrepa channel channel d4 d3 d2 d1 d0 vdd 0 capbank_rep
 xrepb channel channel d4 d3 d2 d1 d0 vdd 0 capbank_rep
 
 .control
-tran 20p 250n 40n
+tran 50p 250n 40n
 * the highest gate voltage that both switches of one branch see at once, against the channel:
 * the margin by which it stays under the channel, where neither conducts while the other does
 let shared = -1

@@ -53,9 +53,9 @@ foreach case 1 2 3
     alterparam hold_on = 0
     alterparam ramp = 100u
     reset
-    tran 20n 150u
+    tran 20n 150u 0 50n
   else
-    tran 20n 60u
+    tran 20n 60u 0 50n
   end
   let e1 = abs((v(xdut.xfilt.midp) + v(xdut.xfilt.midn)) / 2 - v(vcm))
   let e2 = abs((v(outp) + v(outn)) / 2 - v(vcm))

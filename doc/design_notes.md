@@ -780,8 +780,10 @@ processors). Two changes bring it down without touching the circuit:
   cap between the clock's edges. With three runs side by side, cal took 59 s at 20 ns, 46 s at
   50 ns and 38 s at 100 ns, and the cutoff read 98.469, 98.466 and 98.458 kHz, with the code,
   freeze time and supply current unchanged; recal gave the same codes and times, and nearest a
-  residual of +0.094 against +0.092 LSB. Bench startup keeps 20 ns, which sets the resolution of
-  its settling time.
+  residual of +0.094 against +0.092 LSB.
+- Bench startup takes a longest step of 50 ns, which sets the resolution of its settling time
+  (10.325 against 10.33 us at tt, 29 against 48 s), and bench code_edges a step of 50 ps against
+  20 ps (overlap margin 0.4398 against 0.4407 V at tt, 15 against 27 s).
 - Bench cal stops at 140 us, 50 us after its input step, where the slowest pole of the filter
   (q 1.31, decaying in 4.2 us) has fallen by e^-12: the cutoff read 98.459 against 98.458 kHz
   with the run to 170 us. Moving the step itself earlier, to 70 us, read 96.16 kHz, since the
