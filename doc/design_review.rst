@@ -219,7 +219,9 @@ with the plan for the stages that follow. The findings below are those that this
        plate in the C1 banks. Each bit and its complement come from a non-overlapping generator
        in the drivers, so that a branch's two switches never conduct together.
      - project row ``switch_overlap`` (bench ``code_edges``: a step 15 to 16 and back through the
-       drivers into every bank, three corners); the rows on the code steps at -3 dB and in the
+       drivers into every bank, three corners: the gate voltage both switches share stays 0.44,
+       0.53 and 0.40 V under the channel at tt, slow_cold and fast_hot in the CI run on a932b72,
+       0.40 to 0.53 V at the crossings); the rows on the code steps at -3 dB and in the
        stopband (bench ``ac``). Pending: bench ``code_step``, a one-step change under a tone,
        which comes with the manual mode, the first that changes the code under signal.
    * - B1, corrected
@@ -236,8 +238,11 @@ with the plan for the stages that follow. The findings below are those that this
      - major
      - The hold node has its own follower (cells/holdbuf.spice, 6 uA, 1 pF on its output), whose
        input is vcm's gate only.
-     - project row ``pm_hold`` (bench ``stab``, codes 0 and 31, three corners); row ``startup``,
-       whose bench now judges vcm and the hold node against their own final values as well
+     - project row ``pm_hold`` (bench ``stab``, codes 0 and 31, three corners: 89.9 to 91.6
+       degrees in the CI run on a932b72); row ``startup``, whose bench now judges vcm and the hold
+       node against their own final values as well: with the outputs released from a rail vcm
+       is within 10 mV of its final value 6.4, 8.1 and 5.0 us after the supply reaches 90 % (design
+       notes, "Hold node apart from vcm")
    * - R3
      - Bench nearest's residual is fitted from the replica's ramp and leaves the comparator's
        offset out; a +7 mV systematic trip offset of a drawn comparator would move a die one code
@@ -246,8 +251,9 @@ with the plan for the stages that follow. The findings below are those that this
      - The comparator is drawn with a common-centroid pair and its extraction's trip point has a
        row, its limit derived from the residual's budget in the design notes.
      - row ``trip_point`` of ``signoff/comparator.toml`` (bench ``comparator`` on the extraction,
-       three corners, within -1.0 to +1.0 mV), with its sigma over 16 samples printed beside it
-       (stretch row ``trip_point_sigma``)
+       three corners, within -1.0 to +1.0 mV: +0.013, +0.009 and +0.011 mV in the CI run on
+       a932b72), with its sigma over 16 samples printed beside it (stretch row
+       ``trip_point_sigma``, 0.80 mV)
    * - R5
      - The planted fault comparator_inputs_crossed patched cells/comparator.spice, which no bench
        reads once the comparator's extraction is simulated.
@@ -264,7 +270,8 @@ with the plan for the stages that follow. The findings below are those that this
      - With every open plate held, each bottom plate sits on a virtual ground, an inner node or
        the hold node; the comments and the design note say what was measured.
      - bench ``thd`` prints the range of those nodes, and ``make thd-sweep`` records it at every
-       level up to the largest (``doc/thd_sweep.csv``)
+       level up to the largest (``doc/thd_sweep.csv``, on a3d0089): 0.591 to 0.607 V at the
+       specification's 0.6 Vpp and 0.504 to 0.699 V at 18 dB over it, with the outputs clipping
    * - D3
      - The response peaked against the ideal Butterworth at the measured cutoff, 0.29 to 0.37 dB
        near 72 kHz at the three corners, from the op-amp's finite bandwidth and the passive
@@ -272,7 +279,8 @@ with the plan for the stages that follow. The findings below are those that this
      - minor
      - The biquads' resistor lengths predistort each biquad's q and f0.
      - project row ``passband_deviation`` (bench ``ac``, figure ``bw_dev_db``, at most 0.1 dB,
-       three corners); the crossings in ``doc/crossings.md``
+       three corners: 0.019, 0.021 and 0.046 dB in the CI run on a932b72); 0.082 dB at worst at
+       the crossings in ``doc/crossings.md``
    * - D4
      - The comparator has a continuous tail and was called a StrongARM; the area estimate counted
        refdiv's two 25 by 25 um capacitors as unit cells.

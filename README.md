@@ -21,7 +21,7 @@ every corner. The whole IP draws under 180 uA after calibration.
 
 ## Results
 
-The figures below come from the CI run on commit 4608870, `bash .ci/run` on a clean clone, which makes
+The figures below come from the CI run on commit a932b72, `bash .ci/run` on a clean clone, which makes
 `signoff run` on every configuration in signoff/: sundew.toml, and opamp.toml, capbank.toml and
 comparator.toml for the drawn blocks. In every bench the drawn cells are their extraction: the
 three op-amps (both biquads and the replica), the eight capacitor banks and the comparator. The
@@ -34,29 +34,32 @@ The corners are those of the specification's Rows section: tt (1.8 V, 27 C), slo
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Cutoff after calibration | 94 to 106 kHz | 100.91 | 100.46 | 100.15 | cal |
-| Cutoff, 16 mismatch samples | 94 to 106 kHz | 97.51 to 101.07 | 100.33 to 100.62 | 100.00 to 100.30 | cal |
-| Code found by calibration | | 13 | 7 | 22 | cal |
+| Cutoff after calibration | 94 to 106 kHz | 98.46 | 99.72 | 98.57 | cal |
+| Cutoff, 16 mismatch samples | 94 to 106 kHz | 98.30 to 101.93 | 99.56 to 99.86 | 98.45 to 101.48 | cal |
+| Code found by calibration | | 12 | 6 | 20 | cal |
 | Calibration's code less the filter's nearest code | 0 codes | 0 | 0 | 0 | nearest |
-| Calibration residual on the transistors | -0.5 to 0.5 LSB | +0.070 | +0.050 | +0.097 | nearest |
+| Calibration residual on the transistors | -0.5 to 0.5 LSB | -0.014 | -0.038 | +0.000 | nearest |
 | Code frozen after reset release | at most 40 us | 26.50 | 26.50 | 26.50 | cal |
-| Supply current after calibration | at most 180 uA | 66.9 | | | cal |
-| Gain at 10 kHz | 11 to 13 dB | 12.01 | 12.01 | 12.00 | ac |
-| Attenuation at 1 MHz | at least 40 dB | 80.9 | 81.3 | 80.9 | ac |
-| Worst code step against one unit, 32 codes, at -3 dB | at most 0.05 LSB | 0.0016 | 0.0021 | 0.0018 | ac |
-| Worst code step against one unit, 32 codes, at 1 MHz | at most 0.05 LSB | 0.0094 | 0.0148 | 0.0076 | ac |
-| Input-referred noise, 1 to 100 kHz | at most 150 uVrms | 85.2 | 80.7 | 90.5 | noise |
-| THD, 20 kHz, 0.6 Vpp differential out | at most -55 dB | -108.1 | -109.8 | -105.8 | thd |
-| IM3, 400 and 750 kHz tones (stretch) | at most -60 dBc | -136.1 | | | im3 |
-| Lowest phase margin, biquad1 DM / CM | at least 55 deg | 99.0 / 80.1 | 73.1 / 88.0 | 99.5 / 72.4 | stab |
-| Lowest phase margin, biquad2 DM / CM | at least 55 deg | 80.8 / 69.3 | 82.7 / 78.1 | 73.0 / 60.5 | stab |
-| Lowest phase margin, replica DM / CM | at least 55 deg | 72.3 / 79.4 | 74.5 / 88.4 | 63.7 / 70.4 | stab |
-| Output common modes settled after the supply ramp | at most 20 us | 1.37 | 1.73 | 1.17 | startup |
+| Supply current after calibration | at most 180 uA | 72.9 | | | cal |
+| Gain at 10 kHz | 11 to 13 dB | 12.00 | 12.00 | 11.99 | ac |
+| Attenuation at 1 MHz | at least 40 dB | 81.0 | 80.8 | 80.7 | ac |
+| Worst code step against one unit, 32 codes, at -3 dB | at most 0.05 LSB | 0.0111 | 0.0082 | 0.0136 | ac |
+| Worst code step against one unit, 32 codes, at 1 MHz | at most 0.05 LSB | 0.0107 | 0.0099 | 0.0128 | ac |
+| Passband deviation from the ideal Butterworth at the measured cutoff | at most 0.1 dB | 0.0191 | 0.0214 | 0.0458 | ac |
+| Input-referred noise, 1 to 100 kHz | at most 150 uVrms | 87.4 | 81.8 | 92.3 | noise |
+| THD, 20 kHz, 0.6 Vpp differential out | at most -55 dB | -106.6 | -108.4 | -104.1 | thd |
+| IM3, 400 and 750 kHz tones (stretch) | at most -60 dBc | -136.0 | | | im3 |
+| Lowest phase margin, biquad1 DM / CM | at least 55 deg | 99.9 / 80.9 | 77.1 / 87.9 | 97.1 / 73.6 | stab |
+| Lowest phase margin, biquad2 DM / CM | at least 55 deg | 79.3 / 69.5 | 83.0 / 77.3 | 72.4 / 61.2 | stab |
+| Lowest phase margin, replica DM / CM | at least 55 deg | 72.0 / 78.2 | 75.4 / 87.5 | 62.9 / 68.2 | stab |
+| Lowest phase margin, hold buffer of the open c2 plates | at least 55 deg | 89.9 | 89.9 | 90.1 | stab |
+| Output common modes, vcm and the hold node settled after the supply ramp | at most 20 us | 10.32 | 10.97 | 9.86 | startup |
+| Gate voltage both switches of a branch share in a code step, under the channel | at least 0 V | 0.440 | 0.527 | 0.398 | code_edges |
 | Code change on recalibration after a 20 us reset | 0 codes | 0 | 0 | 0 | recal |
 | Code frozen after the second reset release | at most 40 us | 26.50 | 26.50 | 26.50 | recal |
-| Model against transistors, cutoff at equal code | at most 3 % | 0.51 | 0.40 | 0.70 | model_agree |
-| Model calibration residual | -0.5 to 0.5 LSB | +0.12 | +0.03 | +0.17 | model_agree |
-| Model cutoff over 500 draws (stretch) | within 6 % | 2.38 | | | model_mc |
+| Model against transistors, cutoff at equal code | at most 3 % | 0.92 | 0.78 | 1.07 | model_agree |
+| Model calibration residual | -0.5 to 0.5 LSB | +0.10 | -0.04 | +0.26 | model_agree |
+| Model cutoff over 500 draws (stretch) | within 6 % | 2.62 | | | model_mc |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown logic outputs after reset, Icarus | 0 | 0 | | | logic |
 | Routing violations, stock flow | 0 | 0 | | | flow |
@@ -83,8 +86,9 @@ notes derive both limits from the banks' matching. Each filter bench, and neares
 error when the netlist that signoff gives it holds a drawn cell's schematic (op-amp, capacitor
 banks, comparator) instead of its extraction, and so does the model's fit. Phase margins are the lower of codes 0 and 31, and for the replica the
 lower of its reset and ramp states. The mismatch rows at slow_cold and fast_hot are the project's
-own, beside the specification's row at tt. The 97.51 kHz sample at tt is the one sample of 16 that
-rounded to code 14, and at slow_cold and fast_hot every sample kept the nominal code.
+own, beside the specification's row at tt. At tt one sample of 16 rounded to code 11 (101.93 kHz)
+and at fast_hot six rounded to code 19, since the filter's 100 kHz lies at code 19.495 there, on the
+rounding boundary; at slow_cold every sample kept the nominal code.
 
 The THD and IM3 figures are the circuit's own distortion and not a limit of the transient's
 accuracy. With the tones 6 dB larger, HD3 rose by 13.9 dB and IM3 by 11.9 dB against the tone, as
@@ -93,12 +97,16 @@ figure by more than 0.12 dB (see the design notes). Those runs were made on the 
 at tt. HD3 sets the THD figure at every corner.
 
 The same benches and every block's shortest bench were run at the crossings of the supply,
-temperature, process and passive ranges, on the extracted op-amp, and `doc/crossings.md` gives
-every figure. Every row held there, with cutoffs from 97.11 to 102.12 kHz over codes 4 to 27 and
-the lowest loop margin 61.4 degrees. The op-amp's GBW falls to 6.5 MHz at 85 C with slow devices or
+temperature, process and passive ranges, on the drawn cells' extraction (`make crossings` on
+f623465, whose benches differ from a932b72's only in the longest time step of startup and
+code_edges), and `doc/crossings.md` gives every figure. Every row held there, with cutoffs from
+96.99 to 102.05 kHz over codes 3 to 24, calibration on the filter's nearest code at every case and
+the lowest loop margin 60.9 degrees. The op-amp's GBW falls to 6.5 MHz at 85 C with slow devices or
 high passives, under the 8 MHz of the plan's budget, while its margin and every row still hold.
-Every row of the specification is met and every part is built, so `signoff/pending`, which CI
-prints, is empty, and both configurations end in SIGNOFF PASS.
+Every row of the specification is met and all four configurations end in SIGNOFF PASS.
+`signoff/pending`, which CI prints, lists what is not built or not met yet: the bench that steps
+the code under a tone, which comes with the manual mode, and the CI's CPU time, 62.6 minutes
+against the 60 aimed at (Run time, below).
 
 The model rows come from the Verilog-A model (below) and the logic and flow rows from the RTL of
 the calibration logic, so no analog corner bears on them and signoff runs them once, at tt.
@@ -131,18 +139,21 @@ From the CI run, at tt / slow_cold / fast_hot:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Model against transistors, worst of codes 5, 10, 19, 28 and the code nearest 100 kHz | -0.51 % | -0.40 % | -0.70 % |
-| Code nearest 100 kHz, model and transistors | 13 | 7 | 22 |
-| Calibration residual (replica decision against the filter's ideal code) | +0.12 LSB | +0.03 LSB | +0.17 LSB |
+| Model against transistors, worst of codes 5, 10, 19, 28 and the code nearest 100 kHz | -0.92 % | -0.78 % | -1.07 % |
+| Code nearest 100 kHz, model and transistors | 11 and 12 | 6 and 6 | 19 and 20 |
+| Calibration residual (replica decision against the filter's ideal code) | +0.10 LSB | -0.04 LSB | +0.26 LSB |
 | Op-amp A0 / GBW | 64.4 dB / 8.41 MHz | 66.0 dB / 8.06 MHz | 62.3 dB / 8.83 MHz |
-| Offset sigma, comparator / replica op-amp | 0.53 / 1.46 mV | 0.55 / 1.43 mV | 0.56 / 1.48 mV |
+| Offset sigma, comparator / replica op-amp | 0.70 / 1.46 mV | 0.71 / 1.43 mV | 0.72 / 1.48 mV |
 
-The model reads 0.2 to 0.7 % low at every code, mostly because its op-amp has one pole. model_mc
+The model reads 0.3 to 1.1 % low at every code, mostly because its op-amp has one pole; the model's
+filter and the transistors' round to different codes at tt and fast_hot, where the code at 100 kHz
+lies near a rounding boundary (11.41 and 11.58 at tt, 19.16 and 19.50 at fast_hot), and each
+model's own calibration lands on its own filter's code. model_mc
 runs the whole calibration on the model, one short ngspice process a draw with the RTL through
 d_cosim, for 500 fixed-seed draws of R and C (each uniform within 20 %) with comparator and
 replica op-amp offsets. It then takes each draw's cutoff from an ac run of the model at the code
-found. Over the 500 draws the codes spread from 4 to 27 and the cutoff from 97.62 to 102.24 kHz,
-at most 2.38 % from 100 kHz.
+found. Over the 500 draws the codes spread from 3 to 25 and the cutoff from 97.38 to 102.42 kHz,
+at most 2.62 % from 100 kHz.
 
 ## Calibration logic
 
@@ -173,12 +184,12 @@ are planted in cells that stay schematics (the biquads and the replica):
 |---|---|---|
 | Comparator pair fingers on the other input's track (layout) | tests/faults/comparator_inputs_crossed.patch | LVS of comparator (signoff/comparator.toml) |
 | One-unit branch's plate on the next branch's trunk in capbank2 and capbank_rep (layout) | tests/faults/bank_plate_on_wrong_switch.patch | LVS of capbank2 (signoff/capbank.toml) |
-| Bits d4 and d3 crossed at one c2 bank of the second biquad | tests/faults/c2_bits_crossed.patch | row model_agree, 6.74 to 7.11 % at the three corners |
+| Bits d4 and d3 crossed at one c2 bank of the second biquad | tests/faults/c2_bits_crossed.patch | row model_agree, 6.73 to 7.15 % at the three corners |
 | Input pair gate on the wrong track (layout) | tests/faults/pair_diagonal_crossed.patch | LVS of opamp_core (signoff/opamp.toml) |
 | Replica reset rising with the strobe | tests/faults/reset_on_strobe_edge.patch | row logic_bench, 44,820 failures |
-| Replica input resistors one segment short a side | tests/faults/replica_segment_short.patch | row nearest_code, code 14 against 13 at tt and 23 against 22 at fast_hot |
-| d0 gate of one c2 bank side tied to vss | tests/faults/c2_switch_tied_off.patch | row code_steps, 0.246 LSB at the three corners |
-| d0 gate of the first biquad's c1 bank tied to vss | tests/faults/c1_switch_tied_off.patch | row stopband_code_steps, 0.259, 0.262 and 0.255 LSB at tt, slow_cold and fast_hot |
+| Replica input resistors one group of four segments short a side | tests/faults/replica_segment_short.patch | row nearest_code, one code above the filter's nearest at the three corners |
+| d0 gate of one c2 bank side tied to vss | tests/faults/c2_switch_tied_off.patch | row code_steps, 0.251 to 0.253 LSB at the three corners |
+| d0 gate of the first biquad's c1 bank tied to vss | tests/faults/c1_switch_tied_off.patch | row stopband_code_steps, 0.257 to 0.262 LSB at the three corners |
 
 Bits crossed in a c1 bank move the cutoff too little for model_agree (2.8 % for d4 and d3), since a
 larger c1 lowers f0 but raises Q and the two nearly cancel at the -3 dB point. Rows code_steps and
@@ -212,9 +223,9 @@ cap_mim_m3_1 cells each) and their straight res_high_po nulling resistors. Each 
 12 straight segments in series, below the two bypass arrays of 16 unit cells. Wiring is met2
 tracks above and below each row, met1 risers to them, and met3 risers that join the rows.
 
-`make extract` takes Magic's capacitance-only extraction of both cells (`signoff extract`) and
-merges the parallel fingers and unit cells of each device into one instance with m and mult
-(sundew/parallel.py), keeping every wiring capacitor. signoff/sundew.toml simulates that netlist,
+`make extract` takes Magic's capacitance-only extraction of every drawn cell (`signoff extract`
+on each block's configuration) and merges the parallel fingers and unit cells of each device into
+one instance with m and mult (sundew/parallel.py), keeping every wiring capacitor. signoff/sundew.toml simulates that netlist,
 and signoff checks it against the schematic and Magic's own extraction. The merge halves the CPU
 time of a whole-circuit run and leaves its figures unchanged (cal at tt: 100.92 kHz on both).
 
@@ -263,7 +274,26 @@ not mirrored").
 
 ![comparator layout](doc/comparator_layout.png)
 
-<!-- drawn blocks' checks -->
+From the same CI run, each drawn block's own configuration (kind analog, the three corners of
+the locked limits) gave SIGNOFF PASS:
+
+| Block | Cell | Area (um2) | DRC (KLayout deck and Magic) | LVS (Magic and netgen) | Extracted wiring | Row on the extraction, tt / slow_cold / fast_hot |
+|---|---|---|---|---|---|---|
+| Capacitor banks | capbank2 | 8,828 | no violation | 16 devices and 14 ports match | 501 fF | bank_code_steps, worst of the four banks: 0.0079 / 0.0068 / 0.0092 LSB, at most 0.014 |
+| | capbank7 | 18,023 | no violation | 94 devices and 13 ports match | 1,554 fF | (capbank7 sets it) |
+| | capbank14 | 28,875 | no violation | 94 devices and 13 ports match | 2,474 fF | |
+| | capbank_rep | 9,866 | no violation | 16 devices and 9 ports match | 504 fF | |
+| Comparator | comparator | 3,069 | no violation | 22 devices and 7 ports match | 496 fF | trip_point: +0.013 / +0.009 / +0.011 mV, within -1.0 to +1.0; sigma over 16 samples at tt 0.80 mV (stretch) |
+
+The banks' total is 102,000 um2 (capbank2 four times and capbank_rep twice), against 29,200 um2
+that the earlier estimate gave their MIM cells at the op-amp's unit pitch: the row pitch of 5.0 and
+6.55 um (1.34 um of met3 from another plate's MIM, and the c1 banks' shields), the dummy ring, the
+trunks and the switch rows take the rest. Stacking a cap_mim_m3_2 over each unit would halve the
+arrays and is not done. With the drawn cells' areas and the estimate of the rest (doc/datasheet.md,
+Area), the I path's core covers about 0.185 mm2 without the calibration logic, against the plan's
+0.1 mm2. The comparator's decision at 1 mV takes 39.4, 45.7 and 37.7 ns on the
+extraction, its supply 12.3, 12.0 and 13.2 uA, and the kickback through 1 kOhm 14.7, 10.3 and
+18.5 mV at tt, slow_cold and fast_hot.
 
 ## Pins
 
@@ -343,45 +373,46 @@ sweep against output swing, which `make thd-sweep` runs at tt and records in doc
 
 ## Run time
 
-CPU time (user and system) of one run of each bench at tt on the extracted op-amp, measured with
-`/usr/bin/time` around `signoff sim signoff/sundew.toml BENCH --corner tt --samples 0`, one bench at
-a time while `make crossings` ran on six other processors. The filter benches and nearest were
-timed after the code search moved to its finer grid, and the others, whose decks have not changed
-since, were timed earlier in the same way:
+CPU time (user and system) of one run of each bench at tt, measured with `/usr/bin/time` around
+`signoff sim signoff/sundew.toml BENCH --corner tt --samples 0`, two benches at a time while
+`make crossings` ran its cal cases on six other processors, on commit e60df46. CPU time grows with
+the load on this machine: cal took 38 to 46 s with three runs side by side and 72 s here. Benches
+startup and code_edges were timed on a932b72, four runs side by side, after their longest time step
+grew (design notes, "Whole-circuit runs slowed by the drawn banks"):
 
 | Bench | CPU time (s) |
 |---|---|
-| cal | 35.1 |
-| im3 | 35.0 |
-| recal | 30.2 |
-| startup | 28.9 |
-| nearest | 26.1 |
-| thd | 17.1 |
-| ac | 15.7 |
-| noise | 14.6 |
-| stab (codes 0 and 31) | 14.4 |
-
-The benches of the model and the logic were timed the same way, model_mc alone and flow and logic
-side by side on an otherwise idle machine, and model_agree with the filter benches above:
-
-| Bench | CPU time (s) |
-|---|---|
-| model_mc (500 calibrations, 42 s of it system time starting the processes) | 127.5 |
-| flow | 86.5 |
-| model_agree | 29.6 |
-| logic | 2.2 |
+| model_mc (500 calibrations, 49 s of it system time starting the processes) | 161.3 |
+| im3 | 91.5 |
+| cal | 74.3 |
+| model_agree | 64.8 |
+| recal | 61.4 |
+| nearest | 61.2 |
+| thd | 45.4 |
+| startup | 30.3 |
+| noise | 29.2 |
+| ac | 29.2 |
+| stab (codes 0 and 31) | 27.7 |
+| replica | 17.3 |
+| code_edges | 16.3 |
+| comparator | 9.1 |
+| opamp_cm | 9.1 |
+| capbank | 8.7 |
+| opamp | 4.3 |
+| refdiv, bias | 1.6 each |
 
 A whole `signoff run signoff/sundew.toml` runs 51 cal runs (three corners and 16 mismatch
 samples at each), every other bench at three corners (im3 and model_mc at tt, logic and flow
-once), and each planted fault's row again. The CI job on commit 4608870, `bash .ci/run` on a clean
-clone with an empty HOME, timed by `/usr/bin/time`, took 398 s of wall time and 2,464 s of CPU time
-(user 2,351 s and system 113 s) on this machine, which offers 8 processors to the run. Against the
-job before it, on commit ec1aaf1, that job added the two rows on bench nearest's residual and on
-the code steps in the stopband, which read figures that benches nearest and ac already made, and
-the planted fault c1_switch_tied_off, which runs ac again at three corners (about 47 s by the times
-above). The job on ec1aaf1 took 424 s and 2,558 s, and the one on 3ca5ccc, with the same benches,
-450 s and 2,811 s, so the CPU time of one job spreads by about 250 s on this machine and the
-added fault is inside that spread. `make crossings JOBS=6` took 15 minutes of wall time.
+once), and each planted fault's row again; the three configurations of the drawn blocks add their
+DRC, LVS and extraction, bench comparator's 16 mismatch samples, and their faults. The CI job on
+commit a932b72, `bash .ci/run` on a clean clone with an empty HOME, timed by `/usr/bin/time`, took
+633 s of wall time and 3,756 s of CPU time (user 3,624 s and system 132 s) on this machine, which
+offers 8 processors to the run: 62.6 CPU-minutes, over the 60 aimed at, and listed in
+`signoff/pending`. The job before this stage, on 7aa73e4, took 419 s and 2,589 s. The drawn banks'
+extraction (a switch and a hold finger for every unit row of the c1 banks), the drivers'
+non-overlapping generators and the hold switches made a cal run 2.7 times slower; KLU, longer
+time steps where the figures do not move and a shorter cal run took back part of it (design notes).
+`make crossings JOBS=6` took about 25 minutes of wall time.
 
 ## Repository
 
