@@ -22,13 +22,15 @@ def main():
             continue
         print(f"note: loop {loop} {key[0]} {key[1]}: dc {values[0]:.1f} dB, unity {values[1] / 1e6:.3f} MHz, pm {values[2]:.1f} deg")
         found.setdefault(key, []).append(values[2])
-    for name, modes in (("bq1", ("dm", "cm")), ("bq2", ("dm", "cm")), ("rep", ("dm", "cm")), ("hold", ("se",))):
-        for mode in modes:
-            margins = found.get((name, mode))
-            if margins is None or len(margins) != (2 if name == "rep" else 1):
-                print(f"note: no phase margin for {name} {mode}")
-                continue
-            print(f"pm_{name}_{mode}_deg = {min(margins):.2f}" if name != "hold" else f"pm_hold_deg = {min(margins):.2f}")
+    # figure names, the hold buffer's loop having one mode
+    figures = {(name, mode): f"pm_{name}_{mode}_deg" for name in ("bq1", "bq2", "rep") for mode in ("dm", "cm")}
+    figures[("hold", "se")] = "pm_hold_deg"
+    for (name, mode), figure in figures.items():
+        margins = found.get((name, mode))
+        if margins is None or len(margins) != (2 if name == "rep" else 1):
+            print(f"note: no phase margin for {name} {mode}")
+            continue
+        print(f"{figure} = {min(margins):.2f}")
     return 0
 
 
