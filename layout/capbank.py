@@ -15,7 +15,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from primitives import (MIM, STRIP, TRACK, Cell, Channel, Devices, Row, snap, spread, tap_column)
+from primitives import (MIM, STRIP, TRACK, Cell, Channel, Devices, Row, add_junctions, diffusion, snap, spread,
+                        tap_column)
 
 # cells a unit, fixed units (in cells) and switch finger width, as in each schematic
 BANKS = {
@@ -114,21 +115,8 @@ def switch_island(row, x0, width, strips, gates, names, drains):
     allows, so the gate contacts alternate between two heights under the island."""
     cell, y0, length = row.cell, row.y0, 0.15
     count = len(gates)
-    x1 = x0 + count * length + (count + 1) * STRIP
-    cell.box("diff", x0, y0, x1, y0 + width)
-    cell.box("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
-    strip_x = [snap(x0 + STRIP / 2 + i * (length + STRIP)) for i in range(count + 1)]
-    gate_x = [snap(x0 + STRIP + length / 2 + i * (length + STRIP)) for i in range(count)]
-    licons = spread(y0 + 0.1, y0 + width - 0.1, 0.17, 0.34)
-    li_low, li_high = licons[0] - 0.165, licons[-1] + 0.165
-    mcons = spread(li_low, li_high, 0.17, 0.36)
+    strip_x, gate_x, x1 = diffusion(cell, x0, y0, width, length, count, pmos=False)
     for x, net in zip(strip_x, strips):
-        for y in licons:
-            cell.square("licon", x, y, 0.17)
-        cell.box("li", x - 0.085, li_low, x + 0.085, li_high)
-        for y in mcons:
-            cell.square("mcon", x, y, 0.17)
-        cell.box("met1", x - 0.16, mcons[0] - 0.145, x + 0.16, mcons[-1] + 0.145)
         y = row.strips.y(net)
         cell.vwire("met1", x, y0 + 0.3, y)
         cell.via1(x, y)
@@ -144,15 +132,7 @@ def switch_island(row, x0, width, strips, gates, names, drains):
         cell.via1(x, y)
         row.gates.connect(net, x)
     cell.box("npc", gate_x[0] - 0.185, y0 - 1.15 - 0.185, gate_x[-1] + 0.185, y0 - 0.55 + 0.185)
-    # junctions as Magic counts them: a strip's area and whole perimeter, shared by its fingers
-    for i, name in enumerate(names):
-        sides = []
-        for j in (i, i + 1):
-            users = 1 if j in (0, count) else 2
-            sides.append((strips[j], STRIP * width / users, 2 * (STRIP + width) / users))
-        drain = [side for side in sides if side[0] == drains[name]] or sides[:1]
-        source = [side for side in sides if side is not drain[0]]
-        row.devices.add(name, drain[0][1:], source[0][1:])
+    add_junctions(row.devices, width, strips, names, drains)
     row.left = x0 if row.left is None else min(row.left, x0)
     row.right = x1 if row.right is None else max(row.right, x1)
     return x1

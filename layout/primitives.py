@@ -200,14 +200,9 @@ class Devices:
         return rows
 
 
-def mos(cell, devices, x0, y0, width, length, strips, gates, names, drains, pmos, lvt=False):
-    """One diffusion island: strips and gates alternate along x, gate contacts below.
-
-    strips holds the net of each source or drain strip, gates and names the gate net and
-    device of each finger, drains the drain net of each device. Returns strip and gate centres.
-    """
-    count = len(gates)
-    assert len(strips) == count + 1
+def diffusion(cell, x0, y0, width, length, count, pmos, lvt=False):
+    """A diffusion island of count fingers with its implants and every source and drain strip
+    contacted up to met1. Returns the strip and gate centres and the island's right edge."""
     x1 = x0 + count * length + (count + 1) * STRIP
     cell.box("diff", x0, y0, x1, y0 + width)
     cell.box("psdm" if pmos else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
@@ -215,9 +210,6 @@ def mos(cell, devices, x0, y0, width, length, strips, gates, names, drains, pmos
         cell.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y0 + width + 0.18)
     strip_x = [snap(x0 + STRIP / 2 + i * (length + STRIP)) for i in range(count + 1)]
     gate_x = [snap(x0 + STRIP + length / 2 + i * (length + STRIP)) for i in range(count)]
-    gate_y = y0 - 0.55
-
-    # source and drain strips
     licons = spread(y0 + 0.1, y0 + width - 0.1, 0.17, 0.34)
     li_low, li_high = licons[0] - 0.165, licons[-1] + 0.165
     mcons = spread(li_low, li_high, 0.17, 0.36)
@@ -228,15 +220,12 @@ def mos(cell, devices, x0, y0, width, length, strips, gates, names, drains, pmos
         for y in mcons:
             cell.square("mcon", x, y, 0.17)
         cell.box("met1", x - 0.16, mcons[0] - 0.145, x + 0.16, mcons[-1] + 0.145)
+    return strip_x, gate_x, x1
 
-    # gates with their contacts
-    for x in gate_x:
-        cell.box("poly", x - length / 2, gate_y - 0.165, x + length / 2, y0 + width + 0.13)
-        cell.square("licon", x, gate_y, 0.17)
-        cell.mcon(x, gate_y)
-    cell.box("npc", gate_x[0] - 0.185, gate_y - 0.185, gate_x[-1] + 0.185, gate_y + 0.185)
 
-    # junctions as Magic counts them: a strip's area and whole perimeter, shared by its fingers
+def add_junctions(devices, width, strips, names, drains):
+    """Junctions as Magic counts them: a strip's area and whole perimeter, shared by its fingers."""
+    count = len(names)
     for i, name in enumerate(names):
         sides = []
         for j in (i, i + 1):
@@ -246,6 +235,26 @@ def mos(cell, devices, x0, y0, width, length, strips, gates, names, drains, pmos
         drain = [side for side in sides if side[0] == drains[name]] or sides[:1]
         source = [side for side in sides if side is not drain[0]]
         devices.add(name, drain[0][1:], source[0][1:])
+
+
+def mos(cell, devices, x0, y0, width, length, strips, gates, names, drains, pmos, lvt=False):
+    """One diffusion island: strips and gates alternate along x, gate contacts below.
+
+    strips holds the net of each source or drain strip, gates and names the gate net and
+    device of each finger, drains the drain net of each device. Returns strip and gate centres.
+    """
+    count = len(gates)
+    assert len(strips) == count + 1
+    strip_x, gate_x, x1 = diffusion(cell, x0, y0, width, length, count, pmos, lvt)
+    gate_y = y0 - 0.55
+
+    # gates with their contacts
+    for x in gate_x:
+        cell.box("poly", x - length / 2, gate_y - 0.165, x + length / 2, y0 + width + 0.13)
+        cell.square("licon", x, gate_y, 0.17)
+        cell.mcon(x, gate_y)
+    cell.box("npc", gate_x[0] - 0.185, gate_y - 0.185, gate_x[-1] + 0.185, gate_y + 0.185)
+    add_junctions(devices, width, strips, names, drains)
     return strip_x, gate_x, gate_y, x1
 
 
