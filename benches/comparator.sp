@@ -84,8 +84,8 @@ let idd_ua = -idd_avg*1e6
 let idd_off_ua = -idd_off_avg*1e6
 let kickback_mv = kick_dm_max*1e3
 let kickback_cm_mv = kick_cm_max*1e3
-* pelgrom estimate of the lvt pair alone (10.9 mV um a device, w=100 l=4 as in the cell)
 let trip_mv = trip_v*1e3
+* pelgrom estimate of the lvt pair alone (10.9 mV um a device, four fingers of w=25 l=4 as in the cell)
 let sigma_vos_mv_est = 10.9*sqrt(2)/sqrt(100*4)
 
 echo "t_dec_ns = $&t_dec_ns"
