@@ -105,8 +105,8 @@ the lowest loop margin 60.9 degrees. The op-amp's GBW falls to 6.5 MHz at 85 C w
 high passives, under the 8 MHz of the plan's budget, while its margin and every row still hold.
 Every row of the specification is met and all four configurations end in SIGNOFF PASS.
 `signoff/pending`, which CI prints, lists what is not built or not met yet: the bench that steps
-the code under a tone, which comes with the manual mode, and the CI's CPU time, 62.6 minutes
-against the 60 aimed at (Run time, below).
+the code under a tone, which comes with the manual mode, and the CI's CPU time, 62.6 and 55.7
+minutes in two jobs against the 60 aimed at (Run time, below).
 
 The model rows come from the Verilog-A model (below) and the logic and flow rows from the RTL of
 the calibration logic, so no analog corner bears on them and signoff runs them once, at tt.
@@ -407,8 +407,10 @@ once), and each planted fault's row again; the three configurations of the drawn
 DRC, LVS and extraction, bench comparator's 16 mismatch samples, and their faults. The CI job on
 commit a932b72, `bash .ci/run` on a clean clone with an empty HOME, timed by `/usr/bin/time`, took
 633 s of wall time and 3,756 s of CPU time (user 3,624 s and system 132 s) on this machine, which
-offers 8 processors to the run: 62.6 CPU-minutes, over the 60 aimed at, and listed in
-`signoff/pending`. The job before this stage, on 7aa73e4, took 419 s and 2,589 s. The drawn banks'
+offers 8 processors to the run: 62.6 CPU-minutes, over the 60 aimed at. The job on 93a0efd,
+whose simulations are the same (its values.csv is identical), took 554 s and 3,342 s (user 3,199 s,
+system 143 s), 55.7 CPU-minutes; the spread between jobs exceeds the room under 60, so the budget
+stays listed in `signoff/pending`. The job before this stage, on 7aa73e4, took 419 s and 2,589 s. The drawn banks'
 extraction (a switch and a hold finger for every unit row of the c1 banks), the drivers'
 non-overlapping generators and the hold switches made a cal run 2.7 times slower; KLU, longer
 time steps where the figures do not move and a shorter cal run took back part of it (design notes).
