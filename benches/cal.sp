@@ -1,10 +1,11 @@
 cal: whole circuit calibrates itself, then filters a step
 .param release=30u recal=1 reset_width=20u step=90u
 .include benches/whole_circuit.inc
+.include benches/one_shot.inc
 
 .control
-save v(vdd_level) v(inp) v(inn) v(outp) v(outn) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) i(vsup) i(vref_src) v(vcm)
-save v(cmp_clk) v(rep_rst) v(cmp_q) v(xdut.rep_outp) v(xdut.rep_outn)
+save v(vdd_level) v(inp) v(inn) v(outp) v(outn) v(rst_n) v(done) v(f4) v(f3) v(f2) v(f1) v(f0) i(vsup) i(vref_src) v(vcm)
+save v(cmp_clk) v(rep_rst) v(cmp_q) v(xdut.rep_outp) v(xdut.rep_outn) v(r4) v(r3) v(r2) v(r1) v(r0)
 tran 20n 140u 0 100n
 let rst_frac = v(rst_n) / v(vdd_level)
 let done_frac = v(done) / v(vdd_level)
@@ -19,7 +20,7 @@ meas tran i_ref avg i(vref_src) from=60u to=85u
 let idd_ua = (-i_supply - i_ref + 2e-6) * 1e6
 echo "idd_ua = $&idd_ua"
 
-let bits = (v(c4) * 16 + v(c3) * 8 + v(c2) * 4 + v(c1) * 2 + v(c0)) / v(vdd_level)
+let bits = (v(f4) * 16 + v(f3) * 8 + v(f2) * 4 + v(f1) * 2 + v(f0)) / v(vdd_level)
 meas tran code_v find bits at=88u
 let code = floor(code_v + 0.5)
 echo "code = $&code"
@@ -41,15 +42,15 @@ let cmp_clk = interpolate({$tran_plot}.v(cmp_clk))
 let rep_rst = interpolate({$tran_plot}.v(rep_rst))
 let cmp_q = interpolate({$tran_plot}.v(cmp_q))
 let done = interpolate({$tran_plot}.v(done))
-let c4 = interpolate({$tran_plot}.v(c4))
-let c3 = interpolate({$tran_plot}.v(c3))
-let c2 = interpolate({$tran_plot}.v(c2))
-let c1 = interpolate({$tran_plot}.v(c1))
-let c0 = interpolate({$tran_plot}.v(c0))
+let r4 = interpolate({$tran_plot}.v(r4))
+let r3 = interpolate({$tran_plot}.v(r3))
+let r2 = interpolate({$tran_plot}.v(r2))
+let r1 = interpolate({$tran_plot}.v(r1))
+let r0 = interpolate({$tran_plot}.v(r0))
 let rep_outp = interpolate({$tran_plot}.v(xdut.rep_outp))
 let rep_outn = interpolate({$tran_plot}.v(xdut.rep_outn))
 set wr_vecnames
 set numdgt=4
-wrdata cal_wave.txt rst_n cmp_clk rep_rst cmp_q done c4 c3 c2 c1 c0 rep_outp rep_outn
+wrdata cal_wave.txt rst_n cmp_clk rep_rst cmp_q done r4 r3 r2 r1 r0 rep_outp rep_outn
 .endc
 .end

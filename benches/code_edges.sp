@@ -16,17 +16,18 @@ vc2 c2 0 pwl 0 {vdd} 50n {vdd} 50.3n 0 150n 0 150.3n {vdd}
 vc1 c1 0 pwl 0 {vdd} 50n {vdd} 50.3n 0 150n 0 150.3n {vdd}
 vc0 c0 0 pwl 0 {vdd} 50n {vdd} 50.3n 0 150n 0 150.3n {vdd}
 vlow low 0 0
-xdrv c4 c3 c2 c1 c0 low low low d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 rst clk en vdd 0 drivers
+xdrv c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 low low low d4 d3 d2 d1 d0 n4 n3 n2 n1 n0
++ rd4 rd3 rd2 rd1 rd0 rst clk en vdd 0 drivers
 
-* every bank on the bus: four c2 banks, the two c1 banks and the replica's two
+* every bank on the buses: four c2 banks and the two c1 banks on the filter's, the replica's two on its own
 xc2a channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 channel 0 capbank2
 xc2b channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 channel 0 capbank2
 xc2c channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 channel 0 capbank2
 xc2d channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 channel 0 capbank2
 xc7 channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 0 capbank7
 xc14 channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 0 capbank14
-xrepa channel channel d4 d3 d2 d1 d0 vdd 0 capbank_rep
-xrepb channel channel d4 d3 d2 d1 d0 vdd 0 capbank_rep
+xrepa channel channel rd4 rd3 rd2 rd1 rd0 vdd 0 capbank_rep
+xrepb channel channel rd4 rd3 rd2 rd1 rd0 vdd 0 capbank_rep
 
 .control
 tran 50p 250n 40n

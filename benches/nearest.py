@@ -31,15 +31,16 @@ calibration of the whole circuit, up to the code it holds
 .param release=30u recal=1 reset_width=20u step=1
 {circuit}
 .control
-save v(vdd_level) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) v(cmp_clk) v(xdut.rep_outp) v(xdut.rep_outn)
+save v(vdd_level) v(done) v(f4) v(f3) v(f2) v(f1) v(f0) v(r4) v(r3) v(r2) v(r1) v(r0)
+save v(cmp_clk) v(xdut.rep_outp) v(xdut.rep_outn)
 tran 20n {stop:g} 0 100n
-foreach node done c4 c3 c2 c1 c0
+foreach node done f4 f3 f2 f1 f0
   let level = v($node) / v(vdd_level)
   meas tran level_$node find level at={read:g}
 end
 let clock = v(cmp_clk) / v(vdd_level)
 let ramp = v(xdut.rep_outp) - v(xdut.rep_outn)
-let bits = (v(c4) * 16 + v(c3) * 8 + v(c2) * 4 + v(c1) * 2 + v(c0)) / v(vdd_level)
+let bits = (v(r4) * 16 + v(r3) * 8 + v(r2) * 4 + v(r1) * 2 + v(r0)) / v(vdd_level)
 set wr_singlescale
 wrdata trials.txt clock ramp bits
 .endc
@@ -55,7 +56,8 @@ def whole_circuit():
         raise SystemExit("nearest: benches/whole_circuit.inc no longer has the includes or logic path expected")
     # ngspice lowers the case of a model's string parameters, so the compiled logic is read
     # from a copy beside the deck by a path without capitals
-    return text.replace(LOGIC, '"./sundew_cal"')
+    one_shot = (ROOT / "benches" / "one_shot.inc").read_text()
+    return text.replace(LOGIC, '"./sundew_cal"') + one_shot
 
 
 def calibrate(work, header, netlist):
@@ -68,7 +70,7 @@ def calibrate(work, header, netlist):
     if "Unable to open" in log:
         raise SystemExit("nearest: d_cosim could not open the compiled logic")
     levels = {}
-    for node in ("done", "c4", "c3", "c2", "c1", "c0"):
+    for node in ("done", "f4", "f3", "f2", "f1", "f0"):
         found = re.findall(rf"^level_{node}\s*=\s*(\S+)", log, re.M)
         if not found:
             raise SystemExit(f"nearest: the calibration printed no level of {node}")
@@ -77,11 +79,11 @@ def calibrate(work, header, netlist):
             raise SystemExit(f"nearest: {node} sits between the logic levels ({levels[node]:.2f} of vdd)")
     if levels["done"] < 0.5:
         raise SystemExit(f"nearest: done is still low {READ_S * 1e6:g} us into the run")
-    return sum((levels[f"c{bit}"] > 0.5) << bit for bit in range(5))
+    return sum((levels[f"f{bit}"] > 0.5) << bit for bit in range(5))
 
 
 def replica_trials(work):
-    """Trial code and differential ramp level at each strobe of the calibration."""
+    """Trial code on the replica's bus and differential ramp level at each strobe of the calibration."""
     data = np.loadtxt(work / "trials.txt", ndmin=2)
     if data.shape[1] != 4:
         raise SystemExit("nearest: trials.txt holds other than four columns")

@@ -1,14 +1,15 @@
 recal: a second calibration from cal_en low, after the shortest reset allowed (20 us)
 .param release=30u recal=62u reset_width=20u step=1
 .include benches/whole_circuit.inc
+.include benches/one_shot.inc
 
 .control
-save v(vdd_level) v(rst_n) v(done) v(c4) v(c3) v(c2) v(c1) v(c0)
+save v(vdd_level) v(rst_n) v(done) v(f4) v(f3) v(f2) v(f1) v(f0)
 tran 20n 112u 0 100n
 let rst_frac = v(rst_n) / v(vdd_level)
 let done_frac = v(done) / v(vdd_level)
 
-let bits = (v(c4) * 16 + v(c3) * 8 + v(c2) * 4 + v(c1) * 2 + v(c0)) / v(vdd_level)
+let bits = (v(f4) * 16 + v(f3) * 8 + v(f2) * 4 + v(f1) * 2 + v(f0)) / v(vdd_level)
 meas tran t_done_first when done_frac = 0.5 rise=1
 meas tran t_release_second when rst_frac = 0.5 rise=2
 meas tran t_done_second when done_frac = 0.5 rise=2

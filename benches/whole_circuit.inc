@@ -35,15 +35,19 @@ binn inn_src 0 v = v(vcm) - v(vd)/2
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
-* logic, by d_cosim
-abridge_in [clk rst_n cmp_q] [clk_d rst_n_d cmp_q_d] to_digital
+* logic, by d_cosim; the deck drives the mode pins (benches/one_shot.inc for one-shot calibration)
+abridge_in [clk rst_n cmp_q track manual hold period1 period0 word4 word3 word2 word1 word0]
++ [clk_d rst_n_d cmp_q_d track_d manual_d hold_d period1_d period0_d word4_d word3_d word2_d word1_d word0_d]
++ to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
-alogic [clk_d rst_n_d cmp_q_d] [c4_d c3_d c2_d c1_d c0_d rep_rst_d cmp_clk_d cal_en_d done_d] cal_logic
+alogic [clk_d rst_n_d cmp_q_d track_d manual_d hold_d period1_d period0_d word4_d word3_d word2_d word1_d word0_d]
++ [f4_d f3_d f2_d f1_d f0_d r4_d r3_d r2_d r1_d r0_d rep_rst_d cmp_clk_d cal_en_d done_d] cal_logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sundew_cal"]
-abridge_out [c4_d c3_d c2_d c1_d c0_d rep_rst_d cmp_clk_d cal_en_d done_d] [c4 c3 c2 c1 c0 rep_rst cmp_clk cal_en done] to_analog
+abridge_out [f4_d f3_d f2_d f1_d f0_d r4_d r3_d r2_d r1_d r0_d rep_rst_d cmp_clk_d cal_en_d done_d]
++ [f4 f3 f2 f1 f0 r4 r3 r2 r1 r0 rep_rst cmp_clk cal_en done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
 
-xdut inp inn outp outn vcm ibias vref cal_en rep_rst cmp_clk cmp_q c4 c3 c2 c1 c0 vdd 0 sundew
+xdut inp inn outp outn vcm ibias vref cal_en rep_rst cmp_clk cmp_q f4 f3 f2 f1 f0 r4 r3 r2 r1 r0 vdd 0 sundew
 cloadp outp 0 2p
 cloadn outn 0 2p
 

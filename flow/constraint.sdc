@@ -19,9 +19,9 @@ set_input_delay -min 0 -clock clk [get_ports cmp_q]
 set_input_delay -max $io_delay -clock clk -clock_fall [get_ports rst_n]
 set_input_delay -min 0 -clock clk -clock_fall [get_ports rst_n]
 
-set_output_delay -max $io_delay -clock clk [get_ports {code[*] rep_rst cmp_clk cal_en done}]
-set_output_delay -min 0 -clock clk [get_ports {code[*] rep_rst cmp_clk cal_en done}]
+set_output_delay -max $io_delay -clock clk [get_ports {fcode[*] rcode[*] rep_rst cmp_clk cal_en done}]
+set_output_delay -min 0 -clock clk [get_ports {fcode[*] rcode[*] rep_rst cmp_clk cal_en done}]
 
 # kit buffers on both sides
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {cmp_q rst_n}]
-set_load 0.005 [get_ports {code[*] rep_rst cmp_clk cal_en done}]
+set_load 0.005 [get_ports {fcode[*] rcode[*] rep_rst cmp_clk cal_en done}]

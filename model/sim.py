@@ -162,27 +162,31 @@ vthn thn 0 {tap_thn:.10g}
 vclk clk 0 pulse 0 {{vdd}} 0 5n 5n 495n 1u
 vrst rst_n 0 pwl 0 0 2u 0 2.005u {{vdd}}
 
-* the search, by d_cosim
-abridge_in [clk rst_n cmp_q] [clk_d rst_n_d cmp_q_d] to_digital
+* the search, by d_cosim, in one-shot mode
+vmodes modes 0 0
+abridge_in [clk rst_n cmp_q modes modes modes modes modes modes modes modes modes modes]
++ [clk_d rst_n_d cmp_q_d track_d manual_d hold_d period1_d period0_d word4_d word3_d word2_d word1_d word0_d]
++ to_digital
 .model to_digital adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
-alogic [clk_d rst_n_d cmp_q_d] [c4_d c3_d c2_d c1_d c0_d rep_rst_d cmp_clk_d cal_en_d done_d] cal_logic
+alogic [clk_d rst_n_d cmp_q_d track_d manual_d hold_d period1_d period0_d word4_d word3_d word2_d word1_d word0_d]
++ [f4_d f3_d f2_d f1_d f0_d r4_d r3_d r2_d r1_d r0_d rep_rst_d cmp_clk_d cal_en_d done_d] cal_logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["./sundew_cal"]
-abridge_out [c4_d c3_d c2_d c1_d c0_d rep_rst_d cmp_clk_d cal_en_d done_d] \
-[c4 c3 c2 c1 c0 rep_rst cmp_clk cal_en done] to_analog
+abridge_out [f4_d f3_d f2_d f1_d f0_d r4_d r3_d r2_d r1_d r0_d rep_rst_d cmp_clk_d cal_en_d done_d]
++ [f4 f3 f2 f1 f0 r4 r3 r2 r1 r0 rep_rst cmp_clk cal_en done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=0.3n t_fall=0.3n
 
-xrep rinp rinn thp thn rep_outp rep_outn vcm rep_rst c4 c3 c2 c1 c0 model_replica
+xrep rinp rinn thp thn rep_outp rep_outn vcm rep_rst r4 r3 r2 r1 r0 model_replica
 ncmp rep_outp rep_outn cmp_clk cmp_q comparator_model
 
 .control
-save v(done) v(c4) v(c3) v(c2) v(c1) v(c0)
+save v(done) v(f4) v(f3) v(f2) v(f1) v(f0)
 tran 10n 31u
 meas tran done_level find v(done) at=30.9u
-meas tran bit4 find v(c4) at=30.9u
-meas tran bit3 find v(c3) at=30.9u
-meas tran bit2 find v(c2) at=30.9u
-meas tran bit1 find v(c1) at=30.9u
-meas tran bit0 find v(c0) at=30.9u
+meas tran bit4 find v(f4) at=30.9u
+meas tran bit3 find v(f3) at=30.9u
+meas tran bit2 find v(f2) at=30.9u
+meas tran bit1 find v(f1) at=30.9u
+meas tran bit0 find v(f0) at=30.9u
 .endc
 .end
 """

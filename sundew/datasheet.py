@@ -69,7 +69,7 @@ MODEL_CHARACTERISTICS = (
 )
 DRAWS_COLUMNS = ("draw", "r_scale", "c_scale", "vos_cmp_mv", "vos_rep_mv", "code", "fc_khz")
 AGREE_COLUMNS = ("code", "fc_transistor_khz", "fc_model_khz", "err_pct")
-WAVE_COLUMNS = ("time", "rst_n", "cmp_clk", "rep_rst", "cmp_q", "done", "c4", "c3", "c2", "c1", "c0",
+WAVE_COLUMNS = ("time", "rst_n", "cmp_clk", "rep_rst", "cmp_q", "done", "r4", "r3", "r2", "r1", "r0",
                 "rep_outp", "rep_outn")
 STEP_AT_US = 90.0
 
@@ -344,7 +344,7 @@ def drawn_areas(roots):
 def calibration_events(waves):
     """Release, each strobe with the trial code and the comparator's answer, and done."""
     t = waves["time"]
-    level = 0.5 * max(np.max(waves["rst_n"]), np.max(waves["cmp_clk"]), np.max(waves["c4"]))
+    level = 0.5 * max(np.max(waves["rst_n"]), np.max(waves["cmp_clk"]), np.max(waves["r4"]))
     if level <= 0:
         raise DatasheetError("calibration waveforms never rise")
     release = crossings_of(t, waves["rst_n"], level)
@@ -354,13 +354,13 @@ def calibration_events(waves):
     trials = []
     for strobe in crossings_of(t, waves["cmp_clk"], level):
         before = strobe - 0.1e-6
-        code = sum(int(np.interp(before, t, waves[f"c{bit}"]) > level) << bit for bit in range(5))
+        code = sum(int(np.interp(before, t, waves[f"r{bit}"]) > level) << bit for bit in range(5))
         answer = int(np.interp(strobe + 0.3e-6, t, waves["cmp_q"]) > level)
         ramp = float(np.interp(strobe, t, waves["rep_outp"] - waves["rep_outn"]))
         trials.append({"strobe": strobe, "code": code, "answer": answer, "ramp": ramp})
     if not trials:
         raise DatasheetError("calibration waveforms hold no strobe")
-    final = sum(int(np.interp(done[0] + 0.2e-6, t, waves[f"c{bit}"]) > level) << bit for bit in range(5))
+    final = sum(int(np.interp(done[0] + 0.2e-6, t, waves[f"r{bit}"]) > level) << bit for bit in range(5))
     return {"release": release[0], "done": done[0], "trials": trials, "code": final}
 
 
@@ -473,7 +473,7 @@ def plot_calibration(root, out):
     axes[1].set_yticks([1.2 * (len(controls) - 1 - index) + 0.4 for index in range(len(controls))])
     axes[1].set_yticklabels([text for _, text in controls])
     for index, bit in enumerate(range(4, -1, -1)):
-        axes[2].plot(t, waves[f"c{bit}"] / supply * 0.8 + 1.2 * (4 - index), color="C5")
+        axes[2].plot(t, waves[f"r{bit}"] / supply * 0.8 + 1.2 * (4 - index), color="C5")
     axes[2].set_yticks([1.2 * (4 - index) + 0.4 for index in range(5)])
     axes[2].set_yticklabels([f"c{bit}" for bit in range(4, -1, -1)])
     for axis in axes:

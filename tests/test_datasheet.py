@@ -237,7 +237,7 @@ def synthetic_waves(answers, high=1.8):
     done = edge - period + period / 2
     waves["done"] = np.where(t >= done, high, 0.0)
     for b in range(5):
-        waves[f"c{b}"] = np.where((current.astype(int) >> b) & 1, high, 0.0)
+        waves[f"r{b}"] = np.where((current.astype(int) >> b) & 1, high, 0.0)
     return waves, codes_tried, trial_code, release, done
 
 

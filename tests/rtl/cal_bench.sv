@@ -13,13 +13,16 @@ module cal_bench;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       cmp_q;
-    logic [4:0] code;
+    logic [4:0] code, rcode;
+    logic track = 0, manual = 0, hold = 0;
+    logic [1:0] period = 0;
+    logic [4:0] code_in = 0;
     logic       rep_rst, cmp_clk, cal_en, done;
 
-    sundew_cal dut (.*);
+    sundew_cal dut (.fcode(code), .*);
 
     replica_comparator #(.PERIOD_NS(PERIOD), .RAMP_CYCLES(RAMP_CYCLES)) model (
-        .code   (code),
+        .code   (rcode),
         .rep_rst(rep_rst),
         .cmp_clk(cmp_clk),
         .cmp_q  (cmp_q)
@@ -49,7 +52,7 @@ module cal_bench;
 
     always @(negedge clk) clk_fall = $realtime;
 
-    always @(code) code_change = $realtime;
+    always @(rcode) code_change = $realtime;
 
     // the replica's reset must never start on a strobe edge, and while running only on a
     // falling edge, so that it never disturbs a decision in progress

@@ -8,13 +8,16 @@ module reset_bench;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       cmp_q;
-    logic [4:0] code;
+    logic [4:0] code, rcode;
+    logic       track, manual, hold;
+    logic [1:0] period;
+    logic [4:0] code_in;
     logic       rep_rst, cmp_clk, cal_en, done;
 
-    sundew_cal dut (.*);
+    sundew_cal dut (.fcode(code), .*);
 
     replica_comparator #(.PERIOD_NS(PERIOD)) model (
-        .code   (code),
+        .code   (rcode),
         .rep_rst(rep_rst),
         .cmp_clk(cmp_clk),
         .cmp_q  (cmp_q)
@@ -28,9 +31,9 @@ module reset_bench;
 
     // each output bit that is x or z counts once a sample
     task automatic sample();
-        logic [8:0] outputs = {code, rep_rst, cmp_clk, cal_en, done};
+        logic [13:0] outputs = {code, rcode, rep_rst, cmp_clk, cal_en, done};
         samples++;
-        for (int i = 0; i < 9; i++)
+        for (int i = 0; i < 14; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown_outputs++;
     endtask
 
@@ -39,13 +42,14 @@ module reset_bench;
         sample();
     end
 
-    always @(code or rep_rst or cmp_clk or cal_en or done) if (watching) begin
+    always @(code or rcode or rep_rst or cmp_clk or cal_en or done) if (watching) begin
         #0;
         sample();
     end
 
     initial begin
         #3700;
+        {track, manual, hold, period, code_in} = '0;
         rst_n = 1'b0;
         #1;
         watching = 1'b1;
