@@ -3,6 +3,9 @@ cal: whole circuit calibrates itself, then filters a step
 .include benches/whole_circuit.inc
 .include benches/one_shot.inc
 
+* differential step of 40 mV at 90 us
+vstep vd 0 pwl 0 0 {step} 0 {step+20n} 0.04
+
 .control
 save v(vdd_level) v(inp) v(inn) v(outp) v(outn) v(rst_n) v(done) v(f4) v(f3) v(f2) v(f1) v(f0) i(vsup) i(vref_src) v(vcm)
 save v(cmp_clk) v(rep_rst) v(cmp_q) v(xdut.rep_outp) v(xdut.rep_outn) v(r4) v(r3) v(r2) v(r1) v(r0)

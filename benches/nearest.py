@@ -28,7 +28,7 @@ CALIBRATION = """\
 calibration of the whole circuit, up to the code it holds
 .include {header}
 .include {netlist}
-.param release=30u recal=1 reset_width=20u step=1
+.param release=30u recal=1 reset_width=20u
 {circuit}
 .control
 save v(vdd_level) v(done) v(f4) v(f3) v(f2) v(f1) v(f0) v(r4) v(r3) v(r2) v(r1) v(r0)
@@ -57,7 +57,7 @@ def whole_circuit():
     # ngspice lowers the case of a model's string parameters, so the compiled logic is read
     # from a copy beside the deck by a path without capitals
     one_shot = (ROOT / "benches" / "one_shot.inc").read_text()
-    return text.replace(LOGIC, '"./sundew_cal"') + one_shot
+    return text.replace(LOGIC, '"./sundew_cal"') + one_shot + "vinput vd 0 0\n"
 
 
 def calibrate(work, header, netlist):

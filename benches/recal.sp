@@ -1,7 +1,8 @@
 recal: a second calibration from cal_en low, after the shortest reset allowed (20 us)
-.param release=30u recal=62u reset_width=20u step=1
+.param release=30u recal=62u reset_width=20u
 .include benches/whole_circuit.inc
 .include benches/one_shot.inc
+vinput vd 0 0
 
 .control
 save v(vdd_level) v(rst_n) v(done) v(f4) v(f3) v(f2) v(f1) v(f0)

@@ -28,8 +28,7 @@ vrst rst_src 0 pwl 0 0 {release} 0 {release+5n} {vdd} {recal} {vdd} {recal+5n} 0
 rrst rst_src rst_n 1k
 crst rst_n 0 10f
 
-* differential step of 40 mV around vcm at 90 us, through 1 kOhm a side
-vstep vd 0 pwl 0 0 {step} 0 {step+20n} 0.04
+* differential input around vcm through 1 kOhm a side, from the deck's source on vd
 binp inp_src 0 v = v(vcm) + v(vd)/2
 binn inn_src 0 v = v(vcm) - v(vd)/2
 rinp inp_src inp 1k
