@@ -11,9 +11,12 @@ module replica_comparator #(
     output logic       cmp_q
 );
 
-    // set by the bench, both in filter LSB
+    // set by the bench, all in filter LSB; spread is the half-width of an offset drawn afresh
+    // for each trial from seed
     real target = 13.0;
     real offset = 0.0;
+    real spread = 0.0;
+    int  seed   = 1;
 
     // replica: ramps from the release of its reset, with the code applied then
     real        ramp_start = 0.0;
@@ -35,7 +38,13 @@ module replica_comparator #(
         return ($realtime - ramp_start) / (RAMP_CYCLES * PERIOD_NS) * (16.0 + target);
     endfunction
 
+    // uniform within +-spread, on a grid of 1/4096 of it
+    function automatic real drawn_offset();
+        if (spread == 0.0) return offset;
+        return offset + spread * ($random(seed) % 4096) / 4096.0;
+    endfunction
+
     // comparator: decides on the strobe's rising edge and holds until the next one
-    always @(posedge cmp_clk) cmp_q <= #(DECISION_NS) charge_now() + offset > 15.5 + ramp_code;
+    always @(posedge cmp_clk) cmp_q <= #(DECISION_NS) charge_now() + drawn_offset() > 15.5 + ramp_code;
 
 endmodule

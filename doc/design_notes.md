@@ -286,6 +286,22 @@ the bits instead, which is x exactly when one of them is x or z, and the reset t
 output bit on its own. Icarus also rejects unpacked array parameters and `automatic` variables
 declared in an always block, so the bench keeps its tables in variables.
 
+## Reset test: a clock before the reset
+
+With the clock running while rst_n was still unknown, the reset test passed even with cal_en's
+reset assignment removed. Icarus takes an if on an unknown condition as false, so the reset
+synchroniser shifted in ones before the reset came, the logic left reset, and a default branch of
+the state decode set cal_en before rst_n fell. The test's clock now starts with the reset. Removing
+cal_en's reset assignment then gives 88 unknown output bits, and removing fcode's gives 790.
+
+## Logic bench: per-edge checks on the longest period
+
+Two background searches at the longest period take 2.1 million clock cycles, and the first bench
+that judged every falling edge in full took 60 to 69 s of CPU, 55 s of it on those searches. The
+logic alone takes 6.3 s for a million cycles in Icarus, while the full checks cost about 11 us an
+edge. The bench now judges an edge only when an output, a synchronised pin or the manual word has
+moved or a move is due, which gives the same verdicts and brings the whole bench to about 33 s.
+
 ## Stock flow: worst slack of one corner
 
 The flow's final report gives the worst slack over both corners together, and the first corner
