@@ -14,14 +14,16 @@ set_timing_derate -late 1.05
 set_input_delay -max $io_delay -clock clk [get_ports cmp_q]
 set_input_delay -min 0 -clock clk [get_ports cmp_q]
 
-# rst_n is asynchronous and only reaches the synchroniser; it is timed as if released on the
-# falling edge, half a period from the synchroniser's edge
-set_input_delay -max $io_delay -clock clk -clock_fall [get_ports rst_n]
-set_input_delay -min 0 -clock clk -clock_fall [get_ports rst_n]
+# rst_n and the mode pins are asynchronous and only reach two-flop synchronisers; they are timed
+# as if they moved on the falling edge, half a period from the synchronisers' edge
+set async_inputs [get_ports {rst_n track manual hold period[*] code_in[*]}]
+set_input_delay -max $io_delay -clock clk -clock_fall $async_inputs
+set_input_delay -min 0 -clock clk -clock_fall $async_inputs
 
 set_output_delay -max $io_delay -clock clk [get_ports {fcode[*] rcode[*] rep_rst cmp_clk cal_en done}]
 set_output_delay -min 0 -clock clk [get_ports {fcode[*] rcode[*] rep_rst cmp_clk cal_en done}]
 
 # kit buffers on both sides
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {cmp_q rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports cmp_q]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $async_inputs
 set_load 0.005 [get_ports {fcode[*] rcode[*] rep_rst cmp_clk cal_en done}]
