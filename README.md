@@ -159,26 +159,60 @@ at most 2.62 % from 100 kHz.
 
 rtl/sundew_cal.sv is checked by a self-checking testbench, tests/rtl/cal_bench.sv, around a
 behavioural replica and comparator (tests/rtl/replica_comparator.sv) that keep a trial when
-15.5 + code < 16 + D* plus the comparator's offset. It runs D* = 13.3 and 13.7 (codes 13 and 14), a
-sweep of D* from -1.47 to 32.53 in steps of 1/16 LSB with offsets of either sign, and a reset in
-each of 60 half-cycles of a calibration, shorter and longer than a trial. It checks the code, done,
-cal_en, the freeze time of 27 rising edges, the code and replica reset during reset, the 4 us ramp,
-and that rep_rst rises only on falling clock edges and never on a strobe edge. tests/rtl/reset_bench.sv
-starts from unknown registers and counts every x or z output bit after reset. Bench `logic` runs
-both in Icarus.
+15.5 + code < 16 + D* plus the comparator's offset, which can also be drawn afresh for every trial
+from a fixed seed. In one-shot mode it runs D* = 13.3 and 13.7 (codes 13 and 14), a sweep of D*
+from -1.47 to 32.53 in steps of 1/16 LSB with offsets of either sign, and a reset in each of 60
+half-cycles of a calibration, shorter and longer than a trial. It checks the code, done, cal_en,
+the freeze time of 27 rising edges, the code and replica reset during reset, the 4 us ramp, and
+that rep_rst rises only on falling clock edges and never on a strobe edge.
+
+In the tracking and manual modes the bench judges the outputs after every falling edge, with its
+own copy of the logic's two-flop synchronisers. The state that done and cal_en show must follow
+manual and track, and done rises only at the end of a full first search, whose result reaches
+fcode at once. In manual mode fcode takes only a word that two samples agree on. In the held state
+fcode moves only by one step toward the background searches' result, after four in a row on the
+same side and with hold low, and a move that falls due must be made. Every search's first ramp
+must come at least 20 us after cal_en rose, or from the start of a shorter reset. The cases are
+the following:
+
+| Case | Result at 85ac68f |
+|---|---|
+| Background period, three searches at 64, 1,024 and 32,768 cycles, two at 1,048,576 | exactly one period apart, the first ramp 21.5 us after cal_en |
+| Moves, hold released in the held state, around a background wake-up and during a search, a move cancelled by a search at the code, votes cleared by track or split between sides | every move one step, after a search and with hold low |
+| D* = 13.5 with an offset within 0.25 LSB drawn every trial, 400 searches at 64 cycles | 20 moves (results 205 times 13, 195 times 14), bound 26 |
+| D* drifting from 12.81 to 15.19 and back, one search per 1/40 LSB | fcode 13 to 15 and back, each move after the fourth search past the boundary |
+| Manual words, skewed changes through 11111 and 00000, a word that changes every cycle | no skewed or moving word reaches fcode |
+| Manual to one-shot and to tracking, code_in 3 and D* 27.2 | code 27 applied with done |
+| A reset, a reset with manual high, manual, or track, at every half cycle of every state | 1,400 cases, each reset followed by a first search |
+
+The bound on the boundary comes from the rule. Each search there ends on 13 or 14 like a fair
+coin, and a move needs four in a row away from the code, which gives 400 / 30 = 13.3 moves with a
+deviation of 3.3. The bound of 26 lies four deviations above, while a rule without hysteresis
+would move the code after half the searches, about 200 times.
+
+tests/rtl/reset_bench.sv starts two copies of the logic from unknown registers and inputs, one
+reset with its mode pins low and one with manual and track high, which then leaves manual mode,
+calibrates and makes a background search. It counts every x or z output bit after reset. Its clock
+starts with the reset, because Icarus takes an if on an unknown rst_n as released (design notes,
+"Reset test: a clock before the reset"). Bench `logic` runs both in Icarus.
 
 Bench `flow` runs the stock OpenROAD flow (flow/config.mk, flow/constraint.sdc) on sundew_cal for
 sky130hd, repairing at a slow corner (ss, 1.60 V, -40 C, slower than ss at 100 C for these cells)
 and a fast corner (ff, 1.95 V, -40 C, the kit's fastest), with a 1 MHz clock on both edges and a
-5 % derate. It reads routing violations and each corner's worst slack from the flow's reports. The
-routed logic has 123 cells (1,056 um2, 18 flip-flops) in a 2,919 um2 die, and its hold slack of
-0.105 ns at the fast corner is a reset-removal check. No GDS, DEF or ODB is kept.
+5 % derate. The mode pins and the manual word, like rst_n, are asynchronous and only reach two-flop
+synchronisers, so they are timed from the falling edge as rst_n is. The flow reads routing
+violations and each corner's worst slack from its reports. At 4956176 the routed logic has 601
+cells (4,742 um2 of cells, 76 flip-flops) in a 13,511 um2 die, with no routing violation, a setup
+slack of 295.10 ns at the slow corner and a hold slack of 0.196 ns at the fast corner, on the
+shift from word_meta to word_sync (`signoff sim signoff/sundew.toml flow --corner tt --samples 0`).
+No GDS, DEF or ODB is kept.
 
 ## Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project, and each was caught in CI. The
-faults on drawn cells are planted in their layout scripts and caught by LVS; the circuit faults
-are planted in cells that stay schematics (the biquads and the replica):
+Each fault is a patch that signoff applies to a copy of the project, and each but
+background_code_at_once was caught in CI. That one was caught by bench logic on a patched copy and
+has not yet run in CI. The faults on drawn cells are planted in their layout scripts and caught by
+LVS; the circuit faults are planted in cells that stay schematics (the biquads and the replica):
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -187,6 +221,7 @@ are planted in cells that stay schematics (the biquads and the replica):
 | Bits d4 and d3 crossed at one c2 bank of the second biquad | tests/faults/c2_bits_crossed.patch | row model_agree, 6.73 to 7.15 % at the three corners |
 | Input pair gate on the wrong track (layout) | tests/faults/pair_diagonal_crossed.patch | LVS of opamp_core (signoff/opamp.toml) |
 | Replica reset rising with the strobe | tests/faults/reset_on_strobe_edge.patch | row logic_bench, 44,820 failures |
+| Filter code taken at the end of a background search | tests/faults/background_code_at_once.patch | row logic_bench, 243 failures |
 | Replica input resistors one group of four segments short a side | tests/faults/replica_segment_short.patch | row nearest_code, one code above the filter's nearest at the three corners |
 | d0 gate of one c2 bank side tied to vss | tests/faults/c2_switch_tied_off.patch | row code_steps, 0.251 to 0.253 LSB at the three corners |
 | d0 gate of the first biquad's c1 bank tied to vss | tests/faults/c1_switch_tied_off.patch | row stopband_code_steps, 0.257 to 0.262 LSB at the three corners |
