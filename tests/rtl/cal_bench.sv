@@ -511,6 +511,29 @@ module cal_bench;
                                     (ramps[count - 1] - wakes[count - 1]) / 1000.0));
     endtask
 
+    // the period setting changed while tracking, at phases through a search and the held state
+    // after it; the monitors hold every wake-up to at least 20 us. A wake-up under way when the
+    // period grows lasts until the longer count wraps, so each search is given the longer period.
+    task automatic period_changes();
+        int      longest = background_cycles(2'd1) + 2 * WAKE_CYCLES + FREEZE_EDGES;
+        realtime widest = 0.0;
+        int      stretched = 0;
+        label  = "period changed while tracking";
+        period = 2'd0;
+        restart(13.3, 1'b1, 1'b0, D0);
+        for (int step = 0; step < 16; step++) begin
+            wait_state(1'b1, 1'b1, longest, "background search");
+            #(step * 4 * PERIOD + 250 - 1);
+            period = step % 2 ? 2'd0 : 2'd1;
+            wait_state(1'b1, 1'b0, longest, "end of a background search");
+            if (first_ramp - awake_since > WAKE_NS + 2 * PERIOD) stretched++;
+            if (first_ramp - awake_since > widest) widest = first_ramp - awake_since;
+        end
+        expect_code(13, "code after the period changes");
+        summary.push_back($sformatf("period changes: %0d of 16 wake-ups stretched, the longest %0.1f us",
+                                    stretched, widest / 1000.0));
+    endtask
+
     // moves of one step after AGREE searches on one side, deferred by hold
     task automatic moves_and_hold();
         int start;
@@ -947,6 +970,7 @@ module cal_bench;
         manual_then_search(1'b0);
         manual_then_search(1'b1);
         every_state();
+        period_changes();
         for (int setting = 0; setting < 4; setting++)
             background_period(2'(setting), setting == 3 ? 2 : 3);
 
