@@ -162,21 +162,10 @@ vthn thn 0 {tap_thn:.10g}
 vclk clk 0 pulse 0 {{vdd}} 0 5n 5n 495n 1u
 vrst rst_n 0 pwl 0 0 2u 0 2.005u {{vdd}}
 
-* the search, by d_cosim, in one-shot mode
+* the search in one-shot mode
 vmodes modes 0 0
-abridge_in [clk rst_n cmp_q modes modes modes modes modes modes modes modes modes modes]
-+ [clk_d rst_n_d cmp_q_d track_d manual_d hold_d period1_d period0_d word4_d word3_d word2_d word1_d word0_d]
-+ to_digital
-.model to_digital adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
-alogic [clk_d rst_n_d cmp_q_d track_d manual_d hold_d period1_d period0_d word4_d word3_d word2_d word1_d word0_d]
-+ [f4_d f3_d f2_d f1_d f0_d r4_d r3_d r2_d r1_d r0_d rep_rst_d cmp_clk_d cal_en_d done_d] cal_logic
-.model cal_logic d_cosim simulation="ivlng" sim_args=["./sundew_cal"]
-abridge_out [f4_d f3_d f2_d f1_d f0_d r4_d r3_d r2_d r1_d r0_d rep_rst_d cmp_clk_d cal_en_d done_d]
-+ [f4 f3 f2 f1 f0 r4 r3 r2 r1 r0 rep_rst cmp_clk cal_en done] to_analog
-.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=0.3n t_fall=0.3n
-
-xrep rinp rinn thp thn rep_outp rep_outn vcm rep_rst r4 r3 r2 r1 r0 model_replica
-ncmp rep_outp rep_outn cmp_clk cmp_q comparator_model
+xtune clk rst_n modes modes modes modes modes modes modes modes modes modes
++ rinp rinn thp thn vcm f4 f3 f2 f1 f0 done model_tuning
 
 .control
 save v(done) v(f4) v(f3) v(f2) v(f1) v(f0)

@@ -43,3 +43,21 @@ nnet2 midp midn outp outn vp2 vm2 d4 d3 d2 d1 d0 biquad2_net
 nop vp vm outp outn vcm replica_opamp
 nnet rinp rinn thp thn outp outn vp vm rst d4 d3 d2 d1 d0 replica_net
 .ends model_replica
+
+* the tuning loop: the search by d_cosim, from ./sundew_cal beside the deck, on the replica's code
+* bus; the filter's code comes out on f4..f0
+.subckt model_tuning clk rst_n track manual hold period1 period0 word4 word3 word2 word1 word0
++ rinp rinn thp thn vcm f4 f3 f2 f1 f0 done
+abridge_in [clk rst_n cmp_q track manual hold period1 period0 word4 word3 word2 word1 word0]
++ [clk_d rst_n_d cmp_q_d track_d manual_d hold_d period1_d period0_d word4_d word3_d word2_d word1_d word0_d]
++ to_digital
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
+alogic [clk_d rst_n_d cmp_q_d track_d manual_d hold_d period1_d period0_d word4_d word3_d word2_d word1_d word0_d]
++ [f4_d f3_d f2_d f1_d f0_d r4_d r3_d r2_d r1_d r0_d rep_rst_d cmp_clk_d cal_en_d done_d] cal_logic
+.model cal_logic d_cosim simulation="ivlng" sim_args=["./sundew_cal"]
+abridge_out [f4_d f3_d f2_d f1_d f0_d r4_d r3_d r2_d r1_d r0_d rep_rst_d cmp_clk_d cal_en_d done_d]
++ [f4 f3 f2 f1 f0 r4 r3 r2 r1 r0 rep_rst cmp_clk cal_en done] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
+xrep rinp rinn thp thn rep_outp rep_outn vcm rep_rst r4 r3 r2 r1 r0 model_replica
+ncmp rep_outp rep_outn cmp_clk cmp_q comparator_model
+.ends model_tuning

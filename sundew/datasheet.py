@@ -475,7 +475,7 @@ def plot_calibration(root, out):
     for index, bit in enumerate(range(4, -1, -1)):
         axes[2].plot(t, waves[f"r{bit}"] / supply * 0.8 + 1.2 * (4 - index), color="C5")
     axes[2].set_yticks([1.2 * (4 - index) + 0.4 for index in range(5)])
-    axes[2].set_yticklabels([f"c{bit}" for bit in range(4, -1, -1)])
+    axes[2].set_yticklabels([f"rcode[{bit}]" for bit in range(4, -1, -1)])
     for axis in axes:
         axis.axvline((events["done"] - events["release"]) * 1e6, color="0.4", linestyle=":", linewidth=1)
     axes[2].set_xlabel("time after rst_n release (us)")
@@ -483,6 +483,39 @@ def plot_calibration(root, out):
                       f"{(events['done'] - events['release']) * 1e6:.2f} us after release")
     save(figure, out, f"{run}")
     return events
+
+
+TRACK_COLUMNS = ("time", "vout", "fcode", "rcode", "done", "cal_en", "rep_rst", "strobe", "ramp", "idd")
+
+
+def read_track(run):
+    data = read_table(Path(run) / "track.txt", len(TRACK_COLUMNS), names=TRACK_COLUMNS)
+    return {name: data[:, index] for index, name in enumerate(TRACK_COLUMNS)}
+
+
+def plot_track(root, out):
+    plt = _pyplot()
+    run = Path(root) / "spec" / "track" / "tt"
+    waves = read_track(run)
+    t = waves["time"] * 1e6
+    figure, axes = plt.subplots(3, 1, figsize=(8, 5), sharex=True, gridspec_kw={"height_ratios": [1.3, 1, 1]})
+    axes[0].plot(t, waves["vout"], color="C0")
+    axes[0].set_ylabel("output\noutp - outn (V)")
+    axes[1].plot(t, waves["ramp"] * 1e3, color="C1", label="replica outp - outn (mV)")
+    axes[1].plot(t, waves["cal_en"] * 100, color="C3", linewidth=0.9, label="cal_en (x100)")
+    axes[1].set_ylabel("replica (mV)")
+    axes[1].legend(loc="upper left", fontsize=7)
+    axes[2].step(t, np.round(waves["rcode"]), where="post", color="C4", label="rcode, replica")
+    axes[2].step(t, np.round(waves["fcode"]), where="post", color="C2", linewidth=1.6, label="fcode, filter")
+    axes[2].set_ylabel("code")
+    axes[2].legend(loc="upper left", fontsize=7)
+    axes[2].set_xlabel("time (us)")
+    wake = t[np.argmax((waves["cal_en"] > 0.5) & (waves["done"] > 0.5))]
+    for axis in axes:
+        axis.axvspan(np.floor(wake / 50) * 50, np.floor(wake / 50) * 50 + 50, color="0.92", zorder=0)
+    axes[0].set_title("Tracking at the shortest period, tt (bench track): a background search in the shaded "
+                      "tone period")
+    save(figure, out, f"{run}")
 
 
 def plot_noise(root, out):
@@ -702,6 +735,33 @@ def timing_table(events):
     lines.append("")
     lines.append(f"The done output rose {(events['done'] - events['release']) * 1e6:.2f} us after the release of rst_n, "
                  f"with code {events['code']}.")
+    return lines
+
+
+TRACK_FIGURES = (
+    ("Filter code change through a background search", "code_change", "codes", 0),
+    ("Background search's result less the first search's", "result_change", "codes", 0),
+    ("THD over the tone period holding the wake-up and search", "thd_db", "dB", 1),
+    ("Wake-up, cal_en rising to the first ramp", "wake_us", "us", 2),
+    ("Wake-up and search, cal_en high", "search_us", "us", 2),
+    ("Supply current, code held", "idd_held_ua", "uA", 1),
+    ("Supply current, wake-up and search", "idd_search_ua", "uA", 1),
+    ("Supply current, tracking at the longest period (from the two above and the duty cycle)",
+     "idd_track_ua", "uA", 2),
+)
+
+
+def corner_table(root, bench, entries):
+    """One row a figure, one column a corner of the specification, from a bench's nominal runs."""
+    runs = corner_runs(root, bench)
+    found = {corner: figures(run) for corner, run in runs}
+    lines = ["| Figure | Unit | " + " | ".join(CI_CORNERS) + " |", "|---|---|" + "---|" * len(CI_CORNERS)]
+    for text, name, unit, decimals in entries:
+        missing = [corner for corner in CI_CORNERS if name not in found[corner]]
+        if missing:
+            raise DatasheetError(f"bench {bench} printed no {name} at {', '.join(missing)}")
+        values = " | ".join(number(found[corner][name], decimals) for corner in CI_CORNERS)
+        lines.append(f"| {text} | {unit} | {values} |")
     return lines
 
 
@@ -930,6 +990,7 @@ def build(args):
     text = fill(text, "characteristics", characteristics_table(ci, crossings, rows, entries, view), "from " + all_text)
     text = fill(text, "codes", codes_table(ci, crossings, corners), "from " + all_text)
     text = fill(text, "timing", timing_table(events), f"from `{runs}/spec/cal/tt`")
+    text = fill(text, "modes", corner_table(runs, "track", TRACK_FIGURES), f"from `{runs}/spec/track`")
     area, _ = area_lines(args.drawn)
     text = fill(text, "area", area, "from the report.json of " + ", ".join(f"`{root}`" for root in args.drawn)
                 + " and the cells' netlists")
@@ -954,6 +1015,7 @@ def build(args):
         plot_step(runs, scratch / "step.png")
         plot_calibration(runs, scratch / "calibration.png")
         plot_noise(runs, scratch / "noise.png")
+        plot_track(runs, scratch / "track.png")
         plot_thd(thd_points, scratch / "thd_swing.png", args.thd)
         plot_model(draws, scratch / "model_cutoff.png", draws_path)
         for plot in sorted(scratch.glob("*.png")):

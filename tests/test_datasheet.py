@@ -401,3 +401,17 @@ def test_drawn_lines(tmp_path):
     (tmp_path / "report.json").write_text(json.dumps(report))
     with pytest.raises(DatasheetError, match="no lvs items"):
         datasheet.drawn_lines([tmp_path])
+
+
+def test_corner_table(tmp_path):
+    for index, corner in enumerate(datasheet.CI_CORNERS):
+        run = tmp_path / "spec" / "track" / corner
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"note: a line\nthd_db = {-70 - index}.25\ncode_change = 0\n")
+    entries = (("THD", "thd_db", "dB", 1), ("Code change", "code_change", "codes", 0))
+    lines = datasheet.corner_table(tmp_path, "track", entries)
+    assert lines[2] == "| THD | dB | -70.2 | -71.2 | -72.2 |"
+    assert lines[3] == "| Code change | codes | 0 | 0 | 0 |"
+    (tmp_path / "spec" / "track" / "fast_hot" / "post.log").write_text("thd_db = -70\n")
+    with pytest.raises(DatasheetError, match="code_change at fast_hot"):
+        datasheet.corner_table(tmp_path, "track", entries)

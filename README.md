@@ -309,12 +309,23 @@ The pins of the IP, the analog top (cells/sundew.spice) and the calibration logi
 | ibias | input | 2 uA bias current into the pin |
 | clk | input | 1 MHz clock for the calibration logic |
 | rst_n | input | active-low reset of the calibration logic |
-| done | output | high once the code is frozen |
+| done | output | high while the filter holds a searched code |
+| track | input | tracking mode: a background search every 2^N cycles |
+| period[1:0] | input | background period, N = 6, 10, 15 or 20 |
+| manual | input | manual mode: the filter's code from code_in |
+| code_in[4:0] | input | filter code in manual mode |
+| hold | input | defers a move of the filter's code in tracking while high |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 rst_n must stay low for at least 20 us after vdd, vref and ibias are valid, and for at least
 20 us at every recalibration. The replica op-amp, the comparator and the ramp string are powered
 down after a calibration, and a shorter reset lets the first ramp be judged before they have woken.
+The mode pins, hold and code_in are asynchronous and pass through two-stage synchronisers.
+
+Between the logic and the analog top (cells/sundew.spice) run the filter's code fcode[4:0], the
+replica's code rcode[4:0], rep_rst, cmp_clk, cal_en and cmp_q. The drivers (cells/drivers.spice)
+make each filter bit and its complement in a non-overlapping pair of buffers for the filter's six
+banks, and buffer the replica's bits for its two.
 
 ## Operation
 
@@ -326,6 +337,24 @@ ends the ramp strobes the comparator. The decision, the next trial code and the 
 on the falling edge, so that the reset never disturbs a decision in progress. The replica holds
 15.5 + D units against the filter's 16 + D, so the search ends on the nearest code. After five
 trials the code is held, done rises, and the replica, comparator and ramp string are switched off.
+The search's trial codes go to the replica alone, on its own bus, and the filter takes the result
+at the end.
+
+| Mode | Pins | Behaviour |
+|---|---|---|
+| One-shot (default) | track = 0, manual = 0 | a search after rst_n rises, then the code is held and the replica, comparator and ramp string are off |
+| Tracking | track = 1 | after the first search, a background search every 2^N cycles, the filter keeping its code; then at most one step toward the result |
+| Manual | manual = 1 | the filter's code from code_in, no search, replica, comparator and ramp string off |
+
+In tracking, cal_en rises 20 cycles before a background search starts, so the replica, comparator
+and ramp string have woken for 21.5 us when its first ramp starts, and a search takes 46 cycles
+with its wake-up. The filter's code moves one step toward the search's result only after four
+searches in a row have given results on the same side of it, never during a search and never
+while hold is high; a search that gives the held code cancels a move that waits for hold to fall.
+In manual mode a code_in word reaches the filter when two consecutive samples of the synchroniser
+agree, so a skewed word (bits changing a few ns apart) never does. When manual falls, a wake-up of
+20 cycles and a first search follow, and its code is applied at once. Every specification row is
+judged in the one-shot mode.
 
 ## Running
 
