@@ -1,4 +1,6 @@
-"""Measurements on simulated waveforms and spectra: cutoff, passband shape, THD, IM3 and integrated noise."""
+"""Measurements on simulated waveforms, spectra and logs: cutoff, passband shape, THD, IM3, noise and drift."""
+
+import re
 
 import numpy as np
 
@@ -296,3 +298,34 @@ def decision_code(codes, levels, units=15.5):
     if a >= 0:
         raise MeasureError("replica trials: the level never reaches the threshold")
     return float(b / -a - units)
+
+
+def analysis_temperatures(log):
+    """Temperature in C of every analysis in an ngspice log, from its "Doing analysis at TEMP" lines."""
+    lines = re.findall(r"^Doing analysis at TEMP\b.*$", log, re.M)
+    if not lines:
+        raise MeasureError("the log holds no analysis temperature")
+    temps = []
+    for line in lines:
+        found = re.fullmatch(r"Doing analysis at TEMP = (\S+) and TNOM = \S+\s*", line)
+        try:
+            temp = float(found.group(1)) if found else float("nan")
+        except ValueError:
+            temp = float("nan")
+        if not np.isfinite(temp):
+            raise MeasureError(f"unread analysis temperature: {line.strip()!r}")
+        temps.append(temp)
+    return temps
+
+
+def held_drift(temperatures, cutoffs, reference=27.0):
+    """Slope of a held code's cutoff from the reference temperature to each other temperature, in %
+    of the cutoff at the reference per kelvin, in the order given with the reference left out."""
+    temps, fc = _series("held cutoffs", temperatures, cutoffs)
+    if np.any(fc <= 0):
+        raise MeasureError("held cutoffs: cutoffs must be positive")
+    at = np.nonzero(temps == reference)[0]
+    if at.size != 1:
+        raise MeasureError(f"held cutoffs: need {reference:g} C exactly once")
+    others = np.arange(temps.size) != at[0]
+    return (fc[others] / fc[at[0]] - 1) * 100 / (temps[others] - reference)

@@ -60,3 +60,14 @@ def require_extracted(netlist_text, name, schematic_text):
         raise NetlistError(f"the netlist holds the schematic of {name}, not its extraction")
     if not any(re.match(r"c\S*\s", line) for line in body):
         raise NetlistError(f"{name} in the netlist carries no extracted capacitance")
+
+
+def at_temperature(header, temp):
+    """A simulation header with its one .temp line set to temp, in C."""
+    pattern = re.compile(r"^[ \t]*\.temp\b.*$", re.M | re.I)
+    count = len(pattern.findall(header))
+    if count != 1:
+        raise NetlistError(f"the header holds {count} .temp lines, not exactly one")
+    if not re.search(r"^[ \t]*\.temp[ \t]+[-+0-9.eE]+[ \t]*$", header, re.M | re.I):
+        raise NetlistError("the header's .temp line holds other than one temperature")
+    return pattern.sub(f".temp {temp:g}", header)

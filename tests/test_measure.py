@@ -473,3 +473,57 @@ def test_crossings_both_edges():
     falling = measure.crossings(t, v, 0.5, rising=False)
     assert len(rising) == 1 and rising[0] == pytest.approx(2.0, abs=0.01)
     assert len(falling) == 2 and falling[0] == pytest.approx(1.0, abs=0.01)
+
+
+ANALYSES = """\
+Circuit: filter at held codes, 85 c
+
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+
+No. of Data Rows : 801
+Reset re-loads circuit filter at held codes, 85 c
+Doing analysis at TEMP = -20.000000 and TNOM = 27.000000
+"""
+
+
+def test_analysis_temperatures_in_order():
+    assert measure.analysis_temperatures(ANALYSES) == [85.0, -20.0]
+
+
+@pytest.mark.parametrize("log", [
+    "Circuit: filter\nNo. of Data Rows : 801\n",
+    "",
+    "Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\nDoing analysis at TEMP = hot and TNOM = 27\n",
+    "Doing analysis at TEMP = nan and TNOM = 27.000000\n",
+    "Doing analysis at TEMP 85\n",
+])
+def test_analysis_temperatures_garbled_or_missing(log):
+    with pytest.raises(measure.MeasureError):
+        measure.analysis_temperatures(log)
+
+
+def test_held_drift_known():
+    # 100 kHz at 27 C, 2 % higher at -20 C and 3 % lower at 85 C
+    slopes = measure.held_drift([-20, 27, 85], [102e3, 100e3, 97e3])
+    assert slopes == pytest.approx([2 / -47, -3 / 58], rel=1e-12)
+
+
+def test_held_drift_order_and_reference():
+    slopes = measure.held_drift([85, -20, 27], [97e3, 102e3, 100e3])
+    assert slopes == pytest.approx([-3 / 58, 2 / -47], rel=1e-12)
+    # taken against the cutoff at the reference, not at either end
+    assert measure.held_drift([27, 85], [100e3, 97e3])[0] == pytest.approx(-3 / 58, rel=1e-12)
+    assert measure.held_drift([27, 85], [97e3, 100e3])[0] == pytest.approx(3 / 97 * 100 / 58, rel=1e-12)
+
+
+@pytest.mark.parametrize("temps, cutoffs", [
+    ([-20, 85], [102e3, 97e3]),
+    ([-20, 27, 27], [102e3, 100e3, 100e3]),
+    ([-20, 27, 85], [102e3, 100e3]),
+    ([-20, 27, 85], [102e3, np.nan, 97e3]),
+    ([-20, 27, 85], [102e3, 0.0, 97e3]),
+    ([27], [100e3]),
+])
+def test_held_drift_garbled_or_missing(temps, cutoffs):
+    with pytest.raises(measure.MeasureError):
+        measure.held_drift(temps, cutoffs)
