@@ -96,6 +96,16 @@ third-order products do, and a run with a five times smaller step and reltol of 
 figure by more than 0.12 dB (see the design notes). Those runs were made on the op-amp's schematic
 at tt. HD3 sets the THD figure at every corner.
 
+The code is held after calibration, and res_high_po drifts about +514 ppm/K in the kit's models
+while cap_mim_m3_1 has no temperature term, so a held code's cutoff falls as the die warms. Bench
+drift calibrates the whole circuit at -20 C and at 85 C and takes the filter's cutoff at each held
+code at -20, 27 and 85 C. It is not yet in a CI run. With `signoff sim` on c2fdf02 the steepest
+slope, from 27 to 85 C, was -0.0567 % of the cutoff at 27 C a kelvin at tt, slow_cold and
+fast_hot, and the code calibrated at -20 C gave 93.48 kHz at 85 C at fast_hot. Row held_code_drift
+holds the slope's size to 0.0616 %/K, the drift that the datasheet's recalibration rule assumes
+(recalibrate whenever the die has moved more than 50 K from the temperature of the last
+calibration), as the design notes derive in "Held code over temperature".
+
 The same benches and every block's shortest bench were run at the crossings of the supply,
 temperature, process and passive ranges, on the drawn cells' extraction (`make crossings` on
 f623465, whose benches differ from a932b72's only in the longest time step of startup and
@@ -378,7 +388,8 @@ CPU time (user and system) of one run of each bench at tt, measured with `/usr/b
 `make crossings` ran its cal cases on six other processors, on commit e60df46. CPU time grows with
 the load on this machine: cal took 38 to 46 s with three runs side by side and 72 s here. Benches
 startup and code_edges were timed on a932b72, four runs side by side, after their longest time step
-grew (design notes, "Whole-circuit runs slowed by the drawn banks"):
+grew (design notes, "Whole-circuit runs slowed by the drawn banks"). Bench drift was timed on
+c2fdf02, one run at a time on the shared machine:
 
 | Bench | CPU time (s) |
 |---|---|
@@ -388,6 +399,7 @@ grew (design notes, "Whole-circuit runs slowed by the drawn banks"):
 | model_agree | 64.8 |
 | recal | 61.4 |
 | nearest | 61.2 |
+| drift (two calibrations, six ac sweeps) | 60.9 |
 | thd | 45.4 |
 | startup | 30.3 |
 | noise | 29.2 |

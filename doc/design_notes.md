@@ -804,3 +804,44 @@ last segment is now 74 um. The model counts the replica's resistors by resistanc
 segments, and its own residual moved from +0.207, +0.053 and +0.402 to +0.096, -0.035 and +0.264
 LSB (bench model_agree), with cal at tt unchanged (code 12, 98.458 kHz).
 
+
+## Held code over temperature
+
+In one-shot mode the code is held after calibration, while res_high_po rises by about 514 ppm/K in
+the kit's models (tnom 30 C) and cap_mim_m3_1 has no temperature term, so a held code's cutoff falls
+as the die warms. Bench drift calibrates the whole circuit at -20 C and at 85 C, each in its own
+ngspice process, and takes the filter alone at each held code at -20, 27 and 85 C, each deck with
+the corner's header and its .temp line replaced. The bench stops unless every analysis in every log
+ran at the temperature asked for, since `reset` after `option temp` returns to the deck's own
+.temp and reports no drift. From `signoff sim signoff/sundew.toml drift --corner C --samples 0`
+on c2fdf02:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Code calibrated at -20 C / 85 C | 12 / 11 | 6 / 5 | 22 / 20 |
+| Code calibrated at -20 C, cutoff at -20 / 27 / 85 C (kHz) | 100.72 / 98.50 / 95.26 | 99.76 / 97.55 / 94.34 | 98.83 / 96.66 / 93.48 |
+| Code calibrated at 85 C, cutoff at 85 / 27 / -20 C (kHz) | 98.77 / 102.12 / 104.43 | 98.77 / 102.13 / 104.45 | 98.62 / 101.97 / 104.26 |
+| Slope from 27 C to -20 C (%/K) | -0.048 | -0.048 | -0.048 |
+| Slope from 27 C to 85 C (%/K) | -0.0567 | -0.0567 | -0.0567 |
+
+The slopes are those of both codes, which differ by under 0.0002 %/K, and are taken in % of the
+cutoff at 27 C. The warm half is steeper than the cold half. A part calibrated at -20 C and
+warmed to 85 C reaches 93.48 kHz at fast_hot, outside 94 to 106 kHz, so a part that sees the whole
+temperature range must be recalibrated on the way.
+
+The recalibration rule follows from the calibration's worst error and this drift. After
+calibration the cutoff lies within 96.99 to 102.05 kHz over the corners, the crossings and their
+mismatch samples (doc/crossings.md), and the rule takes that spread at any temperature of the
+range. Warming lowers the cutoff,
+and the lowest part leaves the range after a fall of 1 - 94 / 96.99 = 3.08 %. Cooling raises it,
+and the highest part leaves after a rise of 106 / 102.05 - 1 = 3.87 %. At the steepest slope of
+0.0567 %/K the lowest part reaches 94 kHz after 54 K of warming. The rule is therefore a
+recalibration (rst_n low for at least 20 us) whenever the die has moved more than 50 K from the
+temperature of the last calibration. The rule holds for a drift of up to 3.08 % / 50 K =
+0.0616 %/K, which is the limit of row held_code_drift. At that drift, cooling by 50 K moves the
+highest part to 105.2 kHz, inside the range.
+
+Row held_code_drift holds the slopes from 27 C to each end of the range. A quadratic through the
+three cutoffs of each code at each corner gives at most 0.0576 %/K, in % of the cutoff at the
+start, for a move of 50 K anywhere in the range (the steepest from 35 to 85 C), which is still
+under the 0.0616 %/K that the rule assumes.
