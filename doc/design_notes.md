@@ -804,7 +804,6 @@ last segment is now 74 um. The model counts the replica's resistors by resistanc
 segments, and its own residual moved from +0.207, +0.053 and +0.402 to +0.096, -0.035 and +0.264
 LSB (bench model_agree), with cal at tt unchanged (code 12, 98.458 kHz).
 
-
 ## Held code over temperature
 
 In one-shot mode the code is held after calibration, while res_high_po rises by about 514 ppm/K in
@@ -845,3 +844,37 @@ Row held_code_drift holds the slopes from 27 C to each end of the range. A quadr
 three cutoffs of each code at each corner gives at most 0.0576 %/K, in % of the cutoff at the
 start, for a move of 50 K anywhere in the range (the steepest from 35 to 85 C), which is still
 under the 0.0616 %/K that the rule assumes.
+
+## Tracking: periods and hysteresis
+
+A background search takes 46 clock cycles from cal_en rising to its fall: 20 cycles of wake-up,
+one to set the first trial and five trials of five cycles. Bench track measures 46.0 us and a
+first ramp 21.5 us after cal_en rises at the three corners. The shortest period, 2^6 = 64 cycles,
+leaves 18 cycles between searches and brings the first background search within 150 us of the
+supply's ramp, short enough for a whole-circuit bench. The other settings are 2^10, 2^15 and
+2^20 cycles.
+
+The longest period follows from the drift and the error that calibration leaves. In steady state
+tracking holds no more error than one-shot calibration (the rule below adds none), so the
+cutoff starts within 96.99 to 102.05 kHz and may fall by 3.08 % before it leaves the range
+("Held code over temperature"). A change of the die's temperature reaches the code after at most
+five periods: the one in which it arises and four searches in a row that agree. At 2^20 cycles
+(1.05 s) that is 5.2 s, and the 3.08 % allow 54 K at the drift of 0.0567 %/K, so tracking holds
+the cutoff for a die whose temperature moves by up to 10 K/s, far faster than a packaged sensor
+node. A longer period would save nothing: bench track gives 72.71 uA in tracking at 2^20 cycles
+against 72.71 uA with the code held, since the replica, comparator and ramp string draw their
+65 uA for 46 us in 1.05 s.
+
+A move of the filter's code needs four background searches in a row whose results lie on the
+same side of the held code (finding B2). At a rounding boundary each search is a toss of a coin
+decided by the comparator's noise, and without the rule the code would move at every other
+search on average, each move stepping the cutoff by 3.5 %. With the rule the expected count of
+searches between moves is 2^5 - 2 = 30. A die whose decision lies more than the comparator's
+noise away from a boundary gives the same result in every search, so the rule holds no error
+beyond rounding's half code: the code moves four periods after the die's decision has passed half
+a code from it. The rule therefore adds to the held error only the drift over the lag above.
+A move that falls due while hold is high waits for hold to fall, and a search that meanwhile gives
+the held code cancels it.
+
+In the whole circuit at the shortest period (bench track at tt, slow_cold and fast_hot), the first
+background search gave the first search's result, and the code did not change.
