@@ -750,6 +750,18 @@ TRACK_FIGURES = (
      "idd_track_ua", "uA", 2),
 )
 
+DRIFT_FIGURES = (
+    ("Code calibrated at -20 C", "code_cold", "", 0),
+    ("Its cutoff at -20 C", "fc_cold_at_m20_khz", "kHz", 2),
+    ("Its cutoff at 27 C", "fc_cold_at_27_khz", "kHz", 2),
+    ("Its cutoff at 85 C", "fc_cold_at_85_khz", "kHz", 2),
+    ("Code calibrated at 85 C", "code_hot", "", 0),
+    ("Its cutoff at 85 C", "fc_hot_at_85_khz", "kHz", 2),
+    ("Its cutoff at 27 C", "fc_hot_at_27_khz", "kHz", 2),
+    ("Its cutoff at -20 C", "fc_hot_at_m20_khz", "kHz", 2),
+    ("Steepest slope of a held code's cutoff, falling as the die warms", "drift_pct_k", "%/K", 4),
+)
+
 
 def corner_table(root, bench, entries):
     """One row a figure, one column a corner of the specification, from a bench's nominal runs."""
@@ -991,6 +1003,7 @@ def build(args):
     text = fill(text, "codes", codes_table(ci, crossings, corners), "from " + all_text)
     text = fill(text, "timing", timing_table(events), f"from `{runs}/spec/cal/tt`")
     text = fill(text, "modes", corner_table(runs, "track", TRACK_FIGURES), f"from `{runs}/spec/track`")
+    text = fill(text, "drift", corner_table(runs, "drift", DRIFT_FIGURES), f"from `{runs}/spec/drift`")
     area, _ = area_lines(args.drawn)
     text = fill(text, "area", area, "from the report.json of " + ", ".join(f"`{root}`" for root in args.drawn)
                 + " and the cells' netlists")
