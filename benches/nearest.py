@@ -48,23 +48,32 @@ wrdata trials.txt clock ramp bits
 """
 
 
-def whole_circuit():
-    """The whole circuit of bench cal, with the project's paths made absolute for a deck elsewhere."""
+def whole_circuit(pins=None):
+    """The whole circuit of bench cal, with the project's paths made absolute for a deck elsewhere.
+
+    pins drives the logic's mode pins and the input vd: one-shot calibration with no input unless given.
+    """
     text = (ROOT / "benches" / "whole_circuit.inc").read_text()
     text, count = re.subn(r"^\.include cells/", f".include {ROOT}/cells/", text, flags=re.M)
     if count == 0 or LOGIC not in text:
-        raise SystemExit("nearest: benches/whole_circuit.inc no longer has the includes or logic path expected")
+        raise SystemExit("benches/whole_circuit.inc no longer has the includes or logic path expected")
+    if pins is None:
+        pins = (ROOT / "benches" / "one_shot.inc").read_text() + "vinput vd 0 0\n"
     # ngspice lowers the case of a model's string parameters, so the compiled logic is read
     # from a copy beside the deck by a path without capitals
-    one_shot = (ROOT / "benches" / "one_shot.inc").read_text()
-    return text.replace(LOGIC, '"./sundew_cal"') + one_shot + "vinput vd 0 0\n"
+    return text.replace(LOGIC, '"./sundew_cal"') + pins
+
+
+def copy_logic(work):
+    """The compiled logic beside the decks in work, where whole_circuit's deck reads it."""
+    rtl = ROOT / "build" / "rtl" / "sundew_cal"
+    if not rtl.exists():
+        raise SystemExit(f"{rtl} is not built (make rtl)")
+    shutil.copy(rtl, work / "sundew_cal")
 
 
 def calibrate(work, header, netlist):
-    rtl = ROOT / "build" / "rtl" / "sundew_cal"
-    if not rtl.exists():
-        raise SystemExit(f"nearest: {rtl} is not built (make rtl)")
-    shutil.copy(rtl, work / "sundew_cal")
+    copy_logic(work)
     text = CALIBRATION.format(header=header, netlist=netlist, circuit=whole_circuit(), stop=STOP_S, read=READ_S)
     log = run_ngspice(work, "calibration", text)
     if "Unable to open" in log:

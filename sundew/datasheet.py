@@ -72,6 +72,8 @@ AGREE_COLUMNS = ("code", "fc_transistor_khz", "fc_model_khz", "err_pct")
 WAVE_COLUMNS = ("time", "rst_n", "cmp_clk", "rep_rst", "cmp_q", "done", "r4", "r3", "r2", "r1", "r0",
                 "rep_outp", "rep_outn")
 STEP_AT_US = 90.0
+# bench code_step's settling band, 1 % of the tone's 0.3 V peak
+CODE_STEP_BAND_MV = 3.0
 
 
 class DatasheetError(ValueError):
@@ -245,6 +247,22 @@ def read_waves(run):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise DatasheetError(f"{run}/cal_wave.txt: time does not rise")
     return {name: data[:, index] for index, name in enumerate(WAVE_COLUMNS)}
+
+
+def read_code_steps(run):
+    """Time after the step and, for each step of bench code_step, the output less the steady response
+    at its new code, in mV (deviation.txt, one column a step named BEFORE_AFTER)."""
+    path = Path(run) / "deviation.txt"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    header = lines[0].split() if lines else []
+    if len(header) < 2 or header[0] != "time_us" or not all(re.fullmatch(r"\d+_\d+", name) for name in header[1:]):
+        raise DatasheetError(f"{path}: header {header} is not time_us followed by the steps")
+    data = read_table(path, len(header), header)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise DatasheetError(f"{path}: time does not rise")
+    return data[:, 0], {name: data[:, index] for index, name in enumerate(header[1:], 1)}
 
 
 def read_csv_table(path, names):
@@ -451,6 +469,26 @@ def plot_step(root, out):
     save(figure, out, f"{run}")
 
 
+def plot_code_step(root, out, band_mv, limit_mv):
+    plt = _pyplot()
+    run = Path(root) / "spec" / "code_step" / "tt"
+    t, steps = read_code_steps(run)
+    figure, axis = plt.subplots(figsize=(8, 5))
+    axis.axhspan(-band_mv, band_mv, color="0.88", label=f"settling band, {band_mv:g} mV")
+    for name, deviation in steps.items():
+        before, after = name.split("_")
+        axis.plot(t, deviation, label=f"{before} to {after}")
+    for sign in (1, -1):
+        axis.axhline(sign * limit_mv, color="C3", linestyle="--", linewidth=1,
+                     label=f"row code_step, {limit_mv:g} mV" if sign > 0 else None)
+    axis.set_xlim(0, t[-1])
+    axis.set_xlabel("time after the step (us)")
+    axis.set_ylabel("output less the steady response at the new code (mV)")
+    axis.set_title("Code stepped by one under a 20 kHz tone, 0.6 Vpp out, tt (bench code_step)")
+    axis.legend(loc="lower right")
+    save(figure, out, f"{run}")
+
+
 def plot_calibration(root, out):
     plt = _pyplot()
     run = Path(root) / "spec" / "cal" / "tt"
@@ -537,6 +575,17 @@ def plot_model(draws, out, source):
 
 
 # tables
+
+def row_limit(rows, name):
+    """The one limit of a row of the configuration, its max or else its min."""
+    for row in rows:
+        if row.get("name") == name:
+            for key in ("max", "min"):
+                if key in row:
+                    return float(row[key])
+            raise DatasheetError(f"row {name} has no limit")
+    raise DatasheetError(f"no row {name} in the configuration")
+
 
 def plural(count, word):
     return f"{count} {word}" + ("" if count == 1 else "s")
@@ -952,6 +1001,7 @@ def build(args):
         scratch = Path(scratch)
         plot_response(runs, scratch / "response.png")
         plot_step(runs, scratch / "step.png")
+        plot_code_step(runs, scratch / "code_step.png", CODE_STEP_BAND_MV, row_limit(rows, "code_step"))
         plot_calibration(runs, scratch / "calibration.png")
         plot_noise(runs, scratch / "noise.png")
         plot_thd(thd_points, scratch / "thd_swing.png", args.thd)

@@ -296,3 +296,62 @@ def decision_code(codes, levels, units=15.5):
     if a >= 0:
         raise MeasureError("replica trials: the level never reaches the threshold")
     return float(b / -a - units)
+
+
+def step_settling(t, v, t_reference, v_reference, step, shift, window, band, hold):
+    """Largest deviation of a record after a step from a reference record, and the time it takes to
+    settle within band of it.
+
+    After `step`, up to `step + window`, v(t) is compared with v_reference(t - shift), the steady
+    response that v should reach, taken `shift` earlier (a whole number of the signal's periods).
+    Returns (deviation, settling): the largest |v - v_reference| in the window, and the time from
+    the step to the last crossing into the band. A record that is not inside the band for at
+    least `hold` at the end of the window has not settled, and is refused.
+    """
+    t, v = _series("stepped record", t, v)
+    t_reference, v_reference = _series("reference record", t_reference, v_reference)
+    if np.any(np.diff(t) <= 0) or np.any(np.diff(t_reference) <= 0):
+        raise MeasureError("time must rise strictly")
+    if not (band > 0 and window > 0 and 0 < hold < window and shift >= 0):
+        raise MeasureError("bad band, window, hold or shift")
+    end = step + window
+    if t[0] > step or t[-1] < end * (1 - 1e-12):
+        raise MeasureError("stepped record does not cover the window after the step")
+    if t_reference[0] > step - shift or t_reference[-1] < (end - shift) * (1 - 1e-12):
+        raise MeasureError("reference record does not cover the window")
+    inside = (t > step) & (t < end)
+    if not inside.any():
+        raise MeasureError("stepped record holds no point inside the window")
+    times = np.concatenate((t[inside], [end]))
+    error = np.interp(times, t, v) - np.interp(times - shift, t_reference, v_reference)
+    deviation = float(np.abs(error).max())
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if outside.size == 0:
+        return deviation, 0.0
+    last = outside[-1]
+    if last == times.size - 1:
+        raise MeasureError(f"the record is {abs(error[-1]) * 1e3:.2f} mV from its reference at the window's end")
+    # the crossing into the band, between the last point outside it and the next
+    a, b = abs(error[last]), abs(error[last + 1])
+    crossing = times[last] + (a - band) / (a - b) * (times[last + 1] - times[last])
+    if end - crossing < hold:
+        raise MeasureError(f"the record leaves the band {(crossing - step) * 1e6:.2f} us after the step, "
+                           f"less than {hold * 1e6:.1f} us before the window's end")
+    return deviation, float(crossing - step)
+
+
+def tone_residual(t, v, frequency):
+    """Largest difference between a record and the constant and sine at `frequency` nearest it.
+
+    A filter's response to a tone that has settled is that sine; what the fit leaves shows a
+    transient still decaying.
+    """
+    t, v = _series("tone record", t, v)
+    if frequency <= 0:
+        raise MeasureError("bad tone frequency")
+    if t[-1] - t[0] < 0.25 / frequency:
+        raise MeasureError("tone record shorter than a quarter period")
+    w = 2 * np.pi * frequency * (t - t[0])
+    basis = np.column_stack([np.ones_like(t), np.sin(w), np.cos(w)])
+    coefficients, *_ = np.linalg.lstsq(basis, v, rcond=None)
+    return float(np.abs(v - basis @ coefficients).max())
