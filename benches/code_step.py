@@ -19,15 +19,15 @@ from model.fit import cpu_seconds  # noqa: E402
 
 PERIOD_S = 1 / THD_TONE_HZ
 CARRY = 15
-# The first word reaches the banks 2.5 us after the release, and a sine fit leaves up to 0.25 mV
-# of the start-up 50 us into the run at slow_cold, so every reference window starts 50.5 us in
-# and must be within a tenth of the band of a sine. The carry's two runs step at 100.5 us and
-# each is the other's reference a period earlier. The run of the calibrated code starts a code
-# higher, steps down at 100.5 us and up again at 150.5 us, and is its own reference two periods
-# earlier. A word changes 3.3 us before the falling clock edge at which the synchroniser hands
-# it to the banks.
+# The first word reaches the banks 2.5 us after the release, and a sine fit leaves up to 0.17 mV
+# of the start-up 50 us into the run at slow_cold and 0.51 mV at ff, 1.62 V, 85 C with high
+# passives (0.11 mV 55 us in), so every reference window starts 55.5 us in and must be within a
+# tenth of the band of a sine. The carry's two runs step at 105.5 us and each is the other's
+# reference a period earlier. The run of the calibrated code starts a code higher, steps down at
+# 105.5 us and up again at 155.5 us, and is its own reference two periods earlier. A word changes
+# 3.3 us before the falling clock edge at which the synchroniser hands it to the banks.
 RELEASE_S = 12e-6
-STEP_S = 100.5e-6
+STEP_S = 105.5e-6
 WORD_LEAD_S = 3.3e-6
 WINDOW_S = 45e-6
 # the band is 1 % of the tone's peak at the output; staying inside it for half a tone period
