@@ -104,9 +104,16 @@ code_edges), and `doc/crossings.md` gives every figure. Every row held there, wi
 the lowest loop margin 60.9 degrees. The op-amp's GBW falls to 6.5 MHz at 85 C with slow devices or
 high passives, under the 8 MHz of the plan's budget, while its margin and every row still hold.
 Every row of the specification is met and all four configurations end in SIGNOFF PASS.
-`signoff/pending`, which CI prints, lists what is not built or not met yet: the bench that steps
-the code under a tone, which comes with the manual mode, and the CI's CPU time, 62.6 and 55.7
-minutes in two jobs against the 60 aimed at (Run time, below).
+`signoff/pending`, which CI prints, lists what is not built or not met yet: row code_step, added
+after that run, and the CI's CPU time, 62.6 and 55.7 minutes in two jobs against the 60 aimed at
+(Run time, below). Bench code_step steps the code by one under the 20 kHz tone in manual mode, and
+its worst step reads 32.6, 38.7 and 27.4 mV from the steady response at the new code at tt,
+slow_cold and fast_hot against the row's 8.14 mV, so signoff/sundew.toml ends in SIGNOFF OPEN. The
+c1 banks' gate lines and the carry from 15 to 16 in the c1 banks cause it (design notes, "Code step
+under a tone: gate lines beside the c1 banks' sw node" and "Code step under a tone: the carry in
+the c1 banks").
+
+![code steps under a tone](doc/code_step.png)
 
 The model rows come from the Verilog-A model (below) and the logic and flow rows from the RTL of
 the calibration logic, so no analog corner bears on them and signoff runs them once, at tt.
@@ -400,6 +407,9 @@ grew (design notes, "Whole-circuit runs slowed by the drawn banks"):
 | capbank | 8.7 |
 | opamp | 4.3 |
 | refdiv, bias | 1.6 each |
+
+Bench code_step (the filter's code search and three whole-circuit runs of 146 to 196 us) took
+125.9, 125.0 and 149.4 s at tt, slow_cold and fast_hot on 32b2d7b, two benches side by side.
 
 A whole `signoff run signoff/sundew.toml` runs 51 cal runs (three corners and 16 mismatch
 samples at each), every other bench at three corners (im3 and model_mc at tt, logic and flow

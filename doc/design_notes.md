@@ -804,3 +804,98 @@ last segment is now 74 um. The model counts the replica's resistors by resistanc
 segments, and its own residual moved from +0.207, +0.053 and +0.402 to +0.096, -0.035 and +0.264
 LSB (bench model_agree), with cal at tt unchanged (code 12, 98.458 kHz).
 
+
+## Code step under a tone: limit
+
+Bench code_step sets the filter's code through the manual mode and steps it by one under the 20 kHz
+tone of bench thd, 0.6 Vpp differential at the output, with the amplitude set from the gain at
+20 kHz at the code stepped. It steps from the calibrated code c to c + 1 and across the largest
+carry, from 15 to 16 and from 16 to 15, each on the output's rising zero crossing, where the inner
+nodes' differential swing is largest. Its figure is the largest deviation of the differential output
+from the steady response at the new code, which it takes from a run that holds the new code with the
+same tone and phase a whole number of tone periods earlier. The settling time is the time to come
+within 3 mV (1 % of the 0.3 V peak) of that response for good. One code's move of the response alone
+leaves any band narrower than itself twice a period, so the output must then stay inside the band
+for half a tone period before the window ends.
+
+Tracking moves the code by one between packets, so a receiver behind the filter must already accept
+the response moving by one code. At 20 kHz that move is almost all phase, about 1.1 degrees at tt.
+On one part it hardly depends on the code, since the cutoff goes as 1/(u + code) with u =
+16.37 units (bench ac's sweep at tt): the relative step 1/(u + code) and f/fc change in opposite
+ways. It grows as the calibrated code falls. The bench reads it as the largest difference between
+the two codes' steady responses:
+
+| Part | Calibrated code | Move, calibrated code and the next | Move, 15 and 16 |
+|---|---|---|---|
+| tt | 12 | 5.752 mV | 5.722 mV |
+| slow_cold | 6 | 7.191 mV | 7.246 mV |
+| fast_hot | 20 | 4.478 mV | 4.424 mV |
+| ff, 1.62 V, 85 C, passives high | 3 | 8.144 mV | 8.249 mV |
+
+Calibration gives its lowest code, 3, at the crossing of fast devices, 1.62 V, 85 C and high
+passives, the lowest code of any crossing (doc/crossings.md) and of the 500 draws of model_mc. An
+ideal Butterworth response at that part's cutoff (101.9 kHz), with u = 16.37, moves by 2.70 % of the
+tone there, 8.08 mV. A receiver that works with every part accepts that part's move between packets,
+8.14 mV, so a step whose output stays within 8.14 mV of the new response puts no error before the
+receiver that it does not already accept. Row code_step holds the worst step at the three corners to
+8.14 mV. A step that only changed the code would read its own part's move at this phase, since the
+output has not yet moved when the code changes, so an ideal bank meets the row at every corner and
+crossing. Figures: `signoff sim signoff/sundew.toml code_step --corner C --samples 0` at the three
+corners and `signoff sim crossings/sundew.toml code_step --corner fast_passives_high --samples 0`,
+on 32b2d7b.
+
+## Code step under a tone: gate lines beside the c1 banks' sw node
+
+The first runs of bench code_step (on 32b2d7b, the commands of the previous note) missed row
+code_step at every corner. Each cell gives the deviation and the settling time:
+
+| Step | tt | slow_cold | fast_hot | ff, 1.62 V, 85 C, passives high |
+|---|---|---|---|---|
+| Calibrated code to the next | 12 to 13: 12.06 mV, 8.69 us | 6 to 7: 11.69 mV, 8.61 us | 20 to 21: 12.34 mV, 8.65 us | 3 to 4: 8.13 mV, 8.52 us |
+| 15 to 16 | 22.11 mV, 11.01 us | 28.05 mV, 14.37 us | 16.98 mV, 8.27 us | 31.88 mV, 16.60 us |
+| 16 to 15 | 32.60 mV, 12.47 us | 38.67 mV, 15.61 us | 27.43 mV, 9.73 us | 42.76 mV, 17.68 us |
+
+The step from 12 to 13 closes one unit and opens none, so the charge that the closing branch takes
+moves the inner nodes by 1/29 of their swing, about 0.2 mV on biquad1's 6 mV. Instead the edge of
+the step kicked biquad1's inner nodes by -3.1 mV and biquad2's by -1.9 mV differentially, and with
+no tone at all the output then swung by 11.2 mV, peaking 5 us after the step. The switches' channel
+charge is not the cause: with every switch and hold finger of both c1 banks an eighth as wide in the
+extraction, the step still read 10.7 mV. The gate lines are. In layout/capbank.py the c1 banks'
+lines run the length of the array on met3 in the order top, sw, d0 to d4, n0 to n4, so d0 lies
+beside sw, and the extraction holds 17.4 fF from d0 to sw in capbank7 and 17.5 fF in capbank14,
+against 0.1 fF from n0 to sw. The other lines couple through the met2 stubs that cross them (d4 to
+sw 6.6 and 8.4 fF, n4 to top 5.1 and 6.9 fF). A 1.8 V edge on d0 puts 31 fC on sw. With the
+couplings of the d and n lines to top and sw taken out of both c1 banks' extraction, the step from
+12 to 13 read 5.65 mV, the move between the two codes' responses at the step, and settled in 1.7 us.
+Those runs were decks that the bench had written at tt (its step then at 89.5 or 100.5 us), each
+with the one change named, run in ngspice.
+
+The fix, not yet made, is in the layout. A bit's d and n lines swing in opposite directions, so
+their kicks cancel where both have the same coupling to sw and to top: each bit's two lines side by
+side, a vss line between the gate lines and sw, and the stubs of both lines crossing the same lines.
+The comment in local_bank that calls the gate lines quiet holds only while the code stays.
+
+## Code step under a tone: the carry in the c1 banks
+
+An open c1 branch has its bottom plate shorted to its top plate and holds no charge (note "Open
+plates held for a code step under signal"). A branch that opens loses its charge, and one that
+closes shares the charge of the rest, so after a step the bank keeps the charge of its fixed part
+and of the branches that stay closed, spread over every unit then closed: the differential voltage
+of the inner nodes falls to about (16 + k) / (16 + n) of itself, with k the units of the branches
+that stay closed and n the new code. From 12 to 13 that is 28/29, but at the carry from 15 to 16 no
+branch stays closed and it is 16/32, half of the swing. With the gate lines' couplings taken out as
+in the previous note, 15 to 16 still read 25.2 mV at tt and 16 to 15 29.5 mV, three to four times
+the limit. From 3 to 4 at the crossing the factor is 16/20; that step read 8.13 mV with the gate
+lines' kick of the other sign (d0 and d1 fall while d2 rises) and was not taken apart further. The
+carry's kick follows the sign of the inner nodes' swing at the step in both directions, while the
+move between the two codes' responses and the gate lines' kick change sign with the direction. Of
+the two carry steps, which meet the same zero crossing, one therefore has them add and the other has
+them cancel; here the step down is the one that adds.
+
+The fix, not yet made, is a thermometer code in the c1 banks, so that every one-code step closes or
+opens a single unit row. Every unit row already has its own switch and hold finger; the banks would
+need 31 pairs of gate lines, and the drivers a decoder and a non-overlapping generator for each row.
+A closing branch precharged from a buffer of sw would avoid the decoder at the cost of a buffer for
+each bank and a third switch in each row. The c2 banks need neither, since their open plates sit at
+vcm with the virtual ground. Until then a code step under signal puts up to 42.8 mV on the output,
+and row code_step stays in signoff/pending as unmet.
