@@ -20,7 +20,7 @@ from model.fit import cpu_seconds  # noqa: E402
 PERIOD_S = 1 / THD_TONE_HZ
 CARRY = 15
 # The first word reaches the banks 2.5 us after the release, and a sine fit leaves up to 0.17 mV
-# of the start-up 50 us into the run at slow_cold and 0.51 mV at ff, 1.62 V, 85 C with high
+# of the start-up 50 us into the run at slow_cold and 0.52 mV at ff, 1.62 V, 85 C with high
 # passives (0.11 mV 55 us in), so every reference window starts 55.5 us in and must be within a
 # tenth of the band of a sine. The carry's two runs step at 105.5 us and each is the other's
 # reference a period earlier. The run of the calibrated code starts a code higher, steps down at
