@@ -72,6 +72,8 @@ AGREE_COLUMNS = ("code", "fc_transistor_khz", "fc_model_khz", "err_pct")
 WAVE_COLUMNS = ("time", "rst_n", "cmp_clk", "rep_rst", "cmp_q", "done", "r4", "r3", "r2", "r1", "r0",
                 "rep_outp", "rep_outn")
 STEP_AT_US = 90.0
+# bench code_step's settling band, 1 % of the tone's 0.3 V peak
+CODE_STEP_BAND_MV = 3.0
 
 
 class DatasheetError(ValueError):
@@ -245,6 +247,22 @@ def read_waves(run):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise DatasheetError(f"{run}/cal_wave.txt: time does not rise")
     return {name: data[:, index] for index, name in enumerate(WAVE_COLUMNS)}
+
+
+def read_code_steps(run):
+    """Time after the step and, for each step of bench code_step, the output less the steady response
+    at its new code, in mV (deviation.txt, one column a step named BEFORE_AFTER)."""
+    path = Path(run) / "deviation.txt"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    header = lines[0].split() if lines else []
+    if len(header) < 2 or header[0] != "time_us" or not all(re.fullmatch(r"\d+_\d+", name) for name in header[1:]):
+        raise DatasheetError(f"{path}: header {header} is not time_us followed by the steps")
+    data = read_table(path, len(header), header)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise DatasheetError(f"{path}: time does not rise")
+    return data[:, 0], {name: data[:, index] for index, name in enumerate(header[1:], 1)}
 
 
 def read_csv_table(path, names):
@@ -451,6 +469,26 @@ def plot_step(root, out):
     save(figure, out, f"{run}")
 
 
+def plot_code_step(root, out, band_mv, limit_mv):
+    plt = _pyplot()
+    run = Path(root) / "spec" / "code_step" / "tt"
+    t, steps = read_code_steps(run)
+    figure, axis = plt.subplots(figsize=(8, 5))
+    axis.axhspan(-band_mv, band_mv, color="0.88", label=f"settling band, {band_mv:g} mV")
+    for name, deviation in steps.items():
+        before, after = name.split("_")
+        axis.plot(t, deviation, label=f"{before} to {after}")
+    for sign in (1, -1):
+        axis.axhline(sign * limit_mv, color="C3", linestyle="--", linewidth=1,
+                     label=f"row code_step, {limit_mv:g} mV" if sign > 0 else None)
+    axis.set_xlim(0, t[-1])
+    axis.set_xlabel("time after the step (us)")
+    axis.set_ylabel("output less the steady response at the new code (mV)")
+    axis.set_title("Code stepped by one under a 20 kHz tone, 0.6 Vpp out, tt (bench code_step)")
+    axis.legend(loc="lower right")
+    save(figure, out, f"{run}")
+
+
 def plot_calibration(root, out):
     plt = _pyplot()
     run = Path(root) / "spec" / "cal" / "tt"
@@ -475,7 +513,7 @@ def plot_calibration(root, out):
     for index, bit in enumerate(range(4, -1, -1)):
         axes[2].plot(t, waves[f"r{bit}"] / supply * 0.8 + 1.2 * (4 - index), color="C5")
     axes[2].set_yticks([1.2 * (4 - index) + 0.4 for index in range(5)])
-    axes[2].set_yticklabels([f"c{bit}" for bit in range(4, -1, -1)])
+    axes[2].set_yticklabels([f"rcode[{bit}]" for bit in range(4, -1, -1)])
     for axis in axes:
         axis.axvline((events["done"] - events["release"]) * 1e6, color="0.4", linestyle=":", linewidth=1)
     axes[2].set_xlabel("time after rst_n release (us)")
@@ -483,6 +521,39 @@ def plot_calibration(root, out):
                       f"{(events['done'] - events['release']) * 1e6:.2f} us after release")
     save(figure, out, f"{run}")
     return events
+
+
+TRACK_COLUMNS = ("time", "vout", "fcode", "rcode", "done", "cal_en", "rep_rst", "strobe", "ramp", "idd")
+
+
+def read_track(run):
+    data = read_table(Path(run) / "track.txt", len(TRACK_COLUMNS), names=TRACK_COLUMNS)
+    return {name: data[:, index] for index, name in enumerate(TRACK_COLUMNS)}
+
+
+def plot_track(root, out):
+    plt = _pyplot()
+    run = Path(root) / "spec" / "track" / "tt"
+    waves = read_track(run)
+    t = waves["time"] * 1e6
+    figure, axes = plt.subplots(3, 1, figsize=(8, 5), sharex=True, gridspec_kw={"height_ratios": [1.3, 1, 1]})
+    axes[0].plot(t, waves["vout"], color="C0")
+    axes[0].set_ylabel("output\noutp - outn (V)")
+    axes[1].plot(t, waves["ramp"] * 1e3, color="C1", label="replica outp - outn (mV)")
+    axes[1].plot(t, waves["cal_en"] * 100, color="C3", linewidth=0.9, label="cal_en (x100)")
+    axes[1].set_ylabel("replica (mV)")
+    axes[1].legend(loc="upper left", fontsize=7)
+    axes[2].step(t, np.round(waves["rcode"]), where="post", color="C4", label="rcode, replica")
+    axes[2].step(t, np.round(waves["fcode"]), where="post", color="C2", linewidth=1.6, label="fcode, filter")
+    axes[2].set_ylabel("code")
+    axes[2].legend(loc="upper left", fontsize=7)
+    axes[2].set_xlabel("time (us)")
+    wake = t[np.argmax((waves["cal_en"] > 0.5) & (waves["done"] > 0.5))]
+    for axis in axes:
+        axis.axvspan(np.floor(wake / 50) * 50, np.floor(wake / 50) * 50 + 50, color="0.92", zorder=0)
+    axes[0].set_title("Tracking at the shortest period, tt (bench track): a background search in the shaded "
+                      "tone period")
+    save(figure, out, f"{run}")
 
 
 def plot_noise(root, out):
@@ -537,6 +608,17 @@ def plot_model(draws, out, source):
 
 
 # tables
+
+def row_limit(rows, name):
+    """The one limit of a row of the configuration, its max or else its min."""
+    for row in rows:
+        if row.get("name") == name:
+            for key in ("max", "min"):
+                if key in row:
+                    return float(row[key])
+            raise DatasheetError(f"row {name} has no limit")
+    raise DatasheetError(f"no row {name} in the configuration")
+
 
 def plural(count, word):
     return f"{count} {word}" + ("" if count == 1 else "s")
@@ -702,6 +784,45 @@ def timing_table(events):
     lines.append("")
     lines.append(f"The done output rose {(events['done'] - events['release']) * 1e6:.2f} us after the release of rst_n, "
                  f"with code {events['code']}.")
+    return lines
+
+
+TRACK_FIGURES = (
+    ("Filter code change through a background search", "code_change", "codes", 0),
+    ("Background search's result less the first search's", "result_change", "codes", 0),
+    ("THD over the tone period holding the wake-up and search", "thd_db", "dB", 1),
+    ("Wake-up, cal_en rising to the first ramp", "wake_us", "us", 2),
+    ("Wake-up and search, cal_en high", "search_us", "us", 2),
+    ("Supply current, code held", "idd_held_ua", "uA", 1),
+    ("Supply current, wake-up and search", "idd_search_ua", "uA", 1),
+    ("Supply current, tracking at the longest period (from the two above and the duty cycle)",
+     "idd_track_ua", "uA", 2),
+)
+
+DRIFT_FIGURES = (
+    ("Code calibrated at -20 C", "code_cold", "", 0),
+    ("Its cutoff at -20 C", "fc_cold_at_m20_khz", "kHz", 2),
+    ("Its cutoff at 27 C", "fc_cold_at_27_khz", "kHz", 2),
+    ("Its cutoff at 85 C", "fc_cold_at_85_khz", "kHz", 2),
+    ("Code calibrated at 85 C", "code_hot", "", 0),
+    ("Its cutoff at 85 C", "fc_hot_at_85_khz", "kHz", 2),
+    ("Its cutoff at 27 C", "fc_hot_at_27_khz", "kHz", 2),
+    ("Its cutoff at -20 C", "fc_hot_at_m20_khz", "kHz", 2),
+    ("Steepest slope of a held code's cutoff, falling as the die warms", "drift_pct_k", "%/K", 4),
+)
+
+
+def corner_table(root, bench, entries):
+    """One row a figure, one column a corner of the specification, from a bench's nominal runs."""
+    runs = corner_runs(root, bench)
+    found = {corner: figures(run) for corner, run in runs}
+    lines = ["| Figure | Unit | " + " | ".join(CI_CORNERS) + " |", "|---|---|" + "---|" * len(CI_CORNERS)]
+    for text, name, unit, decimals in entries:
+        missing = [corner for corner in CI_CORNERS if name not in found[corner]]
+        if missing:
+            raise DatasheetError(f"bench {bench} printed no {name} at {', '.join(missing)}")
+        values = " | ".join(number(found[corner][name], decimals) for corner in CI_CORNERS)
+        lines.append(f"| {text} | {unit} | {values} |")
     return lines
 
 
@@ -930,6 +1051,8 @@ def build(args):
     text = fill(text, "characteristics", characteristics_table(ci, crossings, rows, entries, view), "from " + all_text)
     text = fill(text, "codes", codes_table(ci, crossings, corners), "from " + all_text)
     text = fill(text, "timing", timing_table(events), f"from `{runs}/spec/cal/tt`")
+    text = fill(text, "modes", corner_table(runs, "track", TRACK_FIGURES), f"from `{runs}/spec/track`")
+    text = fill(text, "drift", corner_table(runs, "drift", DRIFT_FIGURES), f"from `{runs}/spec/drift`")
     area, _ = area_lines(args.drawn)
     text = fill(text, "area", area, "from the report.json of " + ", ".join(f"`{root}`" for root in args.drawn)
                 + " and the cells' netlists")
@@ -952,8 +1075,10 @@ def build(args):
         scratch = Path(scratch)
         plot_response(runs, scratch / "response.png")
         plot_step(runs, scratch / "step.png")
+        plot_code_step(runs, scratch / "code_step.png", CODE_STEP_BAND_MV, row_limit(rows, "code_step"))
         plot_calibration(runs, scratch / "calibration.png")
         plot_noise(runs, scratch / "noise.png")
+        plot_track(runs, scratch / "track.png")
         plot_thd(thd_points, scratch / "thd_swing.png", args.thd)
         plot_model(draws, scratch / "model_cutoff.png", draws_path)
         for plot in sorted(scratch.glob("*.png")):

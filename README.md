@@ -96,6 +96,16 @@ third-order products do, and a run with a five times smaller step and reltol of 
 figure by more than 0.12 dB (see the design notes). Those runs were made on the op-amp's schematic
 at tt. HD3 sets the THD figure at every corner.
 
+The code is held after calibration, and res_high_po drifts about +514 ppm/K in the kit's models
+while cap_mim_m3_1 has no temperature term, so a held code's cutoff falls as the die warms. Bench
+drift calibrates the whole circuit at -20 C and at 85 C and takes the filter's cutoff at each held
+code at -20, 27 and 85 C. It is not yet in a CI run. With `signoff sim` on c2fdf02 the steepest
+slope, from 27 to 85 C, was -0.0567 % of the cutoff at 27 C a kelvin at tt, slow_cold and
+fast_hot, and the code calibrated at -20 C gave 93.48 kHz at 85 C at fast_hot. Row held_code_drift
+holds the slope's size to 0.0616 %/K, the drift that the datasheet's recalibration rule assumes
+(recalibrate whenever the die has moved more than 50 K from the temperature of the last
+calibration), as the design notes derive in "Held code over temperature".
+
 The same benches and every block's shortest bench were run at the crossings of the supply,
 temperature, process and passive ranges, on the drawn cells' extraction (`make crossings` on
 f623465, whose benches differ from a932b72's only in the longest time step of startup and
@@ -104,9 +114,16 @@ code_edges), and `doc/crossings.md` gives every figure. Every row held there, wi
 the lowest loop margin 60.9 degrees. The op-amp's GBW falls to 6.5 MHz at 85 C with slow devices or
 high passives, under the 8 MHz of the plan's budget, while its margin and every row still hold.
 Every row of the specification is met and all four configurations end in SIGNOFF PASS.
-`signoff/pending`, which CI prints, lists what is not built or not met yet: the bench that steps
-the code under a tone, which comes with the manual mode, and the CI's CPU time, 62.6 and 55.7
-minutes in two jobs against the 60 aimed at (Run time, below).
+`signoff/pending`, which CI prints, lists what is not built or not met yet: row code_step, added
+after that run, and the CI's CPU time, 62.6 and 55.7 minutes in two jobs against the 60 aimed at
+(Run time, below). Bench code_step steps the code by one under the 20 kHz tone in manual mode, and
+its worst step reads 32.6, 38.7 and 27.4 mV from the steady response at the new code at tt,
+slow_cold and fast_hot against the row's 8.14 mV, so signoff/sundew.toml ends in SIGNOFF OPEN. The
+c1 banks' gate lines and the carry from 15 to 16 in the c1 banks cause it (design notes, "Code step
+under a tone: gate lines beside the c1 banks' sw node" and "Code step under a tone: the carry in
+the c1 banks").
+
+![code steps under a tone](doc/code_step.png)
 
 The model rows come from the Verilog-A model (below) and the logic and flow rows from the RTL of
 the calibration logic, so no analog corner bears on them and signoff runs them once, at tt.
@@ -347,12 +364,23 @@ The pins of the IP, the analog top (cells/sundew.spice) and the calibration logi
 | ibias | input | 2 uA bias current into the pin |
 | clk | input | 1 MHz clock for the calibration logic |
 | rst_n | input | active-low reset of the calibration logic |
-| done | output | high once the code is frozen |
+| done | output | high while the filter holds a searched code |
+| track | input | tracking mode: a background search every 2^N cycles |
+| period[1:0] | input | background period, N = 6, 10, 15 or 20 |
+| manual | input | manual mode: the filter's code from code_in |
+| code_in[4:0] | input | filter code in manual mode |
+| hold | input | defers a move of the filter's code in tracking while high |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 rst_n must stay low for at least 20 us after vdd, vref and ibias are valid, and for at least
 20 us at every recalibration. The replica op-amp, the comparator and the ramp string are powered
 down after a calibration, and a shorter reset lets the first ramp be judged before they have woken.
+The mode pins, hold and code_in are asynchronous and pass through two-stage synchronisers.
+
+Between the logic and the analog top (cells/sundew.spice) run the filter's code fcode[4:0], the
+replica's code rcode[4:0], rep_rst, cmp_clk, cal_en and cmp_q. The drivers (cells/drivers.spice)
+make each filter bit and its complement in a non-overlapping pair of buffers for the filter's six
+banks, and buffer the replica's bits for its two.
 
 ## Operation
 
@@ -364,6 +392,24 @@ ends the ramp strobes the comparator. The decision, the next trial code and the 
 on the falling edge, so that the reset never disturbs a decision in progress. The replica holds
 15.5 + D units against the filter's 16 + D, so the search ends on the nearest code. After five
 trials the code is held, done rises, and the replica, comparator and ramp string are switched off.
+The search's trial codes go to the replica alone, on its own bus, and the filter takes the result
+at the end.
+
+| Mode | Pins | Behaviour |
+|---|---|---|
+| One-shot (default) | track = 0, manual = 0 | a search after rst_n rises, then the code is held and the replica, comparator and ramp string are off |
+| Tracking | track = 1 | after the first search, a background search every 2^N cycles, the filter keeping its code; then at most one step toward the result |
+| Manual | manual = 1 | the filter's code from code_in, no search, replica, comparator and ramp string off |
+
+In tracking, cal_en rises 20 cycles before a background search starts, so the replica, comparator
+and ramp string have woken for 21.5 us when its first ramp starts, and a search takes 46 cycles
+with its wake-up. The filter's code moves one step toward the search's result only after four
+searches in a row have given results on the same side of it, never during a search and never
+while hold is high; a search that gives the held code cancels a move that waits for hold to fall.
+In manual mode a code_in word reaches the filter when two consecutive samples of the synchroniser
+agree, so a skewed word (bits changing a few ns apart) never does. When manual falls, a wake-up of
+20 cycles and a first search follow, and its code is applied at once. Every specification row is
+judged in the one-shot mode.
 
 ## Running
 
@@ -416,7 +462,8 @@ CPU time (user and system) of one run of each bench at tt, measured with `/usr/b
 `make crossings` ran its cal cases on six other processors, on commit e60df46. CPU time grows with
 the load on this machine: cal took 38 to 46 s with three runs side by side and 72 s here. Benches
 startup and code_edges were timed on a932b72, four runs side by side, after their longest time step
-grew (design notes, "Whole-circuit runs slowed by the drawn banks"):
+grew (design notes, "Whole-circuit runs slowed by the drawn banks"). Bench drift was timed on
+c2fdf02, one run at a time on the shared machine:
 
 | Bench | CPU time (s) |
 |---|---|
@@ -426,6 +473,7 @@ grew (design notes, "Whole-circuit runs slowed by the drawn banks"):
 | model_agree | 64.8 |
 | recal | 61.4 |
 | nearest | 61.2 |
+| drift (two calibrations, six ac sweeps) | 60.9 |
 | thd | 45.4 |
 | startup | 30.3 |
 | noise | 29.2 |
@@ -438,6 +486,9 @@ grew (design notes, "Whole-circuit runs slowed by the drawn banks"):
 | capbank | 8.7 |
 | opamp | 4.3 |
 | refdiv, bias | 1.6 each |
+
+Bench code_step (the filter's code search and three whole-circuit runs of 146 to 196 us) took
+125.9, 125.0 and 149.4 s at tt, slow_cold and fast_hot on 32b2d7b, two benches side by side.
 
 A whole `signoff run signoff/sundew.toml` runs 51 cal runs (three corners and 16 mismatch
 samples at each), every other bench at three corners (im3 and model_mc at tt, logic and flow

@@ -820,3 +820,172 @@ last segment is now 74 um. The model counts the replica's resistors by resistanc
 segments, and its own residual moved from +0.207, +0.053 and +0.402 to +0.096, -0.035 and +0.264
 LSB (bench model_agree), with cal at tt unchanged (code 12, 98.458 kHz).
 
+## Held code over temperature
+
+In one-shot mode the code is held after calibration, while res_high_po rises by about 514 ppm/K in
+the kit's models (tnom 30 C) and cap_mim_m3_1 has no temperature term, so a held code's cutoff falls
+as the die warms. Bench drift calibrates the whole circuit at -20 C and at 85 C, each in its own
+ngspice process, and takes the filter alone at each held code at -20, 27 and 85 C, each deck with
+the corner's header and its .temp line replaced. The bench stops unless every analysis in every log
+ran at the temperature asked for, since `reset` after `option temp` returns to the deck's own
+.temp and reports no drift. From `signoff sim signoff/sundew.toml drift --corner C --samples 0`
+on c2fdf02:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Code calibrated at -20 C / 85 C | 12 / 11 | 6 / 5 | 22 / 20 |
+| Code calibrated at -20 C, cutoff at -20 / 27 / 85 C (kHz) | 100.72 / 98.50 / 95.26 | 99.76 / 97.55 / 94.34 | 98.83 / 96.66 / 93.48 |
+| Code calibrated at 85 C, cutoff at 85 / 27 / -20 C (kHz) | 98.77 / 102.12 / 104.43 | 98.77 / 102.13 / 104.45 | 98.62 / 101.97 / 104.26 |
+| Slope from 27 C to -20 C (%/K) | -0.048 | -0.048 | -0.048 |
+| Slope from 27 C to 85 C (%/K) | -0.0567 | -0.0567 | -0.0567 |
+
+The slopes are those of both codes, which differ by under 0.0002 %/K, and are taken in % of the
+cutoff at 27 C. The warm half is steeper than the cold half. A part calibrated at -20 C and
+warmed to 85 C reaches 93.48 kHz at fast_hot, outside 94 to 106 kHz, so a part that sees the whole
+temperature range must be recalibrated on the way.
+
+The recalibration rule follows from the calibration's worst error and this drift. After
+calibration the cutoff lies within 96.99 to 102.05 kHz over the corners, the crossings and their
+mismatch samples (doc/crossings.md), and the rule takes that spread at any temperature of the
+range. Warming lowers the cutoff,
+and the lowest part leaves the range after a fall of 1 - 94 / 96.99 = 3.08 %. Cooling raises it,
+and the highest part leaves after a rise of 106 / 102.05 - 1 = 3.87 %. At the steepest slope of
+0.0567 %/K the lowest part reaches 94 kHz after 54 K of warming. The rule is therefore a
+recalibration (rst_n low for at least 20 us) whenever the die has moved more than 50 K from the
+temperature of the last calibration. The rule holds for a drift of up to 3.08 % / 50 K =
+0.0616 %/K, which is the limit of row held_code_drift. At that drift, cooling by 50 K moves the
+highest part to 105.2 kHz, inside the range.
+
+Row held_code_drift holds the slopes from 27 C to each end of the range. A quadratic through the
+three cutoffs of each code at each corner gives at most 0.0576 %/K, in % of the cutoff at the
+start, for a move of 50 K anywhere in the range (the steepest from 35 to 85 C), which is still
+under the 0.0616 %/K that the rule assumes.
+
+## Tracking: periods and hysteresis
+
+A background search takes 46 clock cycles from cal_en rising to its fall: 20 cycles of wake-up,
+one to set the first trial and five trials of five cycles. Bench track measures 46.0 us and a
+first ramp 21.5 us after cal_en rises at the three corners. The shortest period, 2^6 = 64 cycles,
+leaves 18 cycles between searches and brings the first background search within 150 us of the
+supply's ramp, short enough for a whole-circuit bench. The other settings are 2^10, 2^15 and
+2^20 cycles.
+
+The longest period follows from the drift and the error that calibration leaves. In steady state
+tracking holds no more error than one-shot calibration (the rule below adds none), so the
+cutoff starts within 96.99 to 102.05 kHz and may fall by 3.08 % before it leaves the range
+("Held code over temperature"). A change of the die's temperature reaches the code after at most
+five periods: the one in which it arises and four searches in a row that agree. At 2^20 cycles
+(1.05 s) that is 5.2 s, and the 3.08 % allow 54 K at the drift of 0.0567 %/K, so tracking holds
+the cutoff for a die whose temperature moves by up to 10 K/s, far faster than a packaged sensor
+node. A longer period would save nothing: bench track gives 72.71 uA in tracking at 2^20 cycles
+against 72.71 uA with the code held, since the replica, comparator and ramp string draw their
+65 uA for 46 us in 1.05 s.
+
+A move of the filter's code needs four background searches in a row whose results lie on the
+same side of the held code (finding B2). At a rounding boundary each search is a toss of a coin
+decided by the comparator's noise, and without the rule the code would move at every other
+search on average, each move stepping the cutoff by 3.5 %. With the rule the expected count of
+searches between moves is 2^5 - 2 = 30. A die whose decision lies more than the comparator's
+noise away from a boundary gives the same result in every search, so the rule holds no error
+beyond rounding's half code: the code moves four periods after the die's decision has passed half
+a code from it. The rule therefore adds to the held error only the drift over the lag above.
+A move that falls due while hold is high waits for hold to fall, and a search that meanwhile gives
+the held code cancels it.
+
+In the whole circuit at the shortest period (bench track at tt, slow_cold and fast_hot), the first
+background search gave the first search's result, and the code did not change.
+
+## Code step under a tone: limit
+
+Bench code_step sets the filter's code through the manual mode and steps it by one under the 20 kHz
+tone of bench thd, 0.6 Vpp differential at the output, with the amplitude set from the gain at
+20 kHz at the code stepped. It steps from the calibrated code c to c + 1 and across the largest
+carry, from 15 to 16 and from 16 to 15, each on the output's rising zero crossing, where the inner
+nodes' differential swing is largest. Its figure is the largest deviation of the differential output
+from the steady response at the new code, which it takes from a run that holds the new code with the
+same tone and phase a whole number of tone periods earlier. The settling time is the time to come
+within 3 mV (1 % of the 0.3 V peak) of that response for good. One code's move of the response alone
+leaves any band narrower than itself twice a period, so the output must then stay inside the band
+for half a tone period before the window ends.
+
+Tracking moves the code by one between packets, so a receiver behind the filter must already accept
+the response moving by one code. At 20 kHz that move is almost all phase, about 1.1 degrees at tt.
+On one part it hardly depends on the code, since the cutoff goes as 1/(u + code) with u =
+16.37 units (bench ac's sweep at tt): the relative step 1/(u + code) and f/fc change in opposite
+ways. It grows as the calibrated code falls. The bench reads it as the largest difference between
+the two codes' steady responses:
+
+| Part | Calibrated code | Move, calibrated code and the next | Move, 15 and 16 |
+|---|---|---|---|
+| tt | 12 | 5.752 mV | 5.722 mV |
+| slow_cold | 6 | 7.191 mV | 7.246 mV |
+| fast_hot | 20 | 4.478 mV | 4.424 mV |
+| ff, 1.62 V, 85 C, passives high | 3 | 8.144 mV | 8.249 mV |
+
+Calibration gives its lowest code, 3, at the crossing of fast devices, 1.62 V, 85 C and high
+passives, the lowest code of any crossing (doc/crossings.md) and of the 500 draws of model_mc. An
+ideal Butterworth response at that part's cutoff (101.9 kHz), with u = 16.37, moves by 2.70 % of the
+tone there, 8.08 mV. A receiver that works with every part accepts that part's move between packets,
+8.14 mV, so a step whose output stays within 8.14 mV of the new response puts no error before the
+receiver that it does not already accept. Row code_step holds the worst step at the three corners to
+8.14 mV. A step that only changed the code would read its own part's move at this phase, since the
+output has not yet moved when the code changes, so an ideal bank meets the row at every corner and
+crossing. Figures: `signoff sim signoff/sundew.toml code_step --corner C --samples 0` at the three
+corners and `signoff sim crossings/sundew.toml code_step --corner fast_passives_high --samples 0`,
+on 32b2d7b.
+
+## Code step under a tone: gate lines beside the c1 banks' sw node
+
+The first runs of bench code_step (on 32b2d7b, the commands of the previous note) missed row
+code_step at every corner. Each cell gives the deviation and the settling time:
+
+| Step | tt | slow_cold | fast_hot | ff, 1.62 V, 85 C, passives high |
+|---|---|---|---|---|
+| Calibrated code to the next | 12 to 13: 12.06 mV, 8.69 us | 6 to 7: 11.69 mV, 8.61 us | 20 to 21: 12.34 mV, 8.65 us | 3 to 4: 8.13 mV, 8.52 us |
+| 15 to 16 | 22.11 mV, 11.01 us | 28.05 mV, 14.37 us | 16.98 mV, 8.27 us | 31.88 mV, 16.60 us |
+| 16 to 15 | 32.60 mV, 12.47 us | 38.67 mV, 15.61 us | 27.43 mV, 9.73 us | 42.76 mV, 17.68 us |
+
+The step from 12 to 13 closes one unit and opens none, so the charge that the closing branch takes
+moves the inner nodes by 1/29 of their swing, about 0.2 mV on biquad1's 6 mV. Instead the edge of
+the step kicked biquad1's inner nodes by -3.1 mV and biquad2's by -1.9 mV differentially, and with
+no tone at all the output then swung by 11.2 mV, peaking 5 us after the step. The switches' channel
+charge is not the cause: with every switch and hold finger of both c1 banks an eighth as wide in the
+extraction, the step still read 10.7 mV. The gate lines are. In layout/capbank.py the c1 banks'
+lines run the length of the array on met3 in the order top, sw, d0 to d4, n0 to n4, so d0 lies
+beside sw, and the extraction holds 17.4 fF from d0 to sw in capbank7 and 17.5 fF in capbank14,
+against 0.1 fF from n0 to sw. The other lines couple through the met2 stubs that cross them (d4 to
+sw 6.6 and 8.4 fF, n4 to top 5.1 and 6.9 fF). A 1.8 V edge on d0 puts 31 fC on sw. With the
+couplings of the d and n lines to top and sw taken out of both c1 banks' extraction, the step from
+12 to 13 read 5.65 mV, the move between the two codes' responses at the step, and settled in 1.7 us.
+Those runs were decks that the bench had written at tt (its step then at 89.5 or 100.5 us), each
+with the one change named, run in ngspice.
+
+The fix, not yet made, is in the layout. A bit's d and n lines swing in opposite directions, so
+their kicks cancel where both have the same coupling to sw and to top: each bit's two lines side by
+side, a vss line between the gate lines and sw, and the stubs of both lines crossing the same lines.
+The comment in local_bank that calls the gate lines quiet holds only while the code stays.
+
+## Code step under a tone: the carry in the c1 banks
+
+An open c1 branch has its bottom plate shorted to its top plate and holds no charge (note "Open
+plates held for a code step under signal"). A branch that opens loses its charge, and one that
+closes shares the charge of the rest, so after a step the bank keeps the charge of its fixed part
+and of the branches that stay closed, spread over every unit then closed: the differential voltage
+of the inner nodes falls to about (16 + k) / (16 + n) of itself, with k the units of the branches
+that stay closed and n the new code. From 12 to 13 that is 28/29, but at the carry from 15 to 16 no
+branch stays closed and it is 16/32, half of the swing. With the gate lines' couplings taken out as
+in the previous note, 15 to 16 still read 25.2 mV at tt and 16 to 15 29.5 mV, three to four times
+the limit. From 3 to 4 at the crossing the factor is 16/20; that step read 8.13 mV with the gate
+lines' kick of the other sign (d0 and d1 fall while d2 rises) and was not taken apart further. The
+carry's kick follows the sign of the inner nodes' swing at the step in both directions, while the
+move between the two codes' responses and the gate lines' kick change sign with the direction. Of
+the two carry steps, which meet the same zero crossing, one therefore has them add and the other has
+them cancel; here the step down is the one that adds.
+
+The fix, not yet made, is a thermometer code in the c1 banks, so that every one-code step closes or
+opens a single unit row. Every unit row already has its own switch and hold finger; the banks would
+need 31 pairs of gate lines, and the drivers a decoder and a non-overlapping generator for each row.
+A closing branch precharged from a buffer of sw would avoid the decoder at the cost of a buffer for
+each bank and a third switch in each row. The c2 banks need neither, since their open plates sit at
+vcm with the virtual ground. Until then a code step under signal puts up to 42.8 mV on the output,
+and row code_step stays in signoff/pending as unmet.
