@@ -4,10 +4,11 @@
 // vector in the deck is the most significant bit
 module sundew_cal_cosim (
     input  logic [12:0] in,
-    output logic [13:0] out
+    output logic [44:0] out
 );
 
-    logic [4:0] fcode, rcode;
+    logic [4:0]  fcode, rcode;
+    logic [30:0] therm;
     logic       rep_rst, cmp_clk, cal_en, done;
 
     sundew_cal cal (
@@ -20,6 +21,7 @@ module sundew_cal_cosim (
         .period (in[6:5]),
         .code_in(in[4:0]),
         .fcode  (fcode),
+        .therm  (therm),
         .rcode  (rcode),
         .rep_rst(rep_rst),
         .cmp_clk(cmp_clk),
@@ -27,6 +29,6 @@ module sundew_cal_cosim (
         .done   (done)
     );
 
-    assign out = {fcode, rcode, rep_rst, cmp_clk, cal_en, done};
+    assign out = {fcode, rcode, rep_rst, cmp_clk, cal_en, done, therm};
 
 endmodule
