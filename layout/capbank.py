@@ -281,10 +281,11 @@ def bank(layout, name, cells, fixed, width, hold):
     return cell, devices
 
 
-def unit_switches(cell, devices, y, w, k):
+def unit_switches(cell, devices, y, w, k, crossed):
     """Switch and hold finger of one unit row, beside it: strips sw, plate and top stacked along
     y with the fingers' width along x, gate heads on the side nearer the array. Returns the
-    heights of the stubs to the lines: sw, top, d and n."""
+    heights of the stubs to the lines: sw, top, d and n. The d stub runs under the island beside
+    sw and the n stub over it beside top, or the other way round when crossed."""
     ym = snap(y + MIM / 2)
     ys = {"sw": snap(ym - 0.51), "plate": ym, "top": snap(ym + 0.51)}
     xr = -3.0
@@ -301,7 +302,10 @@ def unit_switches(cell, devices, y, w, k):
             cell.square("mcon", x, yy, 0.17)
         cell.box("met1", mcons[0] - 0.145, yy - 0.16, mcons[-1] + 0.145, yy + 0.16)
     # gates: d between sw and the plate, n between the plate and top; heads staggered in x
-    heads = {"d": (snap(ym - 0.255), xr + 0.4, snap(ym - 1.3)), "n": (snap(ym + 0.255), xr + 1.0, snap(ym + 1.3))}
+    below, above = snap(ym - 1.3), snap(ym + 1.3)
+    if crossed:
+        below, above = above, below
+    heads = {"d": (snap(ym - 0.255), xr + 0.4, below), "n": (snap(ym + 0.255), xr + 1.0, above)}
     for gy, hx, stub in heads.values():
         cell.box("poly", xl - 0.13, gy - 0.075, hx, gy + 0.075)
         cell.square("poly", hx, gy, 0.33)
@@ -330,8 +334,15 @@ def local_bank(layout, name, cells, fixed, width, hold):
     any coupling between two branches' plates counts whenever their states differ, and a code
     step no longer adds one unit: long trunks side by side gave 0.16 LSB in capbank7. Each unit
     row therefore has its own switch and hold finger beside it (the branch's m fingers, one a
-    row), and only the quiet gate lines, sw and top run along the array. Every unit then carries
-    the same plate wiring, so its parasitics scale with the branch."""
+    row), and only the gate lines, sw and top run along the array. Every unit then carries the
+    same plate wiring, so its parasitics scale with the branch.
+
+    A code edge swings a bit's d and n lines in opposite directions, so any coupling from a gate
+    line to sw or top that its complement does not share puts charge on the inner nodes. Each
+    bit's two lines lie side by side, a vss line keeps them from sw and top, and both stubs of a
+    bit cross the same lines. Within a row the d stub runs beside sw's strip and the n stub
+    beside top's; the rows above the centre cross the two stubs over, so that across a branch
+    each gate line sees sw and top alike."""
     cell = Cell(layout, name)
     devices = Devices()
     fixed_rows = fixed // cells
@@ -343,8 +354,9 @@ def local_bank(layout, name, cells, fixed, width, hold):
     pitch = SHIELDED_ROW
     base = 0.0
     x_island = -3.0 - width
-    lines = ["top", "sw"] + [f"d{k}" for k in range(BITS)] + [f"n{k}" for k in range(BITS)]
+    lines = ["top", "sw", "vss"] + [f"{gate}{k}" for k in range(BITS) for gate in "dn"]
     line_x = {net: snap(x_island - 1.3 - i * 0.8) for i, net in enumerate(lines)}
+    centre = len(order) // 2
     reach = {net: [] for net in lines}
     for r, slots in enumerate(rows):
         y = base + r * pitch
@@ -356,7 +368,7 @@ def local_bank(layout, name, cells, fixed, width, hold):
             cell.box("met3", x_island - 0.5, y + SHIELD[0], -2.0, y + SHIELD[1])
         mid = snap(y + MIM / 2)
         if 0 < r < len(rows) - 1 and order[r - 1] != "f":
-            stubs, _ = unit_switches(cell, devices, y, width, order[r - 1])
+            stubs, _ = unit_switches(cell, devices, y, width, order[r - 1], r - 1 > centre)
         else:
             # fixed and ring rows: the plate straight to sw or to top
             net = "sw" if 0 < r < len(rows) - 1 else "top"
@@ -370,13 +382,19 @@ def local_bank(layout, name, cells, fixed, width, hold):
     tap_x = -1.2
     low, high = base - 2.0, base + (len(rows) - 1) * pitch + MIM
     tap_column(cell, tap_x, base, high, False)
-    cell.vwire("met1", tap_x, low, base + 0.5)
+    cell.vwire("met1", tap_x, low - 1.0, base + 0.5)
     cell.pin("met1", "vss", tap_x - 0.16, low - 0.16, tap_x + 0.16, low + 0.16)
+    # the vss line reaches the tap under the ends of the top and sw lines
+    cell.via1(tap_x, low - 1.0)
+    cell.hwire("met2", low - 1.0, tap_x, line_x["vss"])
+    cell.via2(line_x["vss"], low - 1.0)
+    reach["vss"] += [low - 1.0, high]
     # the lines, labelled at their lower ends
     for net in lines:
         x = line_x[net]
-        cell.vwire("met3", x, low, max(reach[net]), width=0.5)
-        cell.pin("met3", net, x - 0.25, low - 0.25, x + 0.25, low + 0.25)
+        cell.vwire("met3", x, min(reach[net] + [low]), max(reach[net]), width=0.5)
+        if net != "vss":
+            cell.pin("met3", net, x - 0.25, low - 0.25, x + 0.25, low + 0.25)
     top_x = snap((cells + 2) * COLUMN / 2)
     top_y = base + (len(rows) - 1) * pitch + MIM / 2
     cell.pin("met4", "top", top_x - 0.25, top_y - 0.25, top_x + 0.25, top_y + 0.25)
