@@ -989,3 +989,12 @@ A closing branch precharged from a buffer of sw would avoid the decoder at the c
 each bank and a third switch in each row. The c2 banks need neither, since their open plates sit at
 vcm with the virtual ground. Until then a code step under signal puts up to 42.8 mV on the output,
 and row code_step stays in signoff/pending as unmet.
+
+## Drivers' supply lost on a long subcircuit call
+
+With the c1 banks' thermometer lines the drivers' subcircuit has 126 ports, and every kit cell in
+it sat unpowered: bench code_edges read both gates of every branch at 0 V. ngspice's parameter
+pass turned the node vdd of the call, past about the hundredth node, into the parameter {vdd},
+so the cells' VPWR hung on a node of its own. A subcircuit with 96 ports and vdd last worked, one
+with 100 did not, and one with 200 ports and vdd first did (decks run in ngspice on this machine).
+The drivers now take vdd and vss as their first ports.
