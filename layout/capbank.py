@@ -334,14 +334,14 @@ def local_bank(layout, name, cells, fixed, width, hold):
     any coupling between two branches' plates counts whenever their states differ, and a code
     step no longer adds one unit: long trunks side by side gave 0.16 LSB in capbank7. Each unit
     row therefore has its own switch and hold finger beside it (the branch's m fingers, one a
-    row), and only the gate lines, sw and top run along the array. Every unit then carries the
-    same plate wiring, so its parasitics scale with the branch.
+    row), and only the gate lines, a vss line, sw and top run along the array. Every unit then
+    carries the same plate wiring, so its parasitics scale with the branch.
 
     A code edge swings a bit's d and n lines in opposite directions, so any coupling from a gate
     line to sw or top that its complement does not share puts charge on the inner nodes. Each
     bit's two lines lie side by side, a vss line keeps them from sw and top, and both stubs of a
     bit cross the same lines. Within a row the d stub runs beside sw's strip and the n stub
-    beside top's; the rows above the centre cross the two stubs over, so that across a branch
+    beside top's. The rows above the centre cross the two stubs over, so that across a branch
     each gate line sees sw and top alike."""
     cell = Cell(layout, name)
     devices = Devices()
@@ -384,7 +384,7 @@ def local_bank(layout, name, cells, fixed, width, hold):
     tap_column(cell, tap_x, base, high, False)
     cell.vwire("met1", tap_x, low - 1.0, base + 0.5)
     cell.pin("met1", "vss", tap_x - 0.16, low - 0.16, tap_x + 0.16, low + 0.16)
-    # the vss line reaches the tap under the ends of the top and sw lines
+    # the vss line reaches the tap below the ends of the top and sw lines
     cell.via1(tap_x, low - 1.0)
     cell.hwire("met2", low - 1.0, tap_x, line_x["vss"])
     cell.via2(line_x["vss"], low - 1.0)

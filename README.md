@@ -117,11 +117,13 @@ Every row of the specification is met and all four configurations end in SIGNOFF
 `signoff/pending`, which CI prints, lists what is not built or not met yet: row code_step, added
 after that run, and the CI's CPU time, 62.6 and 55.7 minutes in two jobs against the 60 aimed at
 (Run time, below). Bench code_step steps the code by one under the 20 kHz tone in manual mode, and
-its worst step reads 32.6, 38.7 and 27.4 mV from the steady response at the new code at tt,
-slow_cold and fast_hot against the row's 8.14 mV, so signoff/sundew.toml ends in SIGNOFF OPEN. The
-c1 banks' gate lines and the carry from 15 to 16 in the c1 banks cause it (design notes, "Code step
-under a tone: gate lines beside the c1 banks' sw node" and "Code step under a tone: the carry in
-the c1 banks").
+its worst step, the carry from 16 to 15, reads 29.3, 36.2 and 22.9 mV from the steady response at
+the new code at tt, slow_cold and fast_hot against the row's 8.14 mV (`signoff sim
+signoff/sundew.toml code_step --corner C --samples 0` on b56a0a4), so signoff/sundew.toml ends in
+SIGNOFF OPEN. The step from the calibrated code to the next reads 5.7, 7.2 and 4.4 mV, the move of
+the response itself, since the c1 banks' gate lines no longer kick the inner nodes. At the carry the
+closing c1 branches share the inner nodes' charge (design notes, "Code step under a tone: gate lines
+beside the c1 banks' sw node" and "Code step under a tone: the carry in the c1 banks").
 
 ![code steps under a tone](doc/code_step.png)
 
@@ -278,6 +280,8 @@ sit in two rows under the array. In the c1 banks, where an open plate sits on th
 closed one on sw, any capacitance between two branches' plates makes the bank non-binary: each unit
 row there has its own switch and hold finger beside it, and a met3 shield on the top plate runs
 between every two rows (design notes, "Capacitor banks: coupling between the c1 banks' plates").
+Each bit's two gate lines run side by side behind a vss line, so that a code edge puts no charge
+on sw or top (design notes, "Code step under a tone: gate lines beside the c1 banks' sw node").
 
 ![capacitor banks layout](doc/capbank_layout.png)
 

@@ -698,7 +698,7 @@ pull-ups in capbank_rep) take a row each under the array; in one row they made t
 45 um wide under a 17 um array, and capbank2 covered 12455 um² against 8828 um² now. The c1 banks
 have a switch and a hold finger beside each unit row instead (next note), and cells/capbank7.spice
 and cells/capbank14.spice now hold a unit subcircuit that LVS can match row by row. The plot
-doc/capbank_layout.png is layout/plot.py on the GDS of commit e9b6a94.
+doc/capbank_layout.png is layout/plot.py on the GDS of commit b56a0a4.
 
 ## Capacitor banks: coupling between the c1 banks' plates
 
@@ -717,7 +717,7 @@ A met3 shield on the top plate's net between the rows alone left the trunks and 
 Each unit row of a c1 bank now has its own switch and hold finger beside it (the branch's m
 fingers, one a row), so that no plate runs beside another branch's for more than one row, and a
 shield on top between every two rows takes the rows' coupling, the same for every unit. Only the
-gate lines, sw and top run along the array. The worst step is now 0.0079 LSB in capbank7 and
+gate lines, a vss line, sw and top run along the array. The worst step is now 0.0079 LSB in capbank7 and
 0.0039 LSB in capbank14 at tt (signoff run signoff/capbank.toml, commit 86f944a). The shields
 raise the row pitch to 6.55 um and add about 4 % to each c1 unit, which the trunked c2 banks
 and the replica's banks do not carry.
@@ -944,10 +944,67 @@ couplings of the d and n lines to top and sw taken out of both c1 banks' extract
 Those runs were decks that the bench had written at tt (its step then at 89.5 or 100.5 us), each
 with the one change named, run in ngspice.
 
-The fix, not yet made, is in the layout. A bit's d and n lines swing in opposite directions, so
-their kicks cancel where both have the same coupling to sw and to top: each bit's two lines side by
-side, a vss line between the gate lines and sw, and the stubs of both lines crossing the same lines.
-The comment in local_bank that calls the gate lines quiet holds only while the code stays.
+A bit's d and n lines swing in opposite directions, so their kicks cancel where both have the same
+coupling to sw and to top. In local_bank (commit b56a0a4) the lines now run in the order top, sw,
+vss, d0, n0, d1, n1 to d4, n4 from the switches outwards. The vss line keeps every gate line from sw
+and top along the array, each bit's two lines lie side by side, and the stubs of both cross the
+same lines. The crossings were never the unbalanced part, since every stub of the old lines crossed
+top and sw alike. Within a unit row the d stub runs beside the sw strip and stub and the n stub
+beside top's, and these runs coupled d4 to sw and n4 to top. In the rows above the centre row the
+two stubs are now crossed over, so that over each branch of two or more rows every gate line runs
+as far beside sw as beside top. Magic's extraction gives these couplings in fF, with the old
+drawing's in parentheses:
+
+| Line | capbank7 to sw | capbank7 to top | capbank14 to sw | capbank14 to top |
+|---|---|---|---|---|
+| d0 | 0.41 (17.41) | 0.09 (0.11) | 0.52 (17.52) | 0.11 (0.12) |
+| n0 | 0.11 (0.11) | 0.33 (0.32) | 0.12 (0.12) | 0.44 (0.44) |
+| d1 | 0.54 (4.36) | 0.37 (0.18) | 0.70 (4.58) | 0.45 (0.20) |
+| n1 | 0.41 (0.21) | 0.45 (0.64) | 0.49 (0.22) | 0.62 (0.87) |
+| d2 | 1.12 (2.62) | 0.72 (0.33) | 1.47 (3.07) | 0.89 (0.38) |
+| n2 | 0.82 (0.45) | 0.89 (1.28) | 0.97 (0.49) | 1.24 (1.74) |
+| d3 | 2.24 (3.65) | 1.43 (0.63) | 2.92 (4.56) | 1.77 (0.73) |
+| n3 | 1.79 (0.98) | 1.78 (2.56) | 2.12 (1.08) | 2.47 (3.47) |
+| d4 | 4.48 (6.58) | 2.85 (1.25) | 5.84 (8.41) | 3.53 (1.45) |
+| n4 | 3.58 (1.98) | 3.56 (5.11) | 4.24 (2.18) | 4.93 (6.94) |
+
+An edge of bit k puts its swing times (C(dk, top) - C(nk, top)) - (C(dk, sw) - C(nk, sw)) on the
+inner nodes differentially. For bit 0 that is 0.53 fF in capbank7 and 0.73 fF in capbank14, against
+17.5 and 17.7 fF before, and for bit 4 1.6 and 3.0 fF against 8.5 and 11.7 fF. What remains grows
+with a branch's rows and with the fingers' width, about 0.06 fF a row in capbank7 and 0.10 fF in
+capbank14 from d to sw more than from n, and as much from n to top. Crossing the stubs over does
+not move it, which points to the fingers, where the d gate runs beside the sw strip and the n gate
+beside the top strip. The one-unit branch has a single row, which keeps its stubs uncrossed. The vss
+line adds 32 fF from sw to vss in either bank to the inner nodes' fixed load. Bench capbank at tt
+gives every bank's capacitance as before to 0.01 %. In `signoff run signoff/capbank.toml` on
+b56a0a4 DRC, LVS and the fault bank_plate_on_wrong_switch passed, and row bank_code_steps read
+0.0079, 0.0068 and 0.0092 LSB at tt, slow_cold and fast_hot, as before. The extra line makes
+capbank7 18,342 um2 and capbank14 29,231 um2, against 18,023 and 28,875 um2.
+
+Bench code_step (`signoff sim signoff/sundew.toml code_step --corner C --samples 0` on b56a0a4) now
+gives, with the old figures of the table above in parentheses:
+
+| Step | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Calibrated code to the next | 12 to 13: 5.71 mV, 1.64 us (12.06 mV, 8.69 us) | 6 to 7: 7.16 mV, 1.83 us (11.69 mV, 8.61 us) | 20 to 21: 4.43 mV, 1.41 us (12.34 mV, 8.65 us) |
+| 15 to 16 | 24.94 mV, 11.94 us (22.11 mV) | 30.59 mV, 15.33 us (28.05 mV) | 19.81 mV, 6.22 us (16.98 mV) |
+| 16 to 15 | 29.26 mV, 11.20 us (32.60 mV) | 36.21 mV, 14.54 us (38.67 mV) | 22.95 mV, 8.26 us (27.43 mV) |
+
+The step from the calibrated code reads the move between the two codes' responses (5.75, 7.19 and
+4.48 mV) and settles within 2 us, so it meets row code_step at the three corners. The crossing of
+fast devices, 1.62 V, 85 C and high passives was not run again. The carry reads what
+it read at tt with the couplings taken out (25.2 and 29.5 mV): the gate lines' kick had cancelled
+part of the step up and added to the step down, as the next note explains, and the charge sharing
+of the closing branches is left. Benches ac, nearest and cal at tt (`signoff sim
+signoff/sundew.toml BENCH --corner tt --samples 0` on b56a0a4) kept their codes. Bench ac gave
+code 12, 98.495 kHz, code steps of 0.0111 and 0.0107 LSB and a passband deviation of
+0.0178 dB (0.0191 dB before), nearest code 12 and a residual of -0.013 LSB, and cal code 12 and
+98.46 kHz (98.459 kHz before).
+
+The c2 banks keep their drawing. Their gate tracks couple each d line to sw by 0.018 fF a finger
+(0.26 fF for d4 in capbank2) and each n line to hold by as much, and no line to top. The sw node of
+a c2 bank is one input of its biquad's op-amp, and the two c2 banks of a biquad take the same charge
+from an edge, so it arrives in common mode. The replica's bank changes code only in reset.
 
 ## Code step under a tone: the carry in the c1 banks
 
