@@ -4,23 +4,36 @@ vdd vdd 0 {vdd}
 vcm cm 0 0.6
 vtop top 0 dc 0.6 ac 1
 
-* code bits, complements and thermometer lines through a driver-like source impedance
-.param code=0
-.include benches/code_word.inc
+* code bits through a driver-like source impedance
+vbit4 bit4 0 0
+vbit3 bit3 0 0
+vbit2 bit2 0 0
+vbit1 bit1 0 0
+vbit0 bit0 0 0
+rbit4 bit4 d4 1k
+rbit3 bit3 d3 1k
+rbit2 bit2 d2 1k
+rbit1 bit1 d1 1k
+rbit0 bit0 d0 1k
+* complements for the hold switches
+enot4 not4 0 vdd bit4 1
+enot3 not3 0 vdd bit3 1
+enot2 not2 0 vdd bit2 1
+enot1 not1 0 vdd bit1 1
+enot0 not0 0 vdd bit0 1
+rnot4 not4 n4 1k
+rnot3 not3 n3 1k
+rnot2 not2 n2 1k
+rnot1 not1 n1 1k
+rnot0 not0 n0 1k
 
 * banks, sw held at vcm through an ammeter, open c2 plates held at vcm's level
 vhold hold 0 0.6
 xc2 top sw2 d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 hold 0 capbank2
 vsense2 sw2 cm 0
-xc7 top sw7 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14
-+ dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 nt30 nt29 nt28 nt27 nt26 nt25 nt24
-+ nt23 nt22 nt21 nt20 nt19 nt18 nt17 nt16 nt15 nt14 nt13 nt12 nt11 nt10 nt9 nt8 nt7 nt6 nt5 nt4 nt3
-+ nt2 nt1 nt0 0 capbank7
+xc7 top sw7 d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 0 capbank7
 vsense7 sw7 cm 0
-xc14 top sw14 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14
-+ dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 nt30 nt29 nt28 nt27 nt26 nt25 nt24
-+ nt23 nt22 nt21 nt20 nt19 nt18 nt17 nt16 nt15 nt14 nt13 nt12 nt11 nt10 nt9 nt8 nt7 nt6 nt5 nt4 nt3
-+ nt2 nt1 nt0 0 capbank14
+xc14 top sw14 d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 0 capbank14
 vsense14 sw14 cm 0
 xcrep top swrep d4 d3 d2 d1 d0 vdd 0 capbank_rep
 vsenserep swrep cm 0
@@ -51,8 +64,21 @@ set sxyrep = 0
 
 * capacitance in pF at 100 kHz at every code
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code = $code
-  reset
+  let b4 = floor($code/16)
+  let b3 = floor($code/8) - 2*floor($code/16)
+  let b2 = floor($code/4) - 2*floor($code/8)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b0 = $code - 2*floor($code/2)
+  let level4 = b4*$supply
+  let level3 = b3*$supply
+  let level2 = b2*$supply
+  let level1 = b1*$supply
+  let level0 = b0*$supply
+  alter vbit4 dc = $&level4
+  alter vbit3 dc = $&level3
+  alter vbit2 dc = $&level2
+  alter vbit1 dc = $&level1
+  alter vbit0 dc = $&level0
   ac lin 1 100k 100k
   let scale = 1e12/(2*pi*100e3)
   let c2 = imag(i(vsense2))*scale

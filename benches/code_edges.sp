@@ -16,29 +16,16 @@ vc2 c2 0 pwl 0 {vdd} 50n {vdd} 50.3n 0 150n 0 150.3n {vdd}
 vc1 c1 0 pwl 0 {vdd} 50n {vdd} 50.3n 0 150n 0 150.3n {vdd}
 vc0 c0 0 pwl 0 {vdd} 50n {vdd} 50.3n 0 150n 0 150.3n {vdd}
 vlow low 0 0
-* the c1 banks' thermometer: lines 0 to 14 high, line 15 stepping with the word, the rest low
-vt15 t15 0 pwl 0 0 50n 0 50.3n {vdd} 150n {vdd} 150.3n 0
-vhigh high 0 {vdd}
-xdrv vdd 0 c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 low low low low low low low low low low low low low low low
-+ low low low t15 high high high high high high high high high high high high high high high d4 d3
-+ d2 d1 d0 n4 n3 n2 n1 n0 dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16
-+ dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 nt30 nt29 nt28 nt27 nt26
-+ nt25 nt24 nt23 nt22 nt21 nt20 nt19 nt18 nt17 nt16 nt15 nt14 nt13 nt12 nt11 nt10 nt9 nt8 nt7 nt6
-+ nt5 nt4 nt3 nt2 nt1 nt0 rd4 rd3 rd2 rd1 rd0 rst clk en drivers
+xdrv c4 c3 c2 c1 c0 c4 c3 c2 c1 c0 low low low d4 d3 d2 d1 d0 n4 n3 n2 n1 n0
++ rd4 rd3 rd2 rd1 rd0 rst clk en vdd 0 drivers
 
 * every bank on the buses: four c2 banks and the two c1 banks on the filter's, the replica's two on its own
 xc2a channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 channel 0 capbank2
 xc2b channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 channel 0 capbank2
 xc2c channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 channel 0 capbank2
 xc2d channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 channel 0 capbank2
-xc7 channel channel dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15
-+ dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 nt30 nt29 nt28 nt27 nt26 nt25
-+ nt24 nt23 nt22 nt21 nt20 nt19 nt18 nt17 nt16 nt15 nt14 nt13 nt12 nt11 nt10 nt9 nt8 nt7 nt6 nt5 nt4
-+ nt3 nt2 nt1 nt0 0 capbank7
-xc14 channel channel dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15
-+ dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 nt30 nt29 nt28 nt27 nt26 nt25
-+ nt24 nt23 nt22 nt21 nt20 nt19 nt18 nt17 nt16 nt15 nt14 nt13 nt12 nt11 nt10 nt9 nt8 nt7 nt6 nt5 nt4
-+ nt3 nt2 nt1 nt0 0 capbank14
+xc7 channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 0 capbank7
+xc14 channel channel d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 0 capbank14
 xrepa channel channel rd4 rd3 rd2 rd1 rd0 vdd 0 capbank_rep
 xrepb channel channel rd4 rd3 rd2 rd1 rd0 vdd 0 capbank_rep
 
@@ -53,11 +40,6 @@ foreach bit 4 3 2 1 0
   echo "note: bit $bit: both gates at once at most $&worst V above the channel"
   let shared = (shared + worst + abs(shared - worst)) / 2
 end
-* the thermometer line that the step moves
-let both = (v(dt15) + v(nt15) - abs(v(dt15) - v(nt15))) / 2 - 0.6
-let worst = vecmax(both)
-echo "note: thermometer line 15: both gates at once at most $&worst V above the channel"
-let shared = (shared + worst + abs(shared - worst)) / 2
 let half = v(vdd)[0] / 2
 meas tran delay_d4 trig v(c4) val=$&half rise=1 targ v(d4) val=$&half rise=1
 meas tran delay_n4 trig v(c4) val=$&half rise=1 targ v(n4) val=$&half fall=1

@@ -24,69 +24,6 @@ vn3 n3 0 {vdd*(1-floor(code/8)+2*floor(code/16))}
 vn2 n2 0 {vdd*(1-floor(code/4)+2*floor(code/8))}
 vn1 n1 0 {vdd*(1-floor(code/2)+2*floor(code/4))}
 vn0 n0 0 {vdd*(1-code+2*floor(code/2))}
-* thermometer lines of the c1 banks
-vdt0 dt0 0 {vdd*(code>0)}
-vdt1 dt1 0 {vdd*(code>1)}
-vdt2 dt2 0 {vdd*(code>2)}
-vdt3 dt3 0 {vdd*(code>3)}
-vdt4 dt4 0 {vdd*(code>4)}
-vdt5 dt5 0 {vdd*(code>5)}
-vdt6 dt6 0 {vdd*(code>6)}
-vdt7 dt7 0 {vdd*(code>7)}
-vdt8 dt8 0 {vdd*(code>8)}
-vdt9 dt9 0 {vdd*(code>9)}
-vdt10 dt10 0 {vdd*(code>10)}
-vdt11 dt11 0 {vdd*(code>11)}
-vdt12 dt12 0 {vdd*(code>12)}
-vdt13 dt13 0 {vdd*(code>13)}
-vdt14 dt14 0 {vdd*(code>14)}
-vdt15 dt15 0 {vdd*(code>15)}
-vdt16 dt16 0 {vdd*(code>16)}
-vdt17 dt17 0 {vdd*(code>17)}
-vdt18 dt18 0 {vdd*(code>18)}
-vdt19 dt19 0 {vdd*(code>19)}
-vdt20 dt20 0 {vdd*(code>20)}
-vdt21 dt21 0 {vdd*(code>21)}
-vdt22 dt22 0 {vdd*(code>22)}
-vdt23 dt23 0 {vdd*(code>23)}
-vdt24 dt24 0 {vdd*(code>24)}
-vdt25 dt25 0 {vdd*(code>25)}
-vdt26 dt26 0 {vdd*(code>26)}
-vdt27 dt27 0 {vdd*(code>27)}
-vdt28 dt28 0 {vdd*(code>28)}
-vdt29 dt29 0 {vdd*(code>29)}
-vdt30 dt30 0 {vdd*(code>30)}
-vnt0 nt0 0 {vdd*(1-(code>0))}
-vnt1 nt1 0 {vdd*(1-(code>1))}
-vnt2 nt2 0 {vdd*(1-(code>2))}
-vnt3 nt3 0 {vdd*(1-(code>3))}
-vnt4 nt4 0 {vdd*(1-(code>4))}
-vnt5 nt5 0 {vdd*(1-(code>5))}
-vnt6 nt6 0 {vdd*(1-(code>6))}
-vnt7 nt7 0 {vdd*(1-(code>7))}
-vnt8 nt8 0 {vdd*(1-(code>8))}
-vnt9 nt9 0 {vdd*(1-(code>9))}
-vnt10 nt10 0 {vdd*(1-(code>10))}
-vnt11 nt11 0 {vdd*(1-(code>11))}
-vnt12 nt12 0 {vdd*(1-(code>12))}
-vnt13 nt13 0 {vdd*(1-(code>13))}
-vnt14 nt14 0 {vdd*(1-(code>14))}
-vnt15 nt15 0 {vdd*(1-(code>15))}
-vnt16 nt16 0 {vdd*(1-(code>16))}
-vnt17 nt17 0 {vdd*(1-(code>17))}
-vnt18 nt18 0 {vdd*(1-(code>18))}
-vnt19 nt19 0 {vdd*(1-(code>19))}
-vnt20 nt20 0 {vdd*(1-(code>20))}
-vnt21 nt21 0 {vdd*(1-(code>21))}
-vnt22 nt22 0 {vdd*(1-(code>22))}
-vnt23 nt23 0 {vdd*(1-(code>23))}
-vnt24 nt24 0 {vdd*(1-(code>24))}
-vnt25 nt25 0 {vdd*(1-(code>25))}
-vnt26 nt26 0 {vdd*(1-(code>26))}
-vnt27 nt27 0 {vdd*(1-(code>27))}
-vnt28 nt28 0 {vdd*(1-(code>28))}
-vnt29 nt29 0 {vdd*(1-(code>29))}
-vnt30 nt30 0 {vdd*(1-(code>30))}
 vrst rst 0 {vdd*rst_state}
 vclk clk 0 0
 
@@ -102,10 +39,7 @@ vx1p l1p o1p dc 0 ac 0
 vx1n l1n o1n dc 0 ac 0
 ix1p 0 l1p dc 0 ac 0
 ix1n 0 l1n dc 0 ac 0
-xnet1 inp inn l1p l1n vp1 vm1 lh d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 dt30 dt29 dt28 dt27 dt26 dt25 dt24
-+ dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3
-+ dt2 dt1 dt0 nt30 nt29 nt28 nt27 nt26 nt25 nt24 nt23 nt22 nt21 nt20 nt19 nt18 nt17 nt16 nt15 nt14
-+ nt13 nt12 nt11 nt10 nt9 nt8 nt7 nt6 nt5 nt4 nt3 nt2 nt1 nt0 0 biquad1_net
+xnet1 inp inn l1p l1n vp1 vm1 lh d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 0 biquad1_net
 
 xop2 vp2 vm2 o2p o2n sense2 vcm ib_f2 vdd 0 opamp_core
 xsense2 l2p l2n sense2 0 opamp_sense
@@ -113,10 +47,7 @@ vx2p l2p o2p dc 0 ac 0
 vx2n l2n o2n dc 0 ac 0
 ix2p 0 l2p dc 0 ac 0
 ix2n 0 l2n dc 0 ac 0
-xnet2 l1p l1n l2p l2n vp2 vm2 lh d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 dt30 dt29 dt28 dt27 dt26 dt25 dt24
-+ dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3
-+ dt2 dt1 dt0 nt30 nt29 nt28 nt27 nt26 nt25 nt24 nt23 nt22 nt21 nt20 nt19 nt18 nt17 nt16 nt15 nt14
-+ nt13 nt12 nt11 nt10 nt9 nt8 nt7 nt6 nt5 nt4 nt3 nt2 nt1 nt0 0 biquad2_net
+xnet2 l1p l1n l2p l2n vp2 vm2 lh d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 0 biquad2_net
 cloadp l2p 0 2p
 cloadn l2n 0 2p
 

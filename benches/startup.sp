@@ -23,10 +23,7 @@ rlo 0 logic_lo 1k
 
 * calibration enabled, replica in reset, code 13 on both buses
 xdut inp inn outp outn vcm ibias vref logic_hi logic_hi logic_lo q
-+ logic_lo logic_hi logic_hi logic_lo logic_hi logic_lo logic_hi logic_hi logic_lo logic_hi logic_lo
-+ logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo
-+ logic_lo logic_lo logic_lo logic_lo logic_lo logic_lo logic_hi logic_hi logic_hi logic_hi logic_hi
-+ logic_hi logic_hi logic_hi logic_hi logic_hi logic_hi logic_hi logic_hi vdd 0 sundew
++ logic_lo logic_hi logic_hi logic_lo logic_hi logic_lo logic_hi logic_hi logic_lo logic_hi vdd 0 sundew
 ecm vcm_copy 0 vcm 0 1
 rinp vcm_copy inp 1k
 rinn vcm_copy inn 1k

@@ -40,20 +40,13 @@ abridge_in [clk rst_n cmp_q track manual hold period1 period0 word4 word3 word2 
 + to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
 alogic [clk_d rst_n_d cmp_q_d track_d manual_d hold_d period1_d period0_d word4_d word3_d word2_d word1_d word0_d]
-+ [f4_d f3_d f2_d f1_d f0_d r4_d r3_d r2_d r1_d r0_d rep_rst_d cmp_clk_d cal_en_d done_d t30_d t29_d
-+ t28_d t27_d t26_d t25_d t24_d t23_d t22_d t21_d t20_d t19_d t18_d t17_d t16_d t15_d t14_d t13_d
-+ t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] cal_logic
++ [f4_d f3_d f2_d f1_d f0_d r4_d r3_d r2_d r1_d r0_d rep_rst_d cmp_clk_d cal_en_d done_d] cal_logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sundew_cal"]
-abridge_out [f4_d f3_d f2_d f1_d f0_d r4_d r3_d r2_d r1_d r0_d rep_rst_d cmp_clk_d cal_en_d done_d
-+ t30_d t29_d t28_d t27_d t26_d t25_d t24_d t23_d t22_d t21_d t20_d t19_d t18_d t17_d t16_d t15_d
-+ t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
-+ [f4 f3 f2 f1 f0 r4 r3 r2 r1 r0 rep_rst cmp_clk cal_en done t30 t29 t28 t27 t26 t25 t24 t23 t22 t21
-+ t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] to_analog
+abridge_out [f4_d f3_d f2_d f1_d f0_d r4_d r3_d r2_d r1_d r0_d rep_rst_d cmp_clk_d cal_en_d done_d]
++ [f4 f3 f2 f1 f0 r4 r3 r2 r1 r0 rep_rst cmp_clk cal_en done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
 
-xdut inp inn outp outn vcm ibias vref cal_en rep_rst cmp_clk cmp_q f4 f3 f2 f1 f0 r4 r3 r2 r1 r0 t30
-+ t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4
-+ t3 t2 t1 t0 vdd 0 sundew
+xdut inp inn outp outn vcm ibias vref cal_en rep_rst cmp_clk cmp_q f4 f3 f2 f1 f0 r4 r3 r2 r1 r0 vdd 0 sundew
 cloadp outp 0 2p
 cloadn outn 0 2p
 

@@ -1,20 +1,11 @@
-.subckt biquad2 inp inn outp outn vcm hold ib d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 dt30 dt29 dt28 dt27 dt26
-+ dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6
-+ dt5 dt4 dt3 dt2 dt1 dt0 nt30 nt29 nt28 nt27 nt26 nt25 nt24 nt23 nt22 nt21 nt20 nt19 nt18 nt17 nt16
-+ nt15 nt14 nt13 nt12 nt11 nt10 nt9 nt8 nt7 nt6 nt5 nt4 nt3 nt2 nt1 nt0 vdd vss
+.subckt biquad2 inp inn outp outn vcm hold ib d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vdd vss
 xop vp vm outp outn vcm ib vdd vss opamp
-xnet inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 dt30 dt29 dt28 dt27 dt26 dt25 dt24
-+ dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3
-+ dt2 dt1 dt0 nt30 nt29 nt28 nt27 nt26 nt25 nt24 nt23 nt22 nt21 nt20 nt19 nt18 nt17 nt16 nt15 nt14
-+ nt13 nt12 nt11 nt10 nt9 nt8 nt7 nt6 nt5 nt4 nt3 nt2 nt1 nt0 vss biquad2_net
+xnet inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss biquad2_net
 .ends biquad2
 
 * passive network of the second biquad, apart from its op-amp so that a loop probe can
 * be placed between them
-.subckt biquad2_net inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 dt30 dt29 dt28 dt27
-+ dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7
-+ dt6 dt5 dt4 dt3 dt2 dt1 dt0 nt30 nt29 nt28 nt27 nt26 nt25 nt24 nt23 nt22 nt21 nt20 nt19 nt18 nt17
-+ nt16 nt15 nt14 nt13 nt12 nt11 nt10 nt9 nt8 nt7 nt6 nt5 nt4 nt3 nt2 nt1 nt0 vss
+.subckt biquad2_net inp inn outp outn vp vm hold d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss
 
 * two segments in series, of r1 and r2 and of r3
 * The lengths predistort the network against the op-amp (64 dB, 8.4 MHz), which raises q and
@@ -55,10 +46,7 @@ xc2p outp vm d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 hold vss capbank2
 xc2n outn vp d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 hold vss capbank2
 
 * c1/2 across the inner nodes, 14 cells a unit: c1 = 14 c2, q = 1.31 with the r3 above
-xc1 xp xn dt30 dt29 dt28 dt27 dt26 dt25 dt24 dt23 dt22 dt21 dt20 dt19 dt18 dt17 dt16 dt15 dt14 dt13
-+ dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 nt30 nt29 nt28 nt27 nt26 nt25 nt24 nt23
-+ nt22 nt21 nt20 nt19 nt18 nt17 nt16 nt15 nt14 nt13 nt12 nt11 nt10 nt9 nt8 nt7 nt6 nt5 nt4 nt3 nt2
-+ nt1 nt0 vss capbank14
+xc1 xp xn d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 vss capbank14
 
 cwire_xp xp vss 20f $ estimate
 cwire_xn xn vss 20f $ estimate

@@ -281,7 +281,7 @@ def bank(layout, name, cells, fixed, width, hold):
     return cell, devices
 
 
-def unit_switches(cell, devices, y, w, unit, crossed):
+def unit_switches(cell, devices, y, w, k, crossed):
     """Switch and hold finger of one unit row, beside it: strips sw, plate and top stacked along
     y with the fingers' width along x, gate heads on the side nearer the array. Returns the
     heights of the stubs to the lines: sw, top, d and n. The d stub runs under the island beside
@@ -323,30 +323,26 @@ def unit_switches(cell, devices, y, w, unit, crossed):
     # junctions as Magic counts them: the plate strip shared by both fingers, the others whole
     end = (STRIP * w, 2 * (STRIP + w))
     shared = (STRIP * w / 2, STRIP + w)
-    devices.add(f"xswitch{unit}", shared, end)
-    devices.add(f"xhold{unit}", shared, end)
+    devices.add(f"xswitch{k}", shared, end)
+    devices.add(f"xhold{k}", shared, end)
     return {"sw": (mcons[0], ys["sw"]), "top": (mcons[0], ys["top"]),
-            f"dt{unit}": (xr + 0.4, heads["d"][2]), f"nt{unit}": (xr + 1.0, heads["n"][2])}, xl
+            f"d{k}": (xr + 0.4, heads["d"][2]), f"n{k}": (xr + 1.0, heads["n"][2])}, xl
 
 
 def local_bank(layout, name, cells, fixed, width, hold):
-    """A c1 bank. Here an open unit's plate sits at the top plate and a closed one's at sw, so
-    any coupling between two units' plates counts whenever their states differ: long trunks side
-    by side gave 0.16 LSB in capbank7. Each unit row therefore has its own switch and hold finger
-    beside it, and only the gate lines, sw and top run along the array. Every unit then carries
-    the same plate wiring.
+    """A c1 bank. Here an open branch's plate sits at the top plate and a closed one's at sw, so
+    any coupling between two branches' plates counts whenever their states differ, and a code
+    step no longer adds one unit: long trunks side by side gave 0.16 LSB in capbank7. Each unit
+    row therefore has its own switch and hold finger beside it (the branch's m fingers, one a
+    row), and only the gate lines, a vss line, sw and top run along the array. Every unit then
+    carries the same plate wiring, so its parasitics scale with the branch.
 
-    The bank takes the code as 31 thermometer lines, one a unit row, since a unit that closes
-    arrives without charge and takes its share of the inner nodes' swing: a binary carry from 15
-    to 16 would close 16 units at once and halve that swing. The rows of the binary order keep
-    their places, each branch's rows numbered outwards from the centre, so that codes 1, 3, 7,
-    15 and 31 close the branches' own rows.
-
-    A step swings a line's d and n in opposite directions, so any coupling from a gate line to
-    sw or top that its complement does not share puts charge on the inner nodes. Each unit's two
-    lines lie side by side, a vss line keeps them from sw and top, and both stubs of a unit cross
-    the same lines. Within a row the d stub runs beside sw's strip and the n stub beside top's;
-    the rows above the centre cross the two stubs over."""
+    A code edge swings a bit's d and n lines in opposite directions, so any coupling from a gate
+    line to sw or top that its complement does not share puts charge on the inner nodes. Each
+    bit's two lines lie side by side, a vss line keeps them from sw and top, and both stubs of a
+    bit cross the same lines. Within a row the d stub runs beside sw's strip and the n stub
+    beside top's. The rows above the centre cross the two stubs over, so that across a branch
+    each gate line sees sw and top alike."""
     cell = Cell(layout, name)
     devices = Devices()
     fixed_rows = fixed // cells
@@ -358,15 +354,9 @@ def local_bank(layout, name, cells, fixed, width, hold):
     pitch = SHIELDED_ROW
     base = 0.0
     x_island = -3.0 - width
-    lines = ["top", "sw", "vss"] + [f"{gate}t{unit}" for unit in range(2 ** BITS - 1) for gate in "dn"]
+    lines = ["top", "sw", "vss"] + [f"{gate}{k}" for k in range(BITS) for gate in "dn"]
     line_x = {net: snap(x_island - 1.3 - i * 0.8) for i, net in enumerate(lines)}
     centre = len(order) // 2
-    # thermometer line of each unit row: branch k's rows from 2^k - 1 on, nearest the centre first
-    unit_of = {}
-    for k in range(BITS):
-        rows_of_branch = sorted((i for i, key in enumerate(order) if key == k), key=lambda i: (abs(i - centre), i))
-        for j, i in enumerate(rows_of_branch):
-            unit_of[i] = 2 ** k - 1 + j
     reach = {net: [] for net in lines}
     for r, slots in enumerate(rows):
         y = base + r * pitch
@@ -378,7 +368,7 @@ def local_bank(layout, name, cells, fixed, width, hold):
             cell.box("met3", x_island - 0.5, y + SHIELD[0], -2.0, y + SHIELD[1])
         mid = snap(y + MIM / 2)
         if 0 < r < len(rows) - 1 and order[r - 1] != "f":
-            stubs, _ = unit_switches(cell, devices, y, width, unit_of[r - 1], r - 1 > centre)
+            stubs, _ = unit_switches(cell, devices, y, width, order[r - 1], r - 1 > centre)
         else:
             # fixed and ring rows: the plate straight to sw or to top
             net = "sw" if 0 < r < len(rows) - 1 else "top"
@@ -394,7 +384,7 @@ def local_bank(layout, name, cells, fixed, width, hold):
     tap_column(cell, tap_x, base, high, False)
     cell.vwire("met1", tap_x, low - 1.0, base + 0.5)
     cell.pin("met1", "vss", tap_x - 0.16, low - 0.16, tap_x + 0.16, low + 0.16)
-    # the vss line reaches the tap under the ends of the top and sw lines
+    # the vss line reaches the tap below the ends of the top and sw lines
     cell.via1(tap_x, low - 1.0)
     cell.hwire("met2", low - 1.0, tap_x, line_x["vss"])
     cell.via2(line_x["vss"], low - 1.0)

@@ -13,12 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # cells a unit and the fixed units of each bank
 BANKS = {"capbank2": (2, 16), "capbank7": (7, 16), "capbank14": (14, 16), "capbank_rep": (2, 15.5)}
-# each bank's gate ports: the c2 banks take the code's bits and complements and hold open plates
-# at hold, the c1 banks take it as thermometer lines and short open plates to their top plate,
-# and the replica's takes the bits and pulls open plates to vdd
-THERMOMETER = " ".join([f"dt{unit}" for unit in range(30, -1, -1)] + [f"nt{unit}" for unit in range(30, -1, -1)])
-BANK_PORTS = {"capbank2": "d4 d3 d2 d1 d0 n4 n3 n2 n1 n0 hold", "capbank7": THERMOMETER, "capbank14": THERMOMETER,
-              "capbank_rep": "d4 d3 d2 d1 d0 vdd"}
+# each bank's ports after its code bits: the c2 banks hold open plates at hold, the c1 banks
+# short them to their top plate, and the replica's pulls them to vdd
+BANK_PORTS = {"capbank2": "n4 n3 n2 n1 n0 hold", "capbank7": "n4 n3 n2 n1 n0", "capbank14": "n4 n3 n2 n1 n0",
+              "capbank_rep": "vdd"}
 BANK_CODES = (0, 1, 2, 4, 8, 16, 31)
 REPLICA_CODES = (0, 31)
 # the replica's input resistors in unit segments by resistance: 92 of 54 um and one of 74 um
@@ -380,7 +378,7 @@ def fit_banks(corner):
     banks, top, sw = [], [], []
     for name in BANKS:
         banks.append(f"vt_{name} top t_{name} 0\nvs_{name} sw s_{name} 0\n"
-                     f"x_{name} t_{name} s_{name} {BANK_PORTS[name]} 0 {name}")
+                     f"x_{name} t_{name} s_{name} d4 d3 d2 d1 d0 {BANK_PORTS[name]} 0 {name}")
         top.append(f'  let ts = -imag(i(vs_{name})) / w\n  let total = imag(i(vt_{name})) / w\n'
                    f'  echo "{name}_$code ts $&ts top $&total"')
         sw.append(f'  let total = imag(i(vs_{name})) / w\n  echo "{name}_$code sw $&total"')

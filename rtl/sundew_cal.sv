@@ -14,7 +14,6 @@ module sundew_cal #(
     input  logic [4:0] code_in,
     input  logic       hold,
     output logic [4:0] fcode,
-    output logic [30:0] therm,
     output logic [4:0] rcode,
     output logic       rep_rst,
     output logic       cmp_clk,
@@ -161,19 +160,6 @@ module sundew_cal #(
         endcase
     end
 
-    // filter code: a first search's result at once, the manual word, or one step
-    logic [4:0] fcode_next;
-
-    always_comb begin
-        fcode_next = fcode;
-        if (state == SEARCH && state_next == HELD)
-            fcode_next = trial_next;
-        else if (state_next == MANUAL && word_steady)
-            fcode_next = word_sync;
-        else if (move)
-            fcode_next = rising ? fcode + 5'd1 : fcode - 5'd1;
-    end
-
     assign in_search = (state == SEARCH || state == BG_SEARCH) && state_next == state;
     assign move      = state == HELD && state_next == HELD && track_on && !hold_on && agree == AGREED;
 
@@ -184,7 +170,6 @@ module sundew_cal #(
             done        <= 1'b0;
             cal_en      <= 1'b1;
             fcode       <= D0;
-            therm       <= ~(31'h7fffffff << D0);
             rcode       <= D0;
             bit_index   <= 3'd4;
             armed       <= 1'b0;
@@ -212,10 +197,13 @@ module sundew_cal #(
             end
             if (last) rcode <= trial_next;
 
-            // the c1 banks take the code as a thermometer, so that a step closes or opens one
-            // unit row: as many lines high as the code
-            fcode <= fcode_next;
-            therm <= ~(31'h7fffffff << fcode_next);
+            // filter code: a first search's result at once, the manual word, or one step
+            if (state == SEARCH && state_next == HELD)
+                fcode <= trial_next;
+            else if (state_next == MANUAL && word_steady)
+                fcode <= word_sync;
+            else if (move)
+                fcode <= rising ? fcode + 5'd1 : fcode - 5'd1;
 
             // votes of the background searches
             // A move needs AGREE searches in a row on the same side, since a die near a rounding

@@ -4,11 +4,10 @@
 // vector in the deck is the most significant bit
 module sundew_cal_cosim (
     input  logic [12:0] in,
-    output logic [44:0] out
+    output logic [13:0] out
 );
 
-    logic [4:0]  fcode, rcode;
-    logic [30:0] therm;
+    logic [4:0] fcode, rcode;
     logic       rep_rst, cmp_clk, cal_en, done;
 
     sundew_cal cal (
@@ -21,7 +20,6 @@ module sundew_cal_cosim (
         .period (in[6:5]),
         .code_in(in[4:0]),
         .fcode  (fcode),
-        .therm  (therm),
         .rcode  (rcode),
         .rep_rst(rep_rst),
         .cmp_clk(cmp_clk),
@@ -29,6 +27,6 @@ module sundew_cal_cosim (
         .done   (done)
     );
 
-    assign out = {fcode, rcode, rep_rst, cmp_clk, cal_en, done, therm};
+    assign out = {fcode, rcode, rep_rst, cmp_clk, cal_en, done};
 
 endmodule

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from sundew.netlist import DRAWN_WHOLE
 
-ROW_BENCHES = ("cal", "ac", "nearest", "stab", "startup", "code_edges")
+ROW_BENCHES = ("cal", "ac", "nearest", "stab", "startup", "code_edges", "track", "code_step")
 BLOCK_BENCHES = ("opamp", "comparator", "refdiv", "bias", "capbank", "replica")
 RUN_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*)( mismatch)?: (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
@@ -338,7 +338,8 @@ def write(cases, rows, command):
         "under build/crossings. Edit the generator, not this file.",
         "",
         "Each block's shortest bench and the row benches cal (with its 16 mismatch samples), ac, nearest,",
-        "stab (codes 0 and 31), startup and code_edges were run once at the crossings of the specification's ranges,",
+        "stab (codes 0 and 31), startup, code_edges, track and code_step were run once at the crossings of the",
+        "specification's ranges,",
         "outside CI. A figure is in bold where signoff's verdict on a row that holds it at that case",
         "(a row of the specification or of the project) was other than met. Rows stated at the typical corner alone hold only at the tt cases, and the",
         "block benches have no rows, so their figures are given for reading.",

@@ -17,7 +17,6 @@ module cal_bench;
     logic       rst_n;
     logic       cmp_q;
     logic [4:0] code, rcode;
-    logic [30:0] therm;
     logic       track = 1'b0, manual = 1'b0, hold = 1'b0;
     logic [1:0] period = 2'd0;
     logic [4:0] code_in = D0;
@@ -196,12 +195,10 @@ module cal_bench;
         completed  = strobes == TRIALS && strobe_rise == clk_rise;
         due        = was_held && held && track_on && !hold_on && !manual_on && votes == AGREE;
 
-        if ((^{code, rcode, therm, done, cal_en, rep_rst, cmp_clk}) === 1'bx) begin
+        if ((^{code, rcode, done, cal_en, rep_rst, cmp_clk}) === 1'bx) begin
             fail($sformatf("unknown output: fcode %b rcode %b done %b cal_en %b", code, rcode, done, cal_en));
             return;
         end
-        // the c1 banks' thermometer lines follow the filter's code on the same edge
-        if (therm !== 31'h7fffffff >> (31 - code)) fail($sformatf("thermometer lines %b at fcode %0d", therm, code));
         if (!running) return;
 
         // states
@@ -253,9 +250,9 @@ module cal_bench;
 
     // what the rules read; an edge that moves none of it, with no move due, needs no new verdict,
     // which keeps the long runs short
-    wire [56:0] judged = {code, rcode, therm, done, cal_en, rep_rst, cmp_clk, track_seen[1], manual_seen[1],
+    wire [25:0] judged = {code, rcode, done, cal_en, rep_rst, cmp_clk, track_seen[1], manual_seen[1],
                           hold_seen[1], word_sync, word_last};
-    logic [56:0] was_judged;
+    logic [25:0] was_judged;
 
     always @(negedge clk) begin
         #1;

@@ -16,7 +16,6 @@ module reset_bench;
     for (genvar p = 0; p < PARTS; p++) begin : part
         logic       cmp_q;
         logic [4:0] code, rcode;
-        logic [30:0] therm;
         logic       rep_rst, cmp_clk, cal_en, done;
 
         sundew_cal dut (
@@ -29,7 +28,6 @@ module reset_bench;
             .code_in(code_in[p]),
             .hold   (hold[p]),
             .fcode  (code),
-            .therm  (therm),
             .rcode  (rcode),
             .rep_rst(rep_rst),
             .cmp_clk(cmp_clk),
@@ -51,9 +49,9 @@ module reset_bench;
 
     always #(PERIOD / 2) if (clocked) clk = ~clk;
 
-    wire [44:0] outputs [PARTS];
-    assign outputs[0] = {part[0].therm, part[0].code, part[0].rcode, part[0].rep_rst, part[0].cmp_clk, part[0].cal_en, part[0].done};
-    assign outputs[1] = {part[1].therm, part[1].code, part[1].rcode, part[1].rep_rst, part[1].cmp_clk, part[1].cal_en, part[1].done};
+    wire [13:0] outputs [PARTS];
+    assign outputs[0] = {part[0].code, part[0].rcode, part[0].rep_rst, part[0].cmp_clk, part[0].cal_en, part[0].done};
+    assign outputs[1] = {part[1].code, part[1].rcode, part[1].rep_rst, part[1].cmp_clk, part[1].cal_en, part[1].done};
 
     int unknown_outputs = 0;
     int samples = 0;
@@ -63,7 +61,7 @@ module reset_bench;
     task automatic sample();
         samples++;
         for (int p = 0; p < PARTS; p++)
-            for (int i = 0; i < 45; i++)
+            for (int i = 0; i < 14; i++)
                 if (outputs[p][i] === 1'bx || outputs[p][i] === 1'bz) unknown_outputs++;
     endtask
 

@@ -1039,19 +1039,41 @@ move between the two codes' responses and the gate lines' kick change sign with 
 the two carry steps, which meet the same zero crossing, one therefore has them add and the other has
 them cancel; here the step down is the one that adds.
 
-The fix, not yet made, is a thermometer code in the c1 banks, so that every one-code step closes or
-opens a single unit row. Every unit row already has its own switch and hold finger; the banks would
-need 31 pairs of gate lines, and the drivers a decoder and a non-overlapping generator for each row.
-A closing branch precharged from a buffer of sw would avoid the decoder at the cost of a buffer for
-each bank and a third switch in each row. The c2 banks need neither, since their open plates sit at
-vcm with the virtual ground. Until then a code step under signal puts up to 42.8 mV on the output,
-and row code_step stays in signoff/pending as unmet.
+With the gate lines balanced (previous note) the carry is what misses row code_step: 24.94 and
+29.26 mV at tt, 30.59 and 36.21 mV at slow_cold and 19.81 and 22.95 mV at fast_hot for 15 to 16
+and 16 to 15, against 8.14 mV (bench code_step on b56a0a4). The c2 banks need no change, since
+their open plates sit at vcm with the virtual ground.
 
-## Drivers' supply lost on a long subcircuit call
+## Code step under a tone: attempts at the carry
 
-With the c1 banks' thermometer lines the drivers' subcircuit has 126 ports, and every kit cell in
-it sat unpowered: bench code_edges read both gates of every branch at 0 V. ngspice's parameter
-pass turned the node vdd of the call, past about the hundredth node, into the parameter {vdd},
-so the cells' VPWR hung on a node of its own. A subcircuit with 96 ports and vdd last worked, one
-with 100 did not, and one with 200 ports and vdd first did (decks run in ngspice on this machine).
-The drivers now take vdd and vss as their first ports.
+Three attempts were made at the carry after the gate lines; row code_step stays in signoff/pending
+as unmet, with the figures above as its best.
+
+1. Balanced gate lines (note above, in the layout): the step from the calibrated code meets the row
+   at the three corners (5.71, 7.16 and 4.43 mV), the carry does not.
+2. A thermometer code in the c1 banks, so that a one-code step closes or opens a single unit row:
+   the logic decoded the filter's code into 31 lines, the drivers made each line's switch and hold
+   gates in a non-overlapping pair (an inverter and two nor2 cells a line), and the c1 banks were
+   drawn with one line pair a unit row (DRC and LVS clean in `signoff run signoff/capbank.toml`,
+   bank_code_steps 0.0031, 0.0023 and 0.0026 LSB, capbank7 31,713 um2 and capbank14 42,602 um2).
+   With the c1 banks as schematics and the rest of the bench's decks at tt unchanged, the carry
+   read 5.72 mV from 15 to 16 and 5.99 mV from 16 to 15, settling in 1.5 and 2.7 us, against 22.94
+   and 27.56 mV for the binary banks in the same decks: inside the limit, at the size of the
+   code's own move. It was not kept, because the whole circuit became too slow for CI: the first
+   20 us of bench cal took 15.7 s of CPU against 5.3 s (the 93 kit cells of the generators and
+   the banks' 2,000 more wiring capacitors among the 62 lines, which lumped to vss ran slower
+   still), and a whole cal run did not finish in 9 minutes of CPU against about 50 s, while CI runs
+   51 of them. The work stands on commit 368a9b3.
+3. Binary c1 banks whose switches close slowly, so that the inner nodes give the closing branch
+   its charge over a longer time: with an ideal network in the schematic banks that raised each
+   switch gate through 1 MOhm into 1 pF and dropped it at once, the carry read 21.63 and 24.11 mV
+   (decks as in attempt 2), little better than 22.94 and 27.56 mV.
+
+The thermometer code meets the row; what it needs is a generator for its 31 lines that costs the
+whole-circuit runs much less than 93 kit cells, or a cheaper way to simulate them.
+
+While the thermometer code was tried, the drivers' subcircuit had 126 ports and every kit cell in
+it sat unpowered: ngspice's parameter pass turned the call's node vdd, past about the hundredth
+node, into the parameter {vdd}. A subcircuit with 96 ports and vdd last worked, one with 100 did
+not, and one with 200 ports and vdd first did (decks run in ngspice on this machine). A long
+subcircuit must take its supply among its first ports.
