@@ -61,6 +61,11 @@ CHARACTERISTICS = (
     ("Output common modes, vcm and the hold node settled after the supply ramp", "startup", "settle_us", "us", 2),
     ("Code change on recalibration after a 20 us reset", "recal", "code_change", "codes", 0),
     ("Code frozen after the second reset release", "recal", "freeze_second_us", "us", 2),
+    ("Filter code change through a background search, tracking at the shortest period", "track", "code_change",
+     "codes", 0),
+    ("THD, 20 kHz, 0.6 Vpp out, over a background search and its wake-up", "track", "thd_db", "dB", 1),
+    ("Steepest slope of a held code's cutoff over temperature", "drift", "drift_pct_k", "%/K", 4),
+    ("Largest deviation after a one-code step under a 20 kHz tone, manual mode", "code_step", "deviation_mv", "mV", 2),
 )
 MODEL_CHARACTERISTICS = (
     ("Model against transistors, cutoff at equal code", "model_agree", "fc_err_pct", "%", 2),
@@ -811,6 +816,16 @@ DRIFT_FIGURES = (
     ("Steepest slope of a held code's cutoff, falling as the die warms", "drift_pct_k", "%/K", 4),
 )
 
+CODE_STEP_FIGURES = (
+    ("Calibrated code to the next: deviation", "deviation_calibrated_mv", "mV", 2),
+    ("Calibrated code to the next: settled within 3 mV", "settle_calibrated_us", "us", 2),
+    ("15 to 16: deviation", "deviation_carry_up_mv", "mV", 2),
+    ("15 to 16: settled within 3 mV", "settle_carry_up_us", "us", 2),
+    ("16 to 15: deviation", "deviation_carry_down_mv", "mV", 2),
+    ("16 to 15: settled within 3 mV", "settle_carry_down_us", "us", 2),
+    ("Filter code nearest 100 kHz, where the calibrated step starts", "code", "", 0),
+)
+
 
 def corner_table(root, bench, entries):
     """One row a figure, one column a corner of the specification, from a bench's nominal runs."""
@@ -1053,6 +1068,7 @@ def build(args):
     text = fill(text, "timing", timing_table(events), f"from `{runs}/spec/cal/tt`")
     text = fill(text, "modes", corner_table(runs, "track", TRACK_FIGURES), f"from `{runs}/spec/track`")
     text = fill(text, "drift", corner_table(runs, "drift", DRIFT_FIGURES), f"from `{runs}/spec/drift`")
+    text = fill(text, "code_step", corner_table(runs, "code_step", CODE_STEP_FIGURES), f"from `{runs}/spec/code_step`")
     area, _ = area_lines(args.drawn)
     text = fill(text, "area", area, "from the report.json of " + ", ".join(f"`{root}`" for root in args.drawn)
                 + " and the cells' netlists")

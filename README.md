@@ -6,17 +6,20 @@ with a 100 kHz cutoff and 12 dB of gain, built from two multiple-feedback biquad
 capacitor is a fixed part of 16 units in parallel with a binary array of 1 to 16 units, and one
 5-bit word sets all of them. At start-up a replica integrator, a latched comparator and a
 successive-approximation search set that word, so that the cutoff lands within 6 % of 100 kHz at
-every corner. The whole IP draws under 180 uA after calibration.
+every corner. The whole IP draws under 180 uA after calibration. Besides this one-shot calibration,
+a tracking mode repeats the search in the background and moves the filter's code one step at a time
+as the die's temperature moves, and a manual mode takes the code from pins.
 
 ```
  inp,inn ──►[biquad1 Q=0.541 K=4]──►[biquad2 Q=1.307 K=1]──► outp,outn   (2 pF a side)
-                  ▲ d[4:0], n[4:0], hold  ▲ d[4:0], n[4:0], hold
- ibias ──►[bias]──► ib_f1, ib_f2, ib_rep, ib_cmp, ib_hold          ┌───────────────┐
- vref ───►[refdiv]──► vcm ──►[holdbuf]──► hold (open c2 plates)     │ sundew_cal    │◄── clk 1 MHz
-                      ramp taps rin±, threshold taps th±            │ (SystemVerilog│◄── rst_n
-                        │                                           │  search)      │──► done
- [replica integrator, 15.5 + D units]──► rep_out± ──►[comparator]──►│               │
- d[4:0], n[4:0], rst, clk, en ◄──[drivers, sky130_fd_sc_hd]◄───────┴───────────────┘
+                  ▲ d, n[4:0], hold       ▲ d, n[4:0], hold
+ ibias ──►[bias]──► ib_f1, ib_f2, ib_rep, ib_cmp, ib_hold          ┌─────────────────┐◄── clk 1 MHz
+ vref ───►[refdiv]──► vcm ──►[holdbuf]──► hold (open c2 plates)     │ sundew_cal      │◄── rst_n
+                      ramp taps rin±, threshold taps th±            │ (SystemVerilog  │◄── track, period[1:0]
+                        │                                           │  search, modes) │◄── manual, code_in[4:0]
+                        ▼                                           │                 │◄── hold
+ [replica integrator, 15.5 + D units]──► rep_out± ──►[comparator]──►│                 │──► done
+ d, n[4:0] (fcode), rd[4:0] (rcode), rst, clk, en ◄──[drivers]◄─────┴─────────────────┘
 ```
 
 ## Results
