@@ -222,8 +222,7 @@ with the plan for the stages that follow. The findings below are those that this
        drivers into every bank, three corners: the gate voltage both switches share stays 0.44,
        0.53 and 0.40 V under the channel at tt, slow_cold and fast_hot in the CI run on a932b72,
        0.40 to 0.53 V at the crossings); the rows on the code steps at -3 dB and in the
-       stopband (bench ``ac``). Pending: bench ``code_step``, a one-step change under a tone,
-       which comes with the manual mode, the first that changes the code under signal.
+       stopband (bench ``ac``); bench ``code_step`` (below, B1 under signal).
    * - B1, corrected
      - Held at vcm, an open C1 branch loads one inner node alone and keeps about a quarter of its
        value: tuning range 2.43 against 2.89 times, stopband step 1.37 LSB at tt.
@@ -290,3 +289,69 @@ with the plan for the stages that follow. The findings below are those that this
        comparator with a continuous tail; drawn cells' areas come from signoff, and MIM
        capacitors outside them count at their own size.
      - README and datasheet; the datasheet's area table
+
+The modes followed: the code held over temperature, tracking and manual mode, and separate code
+buses for the filter and the replica. The findings below are those that this stage covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The code is held after calibration while res_high_po drifts about +514 ppm/K and
+       cap_mim_m3_1 not at all, so a part calibrated at one end of the temperature range and moved
+       to the other leaves 94 to 106 kHz.
+     - major (product)
+     - Bench ``drift``, a recalibration rule in the datasheet, and a tracking mode that repeats the
+       search in the background on a code bus of the replica's own.
+     - project row ``held_code_drift`` (bench ``drift``, three corners): 0.0567 %/K at tt, slow_cold and fast_hot (``signoff sim`` on c2fdf02), and 93.48 kHz at 85 C
+       for the code calibrated at -20 C at fast_hot; the datasheet's
+       rule (recalibrate after 50 K) assumes at most 0.0616 %/K; rows ``track_code_change`` and
+       ``track_thd`` (bench ``track``)
+   * - B1, under signal
+     - A code step under signal: with every open plate held, the step from the calibrated code
+       kicked the inner nodes through the c1 banks' gate lines (d0 beside sw, 17.4 fF), and at the
+       carry from 15 to 16 the c1 branches that close arrive without charge and take half of the
+       inner nodes' swing.
+     - major
+     - The c1 banks' gate lines in d and n pairs behind a vss line. The carry is not fixed: a
+       thermometer code in the c1 banks met the row on schematic banks but made the whole circuit
+       several times slower, past the CI budget (design notes, "Code step under a tone: attempts at
+       the carry").
+     - project row ``code_step`` (bench ``code_step``, three corners, at most 8.14 mV): on the balanced gate lines the step from the calibrated code read 5.71, 7.16 and
+       4.43 mV, the carry up to 29.26, 36.21 and 22.95 mV at tt, slow_cold and fast_hot (``signoff
+       sim`` on b56a0a4); the
+       row stands unmet in ``signoff/pending``
+   * - B2
+     - Tracking without hysteresis toggles on a die near a rounding boundary: successive searches
+       give 13, 14, 13 and each toggle steps the cutoff by 3.5 %.
+     - major
+     - A move needs four background searches in a row on the same side of the held code, and waits
+       while pin hold is high.
+     - row ``logic_bench`` (``tests/rtl/cal_bench.sv``: D* held at 13.5 with a random comparator
+       offset each trial, 20 moves in 400 searches against a bound of 26, where a move at every
+       differing search would give about 200); row ``track_code_change`` (bench ``track``): code change 0 and the background search's result
+       equal to the first's at the three corners, THD -78.7, -74.4 and -80.0 dB over the tone
+       period that holds it (``signoff sim`` on 01907be)
+   * - B4
+     - A part released from reset with manual high never searches, and when manual falls the filter
+       keeps code_in with done saying nothing.
+     - major
+     - Manual falling wakes the replica for 20 cycles and runs a first search, whose code is
+       applied at once with done.
+     - row ``logic_bench``: manual to one-shot and to tracking with code_in 3 and D* 27.2 give code
+       27 with done; the reset test resets a copy with manual and track high
+   * - R4
+     - One code step moves the 20 kHz output by about 1.84 %, more than a 1 % settling band, so a
+       step judged against the tone before it never settles.
+     - minor
+     - Deviation and settling against the steady response at the new code, from a run that holds
+       that code with the same tone and phase.
+     - bench ``code_step`` and its measurement in ``sundew/measure.py``, with a test on a
+       synthetic step of 1.84 % and -1.05 degrees (``tests/test_code_step.py``); the code's own
+       move at the calibrated code is printed by the bench (5.75 mV at tt)
