@@ -96,6 +96,7 @@ module sundew_cal #(
     assign phase = tick & span;
 
     localparam logic [19:0] WAKE_LAST = 20'(WAKE - 1);
+    localparam logic [4:0]  AWAKE_LAST = 5'(WAKE - 1);
     localparam logic [2:0]  AGREED    = 3'(AGREE);
 
     // ramp timing, rising edges
@@ -132,6 +133,7 @@ module sundew_cal #(
     logic [2:0] agree;
     logic       rising;
     logic       move;
+    logic [4:0] awake;
 
     always_comb begin
         trial_next = rcode;
@@ -147,12 +149,12 @@ module sundew_cal #(
             SEARCH:    if (manual_on) state_next = MANUAL;
                        else if (last) state_next = HELD;
             WAKE_UP:   if (manual_on) state_next = MANUAL;
-                       else if (tick == WAKE_LAST) state_next = SEARCH;
+                       else if (awake == AWAKE_LAST) state_next = SEARCH;
             HELD:      if (manual_on) state_next = MANUAL;
                        else if (track_on && phase == span - WAKE_LAST) state_next = BG_WAKE;
             BG_WAKE:   if (manual_on) state_next = MANUAL;
                        else if (!track_on) state_next = HELD;
-                       else if (phase == 20'd0) state_next = BG_SEARCH;
+                       else if (awake == AWAKE_LAST) state_next = BG_SEARCH;
             BG_SEARCH: if (manual_on) state_next = MANUAL;
                        else if (!track_on || last) state_next = HELD;
             MANUAL:    if (!manual_on) state_next = WAKE_UP;
@@ -175,6 +177,7 @@ module sundew_cal #(
             armed       <= 1'b0;
             strobe_fall <= 1'b0;
             tick        <= 20'd0;
+            awake       <= 5'd0;
             agree       <= 3'd0;
             rising      <= 1'b0;
         end else begin
@@ -221,13 +224,17 @@ module sundew_cal #(
                 agree <= 3'd0;
             end
 
-            // period and wake-up count
-            if (state_next == WAKE_UP && state != WAKE_UP)
+            // background period; a wake-up counts its own cycles, so that a period changed during
+            // one cannot stretch it
+            if (state == SEARCH && state_next == HELD)
                 tick <= 20'd0;
-            else if (state == SEARCH && state_next == HELD)
-                tick <= 20'd0;
-            else if (state == WAKE_UP || state == BG_WAKE || state == BG_SEARCH || (state == HELD && track_on))
+            else if (state == BG_WAKE || state == BG_SEARCH || (state == HELD && track_on))
                 tick <= tick + 20'd1;
+
+            if (state_next != state)
+                awake <= 5'd0;
+            else if (state == WAKE_UP || state == BG_WAKE)
+                awake <= awake + 5'd1;
         end
     end
 

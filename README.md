@@ -197,11 +197,11 @@ same side and with hold low, and a move that falls due must be made. Every searc
 must come at least 20 us after cal_en rose, or from the start of a shorter reset. The cases are
 the following:
 
-| Case | Result at 0d002c9 |
+| Case | Result |
 |---|---|
 | Background period, three searches at 64, 1,024 and 32,768 cycles, two at 1,048,576 | exactly one period apart, the first ramp 21.5 us after cal_en |
 | Moves, hold released in the held state, around a background wake-up and during a search, a move cancelled by a search at the code, votes cleared by track or split between sides | every move one step, after a search and with hold low |
-| The period setting changed between 64 and 1,024 cycles at 16 phases through a search and the held state | every wake-up at least 20 us; the 3 changes to the longer period during a wake-up stretched it to as much as 981.5 us |
+| The period setting changed between 64 and 1,024 cycles at 16 phases through a search and the held state | every wake-up at least 20 us; none stretched (the longest 21.5 us) |
 | D* = 13.5 with an offset within 0.25 LSB drawn every trial, 400 searches at 64 cycles | 20 moves (results 205 times 13, 195 times 14), bound 26 |
 | D* drifting from 12.81 to 15.19 and back, one search per 1/40 LSB | fcode 13 to 15 and back, each move after the fourth search past the boundary |
 | Manual words, skewed changes through 11111 and 00000, a word that changes every cycle | no skewed or moving word reaches fcode |
@@ -211,9 +211,8 @@ the following:
 The bound on the boundary comes from the rule. Each search there ends on 13 or 14 like a fair
 coin, and a move needs four in a row away from the code, which gives 400 / 30 = 13.3 moves with a
 deviation of 3.3. The bound of 26 lies four deviations above, while a rule without hysteresis
-would move the code after half the searches, about 200 times. A wake-up under way when the period
-setting grows lasts until the longer count wraps, which keeps the replica and comparator on for up
-to the new period, about 1 s at 2^20 cycles. It is never shorter than 20 us.
+would move the code after half the searches, about 200 times. A wake-up counts its own 20 cycles,
+so a period setting changed during one neither stretches nor shortens it.
 
 tests/rtl/reset_bench.sv starts two copies of the logic from unknown registers and inputs, one
 reset with its mode pins low and one with manual and track high, which then leaves manual mode,

@@ -881,6 +881,11 @@ node. A longer period would save nothing: bench track gives 72.71 uA in tracking
 against 72.71 uA with the code held, since the replica, comparator and ramp string draw their
 65 uA for 46 us in 1.05 s.
 
+The background wake-up first ended when the period count wrapped, so a period setting raised
+during a wake-up kept the replica, comparator and ramp string on until the longer count wrapped:
+981.5 us in the logic bench, about 1 s at 2^20 cycles. A wake-up now counts its own 20 cycles, as
+the one after manual mode does, and the bench's 16 period changes give 21.5 us each.
+
 A move of the filter's code needs four background searches in a row whose results lie on the
 same side of the held code (finding B2). At a rounding boundary each search is a toss of a coin
 decided by the comparator's noise, and without the rule the code would move at every other
