@@ -24,7 +24,7 @@ as the die's temperature moves, and a manual mode takes the code from pins.
 
 ## Results
 
-The figures below come from the CI run on commit a932b72, `bash .ci/run` on a clean clone, which makes
+The figures below come from the CI run on commit 30a3a67, `bash .ci/run` on a clean clone, which makes
 `signoff run` on every configuration in signoff/: sundew.toml, and opamp.toml, capbank.toml and
 comparator.toml for the drawn blocks. In every bench the drawn cells are their extraction: the
 three op-amps (both biquads and the replica), the eight capacitor banks and the comparator. The
@@ -37,18 +37,18 @@ The corners are those of the specification's Rows section: tt (1.8 V, 27 C), slo
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Cutoff after calibration | 94 to 106 kHz | 98.46 | 99.72 | 98.57 | cal |
-| Cutoff, 16 mismatch samples | 94 to 106 kHz | 98.30 to 101.93 | 99.56 to 99.86 | 98.45 to 101.48 | cal |
+| Cutoff after calibration | 94 to 106 kHz | 98.46 | 99.72 | 98.58 | cal |
+| Cutoff, 16 mismatch samples | 94 to 106 kHz | 98.31 to 102.15 | 99.57 to 99.93 | 98.45 to 101.45 | cal |
 | Code found by calibration | | 12 | 6 | 20 | cal |
 | Calibration's code less the filter's nearest code | 0 codes | 0 | 0 | 0 | nearest |
-| Calibration residual on the transistors | -0.5 to 0.5 LSB | -0.014 | -0.038 | +0.000 | nearest |
+| Calibration residual on the transistors | -0.5 to 0.5 LSB | -0.013 | -0.038 | -0.003 | nearest |
 | Code frozen after reset release | at most 40 us | 26.50 | 26.50 | 26.50 | cal |
 | Supply current after calibration | at most 180 uA | 72.9 | | | cal |
 | Gain at 10 kHz | 11 to 13 dB | 12.00 | 12.00 | 11.99 | ac |
 | Attenuation at 1 MHz | at least 40 dB | 81.0 | 80.8 | 80.7 | ac |
 | Worst code step against one unit, 32 codes, at -3 dB | at most 0.05 LSB | 0.0111 | 0.0082 | 0.0136 | ac |
-| Worst code step against one unit, 32 codes, at 1 MHz | at most 0.05 LSB | 0.0107 | 0.0099 | 0.0128 | ac |
-| Passband deviation from the ideal Butterworth at the measured cutoff | at most 0.1 dB | 0.0191 | 0.0214 | 0.0458 | ac |
+| Worst code step against one unit, 32 codes, at 1 MHz | at most 0.05 LSB | 0.0107 | 0.0098 | 0.0128 | ac |
+| Passband deviation from the ideal Butterworth at the measured cutoff | at most 0.1 dB | 0.0178 | 0.0224 | 0.0447 | ac |
 | Input-referred noise, 1 to 100 kHz | at most 150 uVrms | 87.4 | 81.8 | 92.3 | noise |
 | THD, 20 kHz, 0.6 Vpp differential out | at most -55 dB | -106.6 | -108.4 | -104.1 | thd |
 | IM3, 400 and 750 kHz tones (stretch) | at most -60 dBc | -136.0 | | | im3 |
@@ -57,17 +57,21 @@ The corners are those of the specification's Rows section: tt (1.8 V, 27 C), slo
 | Lowest phase margin, replica DM / CM | at least 55 deg | 72.0 / 78.2 | 75.4 / 87.5 | 62.9 / 68.2 | stab |
 | Lowest phase margin, hold buffer of the open c2 plates | at least 55 deg | 89.9 | 89.9 | 90.1 | stab |
 | Output common modes, vcm and the hold node settled after the supply ramp | at most 20 us | 10.32 | 10.97 | 9.86 | startup |
-| Gate voltage both switches of a branch share in a code step, under the channel | at least 0 V | 0.440 | 0.527 | 0.398 | code_edges |
+| Gate voltage both switches of a branch share in a code step, under the channel | at least 0 V | 0.477 | 0.546 | 0.430 | code_edges |
 | Code change on recalibration after a 20 us reset | 0 codes | 0 | 0 | 0 | recal |
 | Code frozen after the second reset release | at most 40 us | 26.50 | 26.50 | 26.50 | recal |
+| Filter code change through a background search, tracking | 0 codes | 0 | 0 | 0 | track |
+| THD over the tone period that holds a background search and its wake-up | at most -55 dB | -79.0 | -74.5 | -79.4 | track |
+| Steepest slope of a held code's cutoff over temperature | at most 0.0616 %/K | 0.0567 | 0.0567 | 0.0567 | drift |
+| Largest deviation after a one-code step under a 20 kHz tone, manual mode (unmet) | at most 8.14 mV | 29.26 | 36.21 | 22.95 | code_step |
 | Model against transistors, cutoff at equal code | at most 3 % | 0.92 | 0.78 | 1.07 | model_agree |
 | Model calibration residual | -0.5 to 0.5 LSB | +0.10 | -0.04 | +0.26 | model_agree |
 | Model cutoff over 500 draws (stretch) | within 6 % | 2.62 | | | model_mc |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown logic outputs after reset, Icarus | 0 | 0 | | | logic |
 | Routing violations, stock flow | 0 | 0 | | | flow |
-| Setup slack, slow corner, 5 % derate | at least 0 ns | 297.40 | | | flow |
-| Hold slack, fast corner, 5 % derate | at least 0 ns | 0.105 | | | flow |
+| Setup slack, slow corner, 5 % derate | at least 0 ns | 294.13 | | | flow |
+| Hold slack, fast corner, 5 % derate | at least 0 ns | 0.204 | | | flow |
 
 The filter benches (ac, noise, thd, im3) first search, in the same ngspice session, for the code
 whose cutoff is nearest 100 kHz, while the specification takes the filter rows at the code that
@@ -89,9 +93,9 @@ notes derive both limits from the banks' matching. Each filter bench, and neares
 error when the netlist that signoff gives it holds a drawn cell's schematic (op-amp, capacitor
 banks, comparator) instead of its extraction, and so does the model's fit. Phase margins are the lower of codes 0 and 31, and for the replica the
 lower of its reset and ramp states. The mismatch rows at slow_cold and fast_hot are the project's
-own, beside the specification's row at tt. At tt one sample of 16 rounded to code 11 (101.93 kHz)
-and at fast_hot six rounded to code 19, since the filter's 100 kHz lies at code 19.495 there, on the
-rounding boundary; at slow_cold every sample kept the nominal code.
+own, beside the specification's row at tt. At tt two samples of 16 rounded to code 11 (102.06 and
+102.15 kHz) and at fast_hot five rounded to code 19, since the filter's 100 kHz lies at code 19.495
+there, on the rounding boundary; at slow_cold every sample kept the nominal code.
 
 The THD and IM3 figures are the circuit's own distortion and not a limit of the transient's
 accuracy. With the tones 6 dB larger, HD3 rose by 13.9 dB and IM3 by 11.9 dB against the tone, as
@@ -102,31 +106,40 @@ at tt. HD3 sets the THD figure at every corner.
 The code is held after calibration, and res_high_po drifts about +514 ppm/K in the kit's models
 while cap_mim_m3_1 has no temperature term, so a held code's cutoff falls as the die warms. Bench
 drift calibrates the whole circuit at -20 C and at 85 C and takes the filter's cutoff at each held
-code at -20, 27 and 85 C. It is not yet in a CI run. With `signoff sim` on c2fdf02 the steepest
-slope, from 27 to 85 C, was -0.0567 % of the cutoff at 27 C a kelvin at tt, slow_cold and
-fast_hot, and the code calibrated at -20 C gave 93.48 kHz at 85 C at fast_hot. Row held_code_drift
-holds the slope's size to 0.0616 %/K, the drift that the datasheet's recalibration rule assumes
-(recalibrate whenever the die has moved more than 50 K from the temperature of the last
-calibration), as the design notes derive in "Held code over temperature".
+code at -20, 27 and 85 C. The steepest slope, from 27 to 85 C, is -0.0567 % of the cutoff at 27 C
+a kelvin at the three corners, and the code calibrated at -20 C gives 93.48 kHz at 85 C at
+fast_hot. Row held_code_drift holds the slope's size to 0.0616 %/K, the drift that the
+datasheet's recalibration rule for the one-shot mode assumes (recalibrate whenever the die has
+moved more than 50 K from the temperature of the last calibration), as the design notes derive in
+"Held code over temperature". In tracking mode the code follows the die instead. Bench track runs
+the whole circuit tracking at the shortest period under the 20 kHz tone of the THD row: its first
+background search leaves the code unchanged and gives the first search's result at the three
+corners, and the THD over the tone period that holds the search and its wake-up is -79.0, -74.5
+and -79.4 dB.
+
+Bench code_step steps the code by one in manual mode under the same tone and measures the output
+against the steady response at the new code. The step from the calibrated code to the next reads
+5.71, 7.16 and 4.43 mV and settles within 3 mV in 1.64, 1.83 and 1.41 us, since the c1 banks'
+gate lines are balanced and no longer kick the inner nodes. The carry from 15 to 16 and back does
+not meet the row's 8.14 mV: 24.94 and 29.26 mV at tt, 30.59 and 36.21 mV at slow_cold, 19.81 and
+22.95 mV at fast_hot, because the c1 branches that close arrive without charge and take half of
+the inner nodes' swing. Of three recorded attempts, a thermometer code in the c1 banks met the row
+on schematic banks (5.72 and 5.99 mV at the carry) but made the whole circuit several times slower
+than the CI budget allows, so row code_step stands unmet in `signoff/pending` and
+signoff/sundew.toml ends in SIGNOFF OPEN (design notes, "Code step under a tone").
 
 The same benches and every block's shortest bench were run at the crossings of the supply,
 temperature, process and passive ranges, on the drawn cells' extraction (`make crossings` on
-f623465, whose benches differ from a932b72's only in the longest time step of startup and
-code_edges), and `doc/crossings.md` gives every figure. Every row held there, with cutoffs from
-96.99 to 102.05 kHz over codes 3 to 24, calibration on the filter's nearest code at every case and
-the lowest loop margin 60.9 degrees. The op-amp's GBW falls to 6.5 MHz at 85 C with slow devices or
-high passives, under the 8 MHz of the plan's budget, while its margin and every row still hold.
-Every row of the specification is met and all four configurations end in SIGNOFF PASS.
-`signoff/pending`, which CI prints, lists what is not built or not met yet: row code_step, added
-after that run, and the CI's CPU time, 62.6 and 55.7 minutes in two jobs against the 60 aimed at
-(Run time, below). Bench code_step steps the code by one under the 20 kHz tone in manual mode, and
-its worst step, the carry from 16 to 15, reads 29.3, 36.2 and 22.9 mV from the steady response at
-the new code at tt, slow_cold and fast_hot against the row's 8.14 mV (`signoff sim
-signoff/sundew.toml code_step --corner C --samples 0` on b56a0a4), so signoff/sundew.toml ends in
-SIGNOFF OPEN. The step from the calibrated code to the next reads 5.7, 7.2 and 4.4 mV, the move of
-the response itself, since the c1 banks' gate lines no longer kick the inner nodes. At the carry the
-closing c1 branches share the inner nodes' charge (design notes, "Code step under a tone: gate lines
-beside the c1 banks' sw node" and "Code step under a tone: the carry in the c1 banks").
+c4a42ad, whose cal cases ran the logic of b21c0dd, the same in one-shot and manual mode), and
+`doc/crossings.md` gives every figure. Every row but code_step held there, with cutoffs from
+97.00 to 102.18 kHz over codes 3 to 24, calibration on the filter's nearest code at every case,
+the lowest loop margin 60.9 degrees and the THD over a background search at worst -66.2 dB; code_step
+read 20.8 to 40.5 mV. The op-amp's GBW falls to about 6.5 MHz at 85 C with slow devices or high
+passives, under the 8 MHz of the plan's budget, while its margin and every row still hold.
+Every row of the specification is met, the three configurations of the drawn blocks end in
+SIGNOFF PASS, and signoff/sundew.toml in SIGNOFF OPEN with code_step as its one open item.
+`signoff/pending`, which CI prints, lists what is not met: row code_step, and the CI's CPU time
+(Run time, below).
 
 ![code steps under a tone](doc/code_step.png)
 
@@ -225,29 +238,27 @@ sky130hd, repairing at a slow corner (ss, 1.60 V, -40 C, slower than ss at 100 C
 and a fast corner (ff, 1.95 V, -40 C, the kit's fastest), with a 1 MHz clock on both edges and a
 5 % derate. The mode pins and the manual word, like rst_n, are asynchronous and only reach two-flop
 synchronisers, so they are timed from the falling edge as rst_n is. The flow reads routing
-violations and each corner's worst slack from its reports. At 4956176 the routed logic has 601
-cells (4,742 um2 of cells, 76 flip-flops) in a 13,511 um2 die, with no routing violation, a setup
-slack of 295.10 ns at the slow corner and a hold slack of 0.196 ns at the fast corner, on the
-shift from word_meta to word_sync (`signoff sim signoff/sundew.toml flow --corner tt --samples 0`).
+violations and each corner's worst slack from its reports. In the CI run on 30a3a67 the routed
+logic has 600 cells (4,856 um2 of cells) in a 14,062 um2 die, with no routing violation, a setup
+slack of 294.13 ns at the slow corner and a hold slack of 0.204 ns at the fast corner.
 No GDS, DEF or ODB is kept.
 
 ## Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project, and each but
-background_code_at_once was caught in CI. That one was caught by bench logic on a patched copy and
-has not yet run in CI. The faults on drawn cells are planted in their layout scripts and caught by
+Each fault is a patch that signoff applies to a copy of the project, and each was caught in the CI
+run on 30a3a67. The faults on drawn cells are planted in their layout scripts and caught by
 LVS; the circuit faults are planted in cells that stay schematics (the biquads and the replica):
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | Comparator pair fingers on the other input's track (layout) | tests/faults/comparator_inputs_crossed.patch | LVS of comparator (signoff/comparator.toml) |
 | One-unit branch's plate on the next branch's trunk in capbank2 and capbank_rep (layout) | tests/faults/bank_plate_on_wrong_switch.patch | LVS of capbank2 (signoff/capbank.toml) |
-| Bits d4 and d3 crossed at one c2 bank of the second biquad | tests/faults/c2_bits_crossed.patch | row model_agree, 6.73 to 7.15 % at the three corners |
+| Bits d4 and d3 crossed at one c2 bank of the second biquad | tests/faults/c2_bits_crossed.patch | row model_agree, 6.72 to 7.15 % at the three corners |
 | Input pair gate on the wrong track (layout) | tests/faults/pair_diagonal_crossed.patch | LVS of opamp_core (signoff/opamp.toml) |
-| Replica reset rising with the strobe | tests/faults/reset_on_strobe_edge.patch | row logic_bench, 44,820 failures |
+| Replica reset rising with the strobe | tests/faults/reset_on_strobe_edge.patch | row logic_bench, 91,977 failures |
 | Filter code taken at the end of a background search | tests/faults/background_code_at_once.patch | row logic_bench, 243 failures |
 | Replica input resistors one group of four segments short a side | tests/faults/replica_segment_short.patch | row nearest_code, one code above the filter's nearest at the three corners |
-| d0 gate of one c2 bank side tied to vss | tests/faults/c2_switch_tied_off.patch | row code_steps, 0.251 to 0.253 LSB at the three corners |
+| d0 gate of one c2 bank side tied to vss | tests/faults/c2_switch_tied_off.patch | row code_steps, 0.250 to 0.253 LSB at the three corners |
 | d0 gate of the first biquad's c1 bank tied to vss | tests/faults/c1_switch_tied_off.patch | row stopband_code_steps, 0.257 to 0.262 LSB at the three corners |
 
 Bits crossed in a c1 bank move the cutoff too little for model_agree (2.8 % for d4 and d3), since a
@@ -341,17 +352,17 @@ the locked limits) gave SIGNOFF PASS:
 | Block | Cell | Area (um2) | DRC (KLayout deck and Magic) | LVS (Magic and netgen) | Extracted wiring | Row on the extraction, tt / slow_cold / fast_hot |
 |---|---|---|---|---|---|---|
 | Capacitor banks | capbank2 | 8,828 | no violation | 16 devices and 14 ports match | 501 fF | bank_code_steps, worst of the four banks: 0.0079 / 0.0068 / 0.0092 LSB, at most 0.014 |
-| | capbank7 | 18,023 | no violation | 94 devices and 13 ports match | 1,554 fF | (capbank7 sets it) |
-| | capbank14 | 28,875 | no violation | 94 devices and 13 ports match | 2,474 fF | |
+| | capbank7 | 18,342 | no violation | 94 devices and 13 ports match | 1,607 fF | (capbank7 sets it) |
+| | capbank14 | 29,231 | no violation | 94 devices and 13 ports match | 2,527 fF | |
 | | capbank_rep | 9,866 | no violation | 16 devices and 9 ports match | 504 fF | |
 | Comparator | comparator | 3,069 | no violation | 22 devices and 7 ports match | 496 fF | trip_point: +0.013 / +0.009 / +0.011 mV, within -1.0 to +1.0; sigma over 16 samples at tt 0.80 mV (stretch) |
 
-The banks' total is 102,000 um2 (capbank2 four times and capbank_rep twice), against 29,200 um2
+The banks' total is 102,600 um2 (capbank2 four times and capbank_rep twice), against 29,200 um2
 that the earlier estimate gave their MIM cells at the op-amp's unit pitch: the row pitch of 5.0 and
 6.55 um (1.34 um of met3 from another plate's MIM, and the c1 banks' shields), the dummy ring, the
 trunks and the switch rows take the rest. Stacking a cap_mim_m3_2 over each unit would halve the
 arrays and is not done. With the drawn cells' areas and the estimate of the rest (doc/datasheet.md,
-Area), the I path's core covers about 0.185 mm2 without the calibration logic, against the plan's
+Area), the I path's core covers about 0.186 mm2 without the calibration logic, against the plan's
 0.1 mm2. The comparator's decision at 1 mV takes 39.4, 45.7 and 37.7 ns on the
 extraction, its supply 12.3, 12.0 and 13.2 uA, and the kickback through 1 kOhm 14.7, 10.3 and
 18.5 mV at tt, slow_cold and fast_hot.
@@ -468,8 +479,9 @@ CPU time (user and system) of one run of each bench at tt, measured with `/usr/b
 `make crossings` ran its cal cases on six other processors, on commit e60df46. CPU time grows with
 the load on this machine: cal took 38 to 46 s with three runs side by side and 72 s here. Benches
 startup and code_edges were timed on a932b72, four runs side by side, after their longest time step
-grew (design notes, "Whole-circuit runs slowed by the drawn banks"). Bench drift was timed on
-c2fdf02, one run at a time on the shared machine:
+grew (design notes, "Whole-circuit runs slowed by the drawn banks"). The benches of the modes were
+timed as they were built, with up to five other runs on the machine: drift on c2fdf02, track on
+01907be, code_step on b56a0a4, logic on 0d002c9 and flow on 4956176:
 
 | Bench | CPU time (s) |
 |---|---|
@@ -479,7 +491,11 @@ c2fdf02, one run at a time on the shared machine:
 | model_agree | 64.8 |
 | recal | 61.4 |
 | nearest | 61.2 |
+| flow (the stock OpenROAD flow, two threads) | 201.3 |
+| code_step (the filter's code search and three whole-circuit runs of 146 to 196 us) | 149.3 |
 | drift (two calibrations, six ac sweeps) | 60.9 |
+| track (one whole-circuit run of 150 us) | 54.2 |
+| logic (bench and reset test in Icarus) | 34.4 |
 | thd | 45.4 |
 | startup | 30.3 |
 | noise | 29.2 |
@@ -493,23 +509,20 @@ c2fdf02, one run at a time on the shared machine:
 | opamp | 4.3 |
 | refdiv, bias | 1.6 each |
 
-Bench code_step (the filter's code search and three whole-circuit runs of 146 to 196 us) took
-125.9, 125.0 and 149.4 s at tt, slow_cold and fast_hot on 32b2d7b, two benches side by side.
+Bench code_step took 134.1 and 138.7 s at slow_cold and fast_hot on b56a0a4.
 
 A whole `signoff run signoff/sundew.toml` runs 51 cal runs (three corners and 16 mismatch
 samples at each), every other bench at three corners (im3 and model_mc at tt, logic and flow
 once), and each planted fault's row again; the three configurations of the drawn blocks add their
 DRC, LVS and extraction, bench comparator's 16 mismatch samples, and their faults. The CI job on
-commit a932b72, `bash .ci/run` on a clean clone with an empty HOME, timed by `/usr/bin/time`, took
-633 s of wall time and 3,756 s of CPU time (user 3,624 s and system 132 s) on this machine, which
-offers 8 processors to the run: 62.6 CPU-minutes, over the 60 aimed at. The job on 93a0efd,
-whose simulations are the same (its values.csv is identical), took 554 s and 3,342 s (user 3,199 s,
-system 143 s), 55.7 CPU-minutes; the spread between jobs exceeds the room under 60, so the budget
-stays listed in `signoff/pending`. The job before this stage, on 7aa73e4, took 419 s and 2,589 s. The drawn banks'
-extraction (a switch and a hold finger for every unit row of the c1 banks), the drivers'
-non-overlapping generators and the hold switches made a cal run 2.7 times slower; KLU, longer
-time steps where the figures do not move and a shorter cal run took back part of it (design notes).
-`make crossings JOBS=6` took about 25 minutes of wall time.
+commit 30a3a67, `bash .ci/run` on a clean clone with an empty HOME, timed by `/usr/bin/time`, took
+669 s of wall time and 4,241 s of CPU time (user 4,092 s and system 149 s) on this machine, which
+offers 8 processors to the run: 70.7 CPU-minutes, under the 75 aimed at. Two jobs of the same
+simulations at the stage before took 62.6 and 55.7 CPU-minutes (a932b72 and 93a0efd), a spread of
+12 %, more than the room left under 75, so the budget stays listed in `signoff/pending`. Benches
+track, drift and code_step and the larger logic added 8 to 15 CPU-minutes to those jobs.
+`make crossings JOBS=6` took about 31 minutes of wall time, most of it bench code_step's seven
+cases one after another and the cal cases with their mismatch samples.
 
 ## Repository
 

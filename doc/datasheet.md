@@ -101,17 +101,17 @@ Every figure is from the transistors, with the drawn cells' extraction and the o
 
 | Characteristic | Least | Typical | Greatest | Unit | Limit | Runs |
 |---|---|---|---|---|---|---|
-| Cutoff after calibration | 96.99 (ff_passives_high, sample 2) | 98.46 | 102.05 (ff_passives_high, sample 1) | kHz | 94 to 106 | cal: 3 corners, 48 samples; crossings, 7 cases, 112 samples |
+| Cutoff after calibration | 97.00 (ff_passives_high, sample 10) | 98.46 | 102.18 (tt_1v98, sample 7) | kHz | 94 to 106 | cal: 3 corners, 48 samples; crossings, 7 cases, 112 samples |
 | Code found by calibration | 3 (ff_passives_high) | 12 | 24 (ss_passives_low) |  |  | cal: 3 corners, 48 samples; crossings, 7 cases, 112 samples |
-| Code frozen after reset release | 26.50 (ss_1v62_85c, sample 16) | 26.50 | 26.50 (tt_1v62, sample 4) | us | at most 40 | cal: 3 corners, 48 samples; crossings, 7 cases, 112 samples |
-| Supply current after calibration | 70.3 (slow_cold, sample 16) | 72.9 | 75.6 (fast_hot, sample 10) | uA | at most 180 | cal: 3 corners, 48 samples; crossings, 7 cases, 112 samples |
+| Code frozen after reset release | 26.50 (ss_1v62_85c, sample 9) | 26.50 | 26.50 (ff_1v98_m20c, sample 8) | us | at most 40 | cal: 3 corners, 48 samples; crossings, 7 cases, 112 samples |
+| Supply current after calibration | 70.4 (slow_cold, sample 13) | 72.9 | 74.9 (fast_hot, sample 3) | uA | at most 180 | cal: 3 corners, 48 samples; crossings, 7 cases, 112 samples |
 | Calibration's code less the filter's nearest code | 0 (fast_hot) | 0 | 0 (fast_hot) | codes | 0 to 0 | nearest: 3 corners; crossings, 7 cases |
 | Calibration residual, replica decision against the filter's code at 100 kHz | -0.04 (ff_1v98_m20c) | -0.01 | 0.01 (ff_passives_high) | LSB | -0.5 to 0.5 | nearest: 3 corners; crossings, 7 cases |
 | Gain at 10 kHz | 11.99 (ss_passives_low) | 12.00 | 12.01 (ff_passives_high) | dB | 11 to 13 | ac: 3 corners; crossings, 7 cases |
 | Attenuation at 1 MHz | 79.8 (ff_1v62_85c) | 81.0 | 81.3 (ss_1v62_85c) | dB | at least 40 | ac: 3 corners; crossings, 7 cases |
 | Worst code step against one unit, at -3 dB | 0.0082 (slow_cold) | 0.0111 | 0.0137 (ss_passives_low) | LSB | at most 0.05 | ac: 3 corners; crossings, 7 cases |
-| Worst code step against one unit, in the stopband at 1 MHz | 0.0099 (slow_cold) | 0.0107 | 0.0134 (ss_passives_low) | LSB | at most 0.05 | ac: 3 corners; crossings, 7 cases |
-| Passband deviation from the ideal Butterworth at the measured cutoff | 0.017 (tt_1v62) | 0.019 | 0.082 (ff_passives_high) | dB | at most 0.1 | ac: 3 corners; crossings, 7 cases |
+| Worst code step against one unit, in the stopband at 1 MHz | 0.0098 (slow_cold) | 0.0107 | 0.0134 (ss_passives_low) | LSB | at most 0.05 | ac: 3 corners; crossings, 7 cases |
+| Passband deviation from the ideal Butterworth at the measured cutoff | 0.015 (tt_1v62) | 0.018 | 0.084 (ff_passives_high) | dB | at most 0.1 | ac: 3 corners; crossings, 7 cases |
 | Input-referred noise, 1 to 100 kHz | 81.8 (slow_cold) | 87.4 | 92.3 (fast_hot) | uVrms | at most 150 | noise: 3 corners |
 | THD, 20 kHz, 0.6 Vpp differential out | -108.4 (slow_cold) | -106.6 | -104.1 (fast_hot) | dB | at most -55 | thd: 3 corners |
 | IM3, 400 and 750 kHz tones, input-referred | -136.0 (tt) | -136.0 | -136.0 (tt) | dBc | at most -60 (stretch) | im3: 1 corner |
@@ -122,10 +122,14 @@ Every figure is from the transistors, with the drawn cells' extraction and the o
 | Phase margin, replica differential | 60.9 (ff_1v62_85c, code 0) | 72.0 | 82.5 (ff_passives_high, code 31) | deg | at least 55 | stab: 3 corners; crossings, 7 cases |
 | Phase margin, replica common mode | 68.2 (fast_hot, code 31) | 78.2 | 88.5 (slow_cold, code 31) | deg | at least 55 | stab: 3 corners; crossings, 7 cases |
 | Phase margin, hold buffer of the open c2 plates | 89.6 (ss_passives_low, code 31) | 89.9 | 91.7 (ff_passives_high, code 0) | deg | at least 55 | stab: 3 corners; crossings, 7 cases |
-| Gate voltage of a branch's two switches, margin under the channel in a code step | 0.40 (fast_hot) | 0.44 | 0.53 (slow_cold) | V | at least 0 | code_edges: 3 corners; crossings, 7 cases |
+| Gate voltage of a branch's two switches, margin under the channel in a code step | 0.43 (fast_hot) | 0.48 | 0.55 (slow_cold) | V | at least 0 | code_edges: 3 corners; crossings, 7 cases |
 | Output common modes, vcm and the hold node settled after the supply ramp | 9.71 (ss_passives_low) | 10.32 | 11.47 (ff_passives_high) | us | at most 20 | startup: 3 corners; crossings, 7 cases |
 | Code change on recalibration after a 20 us reset | 0 (fast_hot) | 0 | 0 (fast_hot) | codes | at most 0 | recal: 3 corners |
 | Code frozen after the second reset release | 26.50 (fast_hot) | 26.50 | 26.50 (fast_hot) | us | at most 40 | recal: 3 corners |
+| Filter code change through a background search, tracking at the shortest period | 0 (fast_hot) | 0 | 0 (fast_hot) | codes | 0 to 0 | track: 3 corners; crossings, 7 cases |
+| THD, 20 kHz, 0.6 Vpp out, over a background search and its wake-up | -80.6 (ff_1v98_m20c) | -79.0 | -66.2 (ff_passives_high) | dB | at most -55 | track: 3 corners; crossings, 7 cases |
+| Steepest slope of a held code's cutoff over temperature | 0.0567 (fast_hot) | 0.0567 | 0.0567 (fast_hot) | %/K | at most 0.0616 | drift: 3 corners |
+| Largest deviation after a one-code step under a 20 kHz tone, manual mode | 20.80 (ss_passives_low) | 29.26 | 40.54 (ff_passives_high) | mV | at most 8.14 | code_step: 3 corners; crossings, 7 cases |
 | Model against transistors, cutoff at equal code | 0.78 (slow_cold) | 0.92 | 1.07 (fast_hot) | % | at most 3 | model_agree: 3 corners |
 | Model calibration residual | -0.04 (slow_cold) | 0.10 | 0.26 (fast_hot) | LSB | -0.5 to 0.5 | model_agree: 3 corners |
 | Model cutoff over the draws of model_mc, largest deviation | 2.62 (tt) | 2.62 | 2.62 (tt) | % | at most 6 (stretch) | model_mc: 1 corner |
@@ -148,16 +152,16 @@ Generated by `sundew/datasheet.py` from `build/signoff/sundew` and the crossings
 
 | Case | Process | Supply (V) | Temperature (C) | Passives | Code | Filter's nearest code (ac) | Code less the filter's nearest (nearest) | Residual (LSB, nearest) | Cutoff (kHz) | Freeze (us) | Supply current (uA) | Mismatch cutoff (kHz, samples) | Mismatch codes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.8 | 27 | typical | 12 | 12 | 0 | -0.01 | 98.46 | 26.50 | 72.9 | 98.30 to 101.93 (16) | 11, 12 |
-| slow_cold | ss | 1.62 | -20 | high | 6 | 6 | 0 | -0.04 | 99.72 | 26.50 | 71.6 | 99.56 to 99.86 (16) | 6 |
-| fast_hot | ff | 1.98 | 85 | low | 20 | 20 | 0 | +0.00 | 98.57 | 26.50 | 74.1 | 98.45 to 101.48 (16) | 19, 20 |
-| ff_1v62_85c | ff | 1.62 | 85 | low | 19 | 19 | 0 | -0.00 | 101.30 | 26.50 | 73.0 | 98.40 to 101.43 (16) | 19, 20 |
-| ff_1v98_m20c | ff | 1.98 | -20 | low | 22 | 22 | 0 | -0.04 | 98.78 | 26.50 | 73.4 | 98.64 to 101.57 (16) | 21, 22 |
-| ff_passives_high | ff | 1.62 | 85 | high | 3 | 3 | 0 | +0.01 | 101.90 | 26.50 | 72.9 | 96.99 to 102.05 (16) | 3, 4 |
-| ss_1v62_85c | ss | 1.62 | 85 | high | 5 | 5 | 0 | +0.00 | 98.73 | 26.50 | 72.5 | 98.57 to 98.87 (16) | 5 |
-| ss_passives_low | ss | 1.62 | -20 | low | 24 | 24 | 0 | -0.00 | 100.27 | 26.50 | 71.8 | 100.10 to 100.40 (16) | 24 |
-| tt_1v62 | tt | 1.62 | 27 | typical | 12 | 12 | 0 | -0.02 | 98.43 | 26.50 | 72.3 | 98.27 to 101.90 (16) | 11, 12 |
-| tt_1v98 | tt | 1.98 | 27 | typical | 12 | 12 | 0 | -0.02 | 98.48 | 26.50 | 73.4 | 98.32 to 101.95 (16) | 11, 12 |
+| tt | tt | 1.8 | 27 | typical | 12 | 12 | 0 | -0.01 | 98.46 | 26.50 | 72.9 | 98.31 to 102.15 (16) | 11, 12 |
+| slow_cold | ss | 1.62 | -20 | high | 6 | 6 | 0 | -0.04 | 99.72 | 26.50 | 71.6 | 99.57 to 99.93 (16) | 6 |
+| fast_hot | ff | 1.98 | 85 | low | 20 | 20 | 0 | -0.00 | 98.58 | 26.50 | 74.1 | 98.45 to 101.45 (16) | 19, 20 |
+| ff_1v62_85c | ff | 1.62 | 85 | low | 19 | 19 | 0 | +0.00 | 101.31 | 26.50 | 73.0 | 98.40 to 101.40 (16) | 19, 20 |
+| ff_1v98_m20c | ff | 1.98 | -20 | low | 22 | 22 | 0 | -0.04 | 98.78 | 26.50 | 73.4 | 98.66 to 101.54 (16) | 21, 22 |
+| ff_passives_high | ff | 1.62 | 85 | high | 3 | 3 | 0 | +0.01 | 101.89 | 26.50 | 72.9 | 97.00 to 102.03 (16) | 3, 4 |
+| ss_1v62_85c | ss | 1.62 | 85 | high | 5 | 5 | 0 | +0.00 | 98.74 | 26.50 | 72.5 | 98.59 to 98.94 (16) | 5 |
+| ss_passives_low | ss | 1.62 | -20 | low | 24 | 24 | 0 | -0.00 | 100.28 | 26.50 | 71.8 | 100.15 to 100.48 (16) | 24 |
+| tt_1v62 | tt | 1.62 | 27 | typical | 12 | 12 | 0 | -0.02 | 98.43 | 26.50 | 72.3 | 98.28 to 102.12 (16) | 11, 12 |
+| tt_1v98 | tt | 1.98 | 27 | typical | 12 | 12 | 0 | -0.02 | 98.48 | 26.50 | 73.4 | 98.34 to 102.18 (16) | 11, 12 |
 <!-- end of codes -->
 
 ## Response
@@ -192,10 +196,10 @@ Generated by `sundew/datasheet.py` from `build/signoff/sundew/spec/cal/tt`.
 
 | Trial | Strobe after release (us) | Code tried | Replica output at the strobe (mV) | Decision |
 |---|---|---|---|---|
-| 1 | 6.00 | 16 | -42.2 | cleared |
+| 1 | 6.00 | 16 | -42.1 | cleared |
 | 2 | 11.00 | 8 | 62.8 | kept |
 | 3 | 16.00 | 12 | 1.1 | kept |
-| 4 | 21.00 | 14 | -21.0 | cleared |
+| 4 | 21.00 | 14 | -20.9 | cleared |
 | 5 | 26.00 | 13 | -9.1 | cleared |
 
 The done output rose 26.50 us after the release of rst_n, with code 12.
@@ -245,6 +249,18 @@ replica wakes for a background search in the shaded tone period, while the filte
 ![tracking at tt](track.png)
 
 <!-- generated by sundew/datasheet.py: modes -->
+Generated by `sundew/datasheet.py` from `build/signoff/sundew/spec/track`.
+
+| Figure | Unit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Filter code change through a background search | codes | 0 | 0 | 0 |
+| Background search's result less the first search's | codes | 0 | 0 | 0 |
+| THD over the tone period holding the wake-up and search | dB | -79.0 | -74.5 | -79.4 |
+| Wake-up, cal_en rising to the first ramp | us | 21.50 | 21.50 | 21.50 |
+| Wake-up and search, cal_en high | us | 46.00 | 46.00 | 46.00 |
+| Supply current, code held | uA | 72.7 | 71.4 | 73.9 |
+| Supply current, wake-up and search | uA | 138.1 | 133.8 | 142.8 |
+| Supply current, tracking at the longest period (from the two above and the duty cycle) | uA | 72.71 | 71.43 | 73.95 |
 <!-- end of modes -->
 
 ## Code step under signal
@@ -261,6 +277,17 @@ this row stands unmet in `signoff/pending`. In tracking, a receiver that raises 
 packet never sees a step in the packet.
 
 <!-- generated by sundew/datasheet.py: code_step -->
+Generated by `sundew/datasheet.py` from `build/signoff/sundew/spec/code_step`.
+
+| Figure | Unit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Calibrated code to the next: deviation | mV | 5.71 | 7.16 | 4.43 |
+| Calibrated code to the next: settled within 3 mV | us | 1.64 | 1.83 | 1.41 |
+| 15 to 16: deviation | mV | 24.94 | 30.59 | 19.81 |
+| 15 to 16: settled within 3 mV | us | 11.94 | 15.33 | 6.22 |
+| 16 to 15: deviation | mV | 29.26 | 36.21 | 22.95 |
+| 16 to 15: settled within 3 mV | us | 11.20 | 14.54 | 8.26 |
+| Filter code nearest 100 kHz, where the calibrated step starts |  | 12 | 6 | 20 |
 <!-- end of code_step -->
 
 ![code steps under a tone at tt](code_step.png)
@@ -273,6 +300,19 @@ Bench drift calibrates the whole circuit at -20 C and at 85 C and takes the filt
 held code at -20, 27 and 85 C, at each corner's process, supply and passives:
 
 <!-- generated by sundew/datasheet.py: drift -->
+Generated by `sundew/datasheet.py` from `build/signoff/sundew/spec/drift`.
+
+| Figure | Unit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Code calibrated at -20 C |  | 12 | 6 | 22 |
+| Its cutoff at -20 C | kHz | 100.72 | 99.76 | 98.83 |
+| Its cutoff at 27 C | kHz | 98.50 | 97.55 | 96.66 |
+| Its cutoff at 85 C | kHz | 95.26 | 94.34 | 93.48 |
+| Code calibrated at 85 C |  | 11 | 5 | 20 |
+| Its cutoff at 85 C | kHz | 98.77 | 98.77 | 98.62 |
+| Its cutoff at 27 C | kHz | 102.12 | 102.13 | 101.97 |
+| Its cutoff at -20 C | kHz | 104.43 | 104.45 | 104.26 |
+| Steepest slope of a held code's cutoff, falling as the die warms | %/K | 0.0567 | 0.0567 | 0.0567 |
 <!-- end of drift -->
 
 The slope is taken from 27 C to either end of the range, in % of the cutoff at 27 C, and is
@@ -320,7 +360,7 @@ Generated by `sundew/datasheet.py` from `build/signoff/sundew/spec/model_agree` 
 
 | Corner | Codes compared | Largest difference (%) | Residual (LSB) |
 |---|---|---|---|
-| tt | 5, 10, 11, 19, 28 | 0.92 (code 28) | 0.096 |
+| tt | 5, 10, 11, 19, 28 | 0.91 (code 28) | 0.096 |
 | slow_cold | 5, 6, 10, 19, 28 | 0.78 (code 28) | -0.035 |
 | fast_hot | 5, 10, 19, 28 | 1.07 (code 28) | 0.264 |
 
@@ -356,16 +396,16 @@ Generated by `sundew/datasheet.py` from the report.json of `build/signoff/opamp`
 |---|---|---|
 | opamp_sense, drawn (4,308 um2), 3 placed | 12,923 | drawn, signoff's LVS |
 | opamp_core, drawn (12,140 um2), 3 placed | 36,419 | drawn, signoff's LVS |
-| capbank2, drawn (8,828 um2), 4 placed | 35,312 | drawn, signoff's LVS |
 | capbank_rep, drawn (9,866 um2), 2 placed | 19,732 | drawn, signoff's LVS |
-| capbank7, drawn (18,023 um2), 1 placed | 18,023 | drawn, signoff's LVS |
-| capbank14, drawn (28,875 um2), 1 placed | 28,875 | drawn, signoff's LVS |
+| capbank2, drawn (8,828 um2), 4 placed | 35,312 | drawn, signoff's LVS |
+| capbank7, drawn (18,342 um2), 1 placed | 18,342 | drawn, signoff's LVS |
+| capbank14, drawn (29,231 um2), 1 placed | 29,231 | drawn, signoff's LVS |
 | comparator, drawn (3,069 um2), 1 placed | 3,069 | drawn, signoff's LVS |
-| Drawn cells | 154,353 | drawn |
+| Drawn cells | 155,028 | drawn |
 | MIM capacitors outside the drawn cells | 1,857 | estimate |
 | res_high_po resistors, 332 segments, 18,199 um | 27,412 | estimate |
 | Transistors outside the drawn cells, 457 um2 of gate | 1,777 | estimate |
-| Total, without the calibration logic | 185,399 | drawn and estimate |
+| Total, without the calibration logic | 186,074 | drawn and estimate |
 <!-- end of area -->
 
 ## Drawn blocks
@@ -383,7 +423,7 @@ Generated by `sundew/datasheet.py` from the report.json of `build/signoff/opamp`
 | Block | Verdict | Area (um2) | DRC | LVS | Rows |
 |---|---|---|---|---|---|
 | opamp | PASS | opamp_sense 4,308, opamp_core 12,140 | opamp_core no violation; opamp_sense no violation | opamp_core 23 devices and 9 ports match; opamp_sense 26 devices and 4 ports match | opamp_pm_dm: 67.4236 deg (at least 60) at fast_hot; 3 values from 67.424 to 83.427 |
-| capbank | PASS | capbank2 8,828, capbank_rep 9,866, capbank7 18,023, capbank14 28,875 | capbank14 no violation; capbank2 no violation; capbank7 no violation; capbank_rep no violation | capbank14 94 devices and 13 ports match; capbank2 16 devices and 14 ports match; capbank7 94 devices and 13 ports match; capbank_rep 16 devices and 9 ports match | bank_code_steps: 0.00923943 LSB (at most 0.014) at fast_hot; 3 values from 0.0067718 to 0.0092394 |
+| capbank | PASS | capbank_rep 9,866, capbank2 8,828, capbank7 18,342, capbank14 29,231 | capbank14 no violation; capbank2 no violation; capbank7 no violation; capbank_rep no violation | capbank14 94 devices and 13 ports match; capbank2 16 devices and 14 ports match; capbank7 94 devices and 13 ports match; capbank_rep 16 devices and 9 ports match | bank_code_steps: 0.00921992 LSB (at most 0.014) at fast_hot; 3 values from 0.0068045 to 0.0092199 |
 | comparator | PASS | comparator 3,069 | comparator no violation | comparator 22 devices and 7 ports match | trip_point: 0.0128051 mV (at least -1, at most 1) at tt; 3 values from 0.0090018 to 0.012805 |
 <!-- end of drawn -->
 
@@ -421,7 +461,7 @@ Generated by `sundew/datasheet.py` from the run folders named below.
 
 | Run folder | Made by | Contents |
 |---|---|---|
-| `build/signoff/sundew` | a `signoff run` (verdict PASS) | runs of ac 3, cal 51, code_edges 3, flow 1, im3 1, logic 1, model_agree 3, model_mc 1, nearest 3, noise 3, recal 3, stab 6, startup 3, thd 3 |
+| `build/signoff/sundew` | a `signoff run` (verdict OPEN) | runs of ac 3, cal 51, code_edges 3, code_step 3, drift 3, flow 1, im3 1, logic 1, model_agree 3, model_mc 1, nearest 3, noise 3, recal 3, stab 6, startup 3, thd 3, track 3 |
 | `build/crossings` | `make crossings` | 7 cases: ff_1v62_85c, ff_1v98_m20c, ff_passives_high, ss_1v62_85c, ss_passives_low, tt_1v62, tt_1v98 |
 | `build/signoff/opamp` | `signoff run signoff/opamp.toml` (verdict PASS) | drawn areas |
 | `build/signoff/capbank` | `signoff run signoff/capbank.toml` (verdict PASS) | drawn areas |

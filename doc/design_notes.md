@@ -854,7 +854,10 @@ and the highest part leaves after a rise of 106 / 102.05 - 1 = 3.87 %. At the st
 recalibration (rst_n low for at least 20 us) whenever the die has moved more than 50 K from the
 temperature of the last calibration. The rule holds for a drift of up to 3.08 % / 50 K =
 0.0616 %/K, which is the limit of row held_code_drift. At that drift, cooling by 50 K moves the
-highest part to 105.2 kHz, inside the range.
+highest part to 105.2 kHz, inside the range. Those figures came from `make crossings` on f623465.
+The crossings run again on c4a42ad, with the separate code buses and the balanced gate lines, gave
+97.00 to 102.18 kHz: 3.09 % of room for warming, which the rule's 0.0616 %/K leaves as it is, and
+a highest part of 105.3 kHz after 50 K of cooling at that drift.
 
 Row held_code_drift holds the slopes from 27 C to each end of the range. A quadratic through the
 three cutoffs of each code at each corner gives at most 0.0576 %/K, in % of the cutoff at the
@@ -872,10 +875,11 @@ supply's ramp, short enough for a whole-circuit bench. The other settings are 2^
 
 The longest period follows from the drift and the error that calibration leaves. In steady state
 tracking holds no more error than one-shot calibration (the rule below adds none), so the
-cutoff starts within 96.99 to 102.05 kHz and may fall by 3.08 % before it leaves the range
+cutoff starts within 97.00 to 102.18 kHz (doc/crossings.md) and may fall by 3.09 % before it
+leaves the range
 ("Held code over temperature"). A change of the die's temperature reaches the code after at most
 five periods: the one in which it arises and four searches in a row that agree. At 2^20 cycles
-(1.05 s) that is 5.2 s, and the 3.08 % allow 54 K at the drift of 0.0567 %/K, so tracking holds
+(1.05 s) that is 5.2 s, and the 3.09 % allow 54 K at the drift of 0.0567 %/K, so tracking holds
 the cutoff for a die whose temperature moves by up to 10 K/s, far faster than a packaged sensor
 node. A longer period would save nothing: bench track gives 72.71 uA in tracking at 2^20 cycles
 against 72.71 uA with the code held, since the replica, comparator and ramp string draw their
