@@ -219,9 +219,9 @@ with the plan for the stages that follow. The findings below are those that this
        plate in the C1 banks. Each bit and its complement come from a non-overlapping generator
        in the drivers, so that a branch's two switches never conduct together.
      - project row ``switch_overlap`` (bench ``code_edges``: a step 15 to 16 and back through the
-       drivers into every bank, three corners: the gate voltage both switches share stays 0.44,
-       0.53 and 0.40 V under the channel at tt, slow_cold and fast_hot in the CI run on a932b72,
-       0.40 to 0.53 V at the crossings); the rows on the code steps at -3 dB and in the
+       drivers into every bank, three corners: the gate voltage both switches share stays 0.48,
+       0.55 and 0.43 V under the channel at tt, slow_cold and fast_hot in the CI run on 30a3a67,
+       0.46 to 0.55 V at the crossings); the rows on the code steps at -3 dB and in the
        stopband (bench ``ac``); bench ``code_step`` (below, B1 under signal).
    * - B1, corrected
      - Held at vcm, an open C1 branch loads one inner node alone and keeps about a quarter of its
@@ -278,7 +278,7 @@ with the plan for the stages that follow. The findings below are those that this
      - minor
      - The biquads' resistor lengths predistort each biquad's q and f0.
      - project row ``passband_deviation`` (bench ``ac``, figure ``bw_dev_db``, at most 0.1 dB,
-       three corners: 0.019, 0.021 and 0.046 dB in the CI run on a932b72); 0.082 dB at worst at
+       three corners: 0.018, 0.022 and 0.045 dB in the CI run on 30a3a67); 0.084 dB at worst at
        the crossings in ``doc/crossings.md``
    * - D4
      - The comparator has a continuous tail and was called a StrongARM; the area estimate counted
@@ -309,7 +309,7 @@ buses for the filter and the replica. The findings below are those that this sta
      - major (product)
      - Bench ``drift``, a recalibration rule in the datasheet, and a tracking mode that repeats the
        search in the background on a code bus of the replica's own.
-     - project row ``held_code_drift`` (bench ``drift``, three corners): 0.0567 %/K at tt, slow_cold and fast_hot (``signoff sim`` on c2fdf02), and 93.48 kHz at 85 C
+     - project row ``held_code_drift`` (bench ``drift``, three corners): 0.0567 %/K at tt, slow_cold and fast_hot in the CI run on 30a3a67, and 93.48 kHz at 85 C
        for the code calibrated at -20 C at fast_hot; the datasheet's
        rule (recalibrate after 50 K) assumes at most 0.0616 %/K; rows ``track_code_change`` and
        ``track_thd`` (bench ``track``)
@@ -323,9 +323,9 @@ buses for the filter and the replica. The findings below are those that this sta
        thermometer code in the c1 banks met the row on schematic banks but made the whole circuit
        several times slower, past the CI budget (design notes, "Code step under a tone: attempts at
        the carry").
-     - project row ``code_step`` (bench ``code_step``, three corners, at most 8.14 mV): on the balanced gate lines the step from the calibrated code read 5.71, 7.16 and
-       4.43 mV, the carry up to 29.26, 36.21 and 22.95 mV at tt, slow_cold and fast_hot (``signoff
-       sim`` on b56a0a4); the
+     - project row ``code_step`` (bench ``code_step``, three corners, at most 8.14 mV): the step from the calibrated code reads 5.71, 7.16 and 4.43 mV, the carry up to
+       29.26, 36.21 and 22.95 mV at tt, slow_cold and fast_hot in the CI run on 30a3a67, and 20.8 to
+       40.5 mV at the crossings; the
        row stands unmet in ``signoff/pending``
    * - B2
      - Tracking without hysteresis toggles on a die near a rounding boundary: successive searches
@@ -336,8 +336,8 @@ buses for the filter and the replica. The findings below are those that this sta
      - row ``logic_bench`` (``tests/rtl/cal_bench.sv``: D* held at 13.5 with a random comparator
        offset each trial, 20 moves in 400 searches against a bound of 26, where a move at every
        differing search would give about 200); row ``track_code_change`` (bench ``track``): code change 0 and the background search's result
-       equal to the first's at the three corners, THD -78.7, -74.4 and -80.0 dB over the tone
-       period that holds it (``signoff sim`` on 01907be)
+       equal to the first's at the three corners, THD -79.0, -74.5 and -79.4 dB over the tone
+       period that holds it in the CI run on 30a3a67, -66.2 dB at worst at the crossings
    * - B4
      - A part released from reset with manual high never searches, and when manual falls the filter
        keeps code_in with done saying nothing.
