@@ -459,8 +459,8 @@ The tests, as CI runs them (the layout, its extraction and the model, unit tests
 The crossings of the specification's ranges (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at
 1.98 V and -20 C, ff with high passives, ss with low passives, and tt at 1.62 V and 1.98 V) are run
 outside CI. The target runs the block benches and the benches cal (with its 16 mismatch samples),
-ac, nearest, stab, startup and code_edges at each case, saves each run under build/crossings, and writes
-`doc/crossings.md`. The two cases with mixed passives are corners of their own in
+ac, nearest, stab, startup, code_edges, track and code_step at each case, saves each run under
+build/crossings, and writes `doc/crossings.md`. The two cases with mixed passives are corners of their own in
 `crossings/sundew.toml`, which includes `signoff/sundew.toml`.
 
     make crossings JOBS=6
