@@ -556,8 +556,7 @@ def plot_track(root, out):
     wake = t[np.argmax((waves["cal_en"] > 0.5) & (waves["done"] > 0.5))]
     for axis in axes:
         axis.axvspan(np.floor(wake / 50) * 50, np.floor(wake / 50) * 50 + 50, color="0.92", zorder=0)
-    axes[0].set_title("Tracking at the shortest period, tt (bench track): a background search in the shaded "
-                      "tone period")
+    axes[0].set_title("Tracking at the shortest period, tt (bench track), a background search shaded")
     save(figure, out, f"{run}")
 
 
