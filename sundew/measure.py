@@ -330,6 +330,7 @@ def held_drift(temperatures, cutoffs, reference=27.0):
     others = np.arange(temps.size) != at[0]
     return (fc[others] / fc[at[0]] - 1) * 100 / (temps[others] - reference)
 
+
 def step_settling(t, v, t_reference, v_reference, step, shift, window, band, hold):
     """Largest deviation of a record after a step from a reference record, and the time it takes to
     settle within band of it.

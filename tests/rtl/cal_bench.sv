@@ -475,6 +475,17 @@ module cal_bench;
         if (code !== expected[4:0]) fail($sformatf("%s: fcode %0d, not %0d", what, code, expected));
     endtask
 
+    // into manual mode with a word, which must reach the filter, and out again at a quarter period
+    task automatic manual_word_and_back(input logic [4:0] word);
+        code_in = word;
+        set_manual(1'b1);
+        wait_state(1'b0, 1'b0, SYNC_CYCLES + 1, "manual mode");
+        clock_cycles(SYNC_CYCLES + 1);
+        expect_code(word, "manual word");
+        to_phase(250);
+        set_manual(1'b0);
+    endtask
+
     // the first background search's first ramp a period after the end of the first search
     task automatic first_background(input realtime ended);
         int span = background_cycles(period);
@@ -781,13 +792,7 @@ module cal_bench;
         end
 
         to_phase(250);
-        code_in = 5'd3;
-        set_manual(1'b1);
-        wait_state(1'b0, 1'b0, SYNC_CYCLES + 1, "manual mode");
-        clock_cycles(SYNC_CYCLES + 1);
-        expect_code(3, "manual word");
-        to_phase(250);
-        set_manual(1'b0);
+        manual_word_and_back(5'd3);
         expect_first_search(27.2, "second search after manual");
     endtask
 
@@ -874,13 +879,7 @@ module cal_bench;
                     set_manual(1'b0);
                 end else begin
                     model.target = second;
-                    code_in = 5'd3;
-                    set_manual(1'b1);
-                    wait_state(1'b0, 1'b0, SYNC_CYCLES + 1, "manual mode");
-                    clock_cycles(SYNC_CYCLES + 1);
-                    expect_code(3, "manual word");
-                    to_phase(250);
-                    set_manual(1'b0);
+                    manual_word_and_back(5'd3);
                 end
                 expect_first_search(model.target, "first search after manual");
             end
