@@ -517,9 +517,11 @@ once), and each planted fault's row again; the three configurations of the drawn
 DRC, LVS and extraction, bench comparator's 16 mismatch samples, and their faults. The CI job on
 commit 30a3a67, `bash .ci/run` on a clean clone with an empty HOME, timed by `/usr/bin/time`, took
 669 s of wall time and 4,241 s of CPU time (user 4,092 s and system 149 s) on this machine, which
-offers 8 processors to the run: 70.7 CPU-minutes, under the 75 aimed at. Two jobs of the same
-simulations at the stage before took 62.6 and 55.7 CPU-minutes (a932b72 and 93a0efd), a spread of
-12 %, more than the room left under 75, so the budget stays listed in `signoff/pending`. Benches
+offers 8 processors to the run: 70.7 CPU-minutes, under the 75 aimed at. The job on 5b01685, whose
+figures are the same (its values.csv is identical) and whose only change is a task in the logic's
+testbench, took 597 s and 3,703 s (user 3,562 s, system 141 s), 61.7 CPU-minutes. The spread
+between the two, 15 %, is more than the room left under 75 by the slower one, so the budget stays
+listed in `signoff/pending`. Benches
 track, drift and code_step and the larger logic added 8 to 15 CPU-minutes to those jobs.
 `make crossings JOBS=6` took about 31 minutes of wall time, most of it bench code_step's seven
 cases one after another and the cal cases with their mismatch samples.
