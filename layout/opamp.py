@@ -23,7 +23,8 @@ def core_cell(layout):
         "xload_p": "first_p", "xload_n": "first_n", "xpull_p": "first_p", "xpull_n": "first_n",
         "xdrive_p": "outp", "xdrive_n": "outn", "xsource_p": "outp", "xsource_n": "outn",
         "xcm_tail": "cm_tail", "xcm_sense": "cm_feedback", "xcm_reference": "cm_sink",
-        "xcm_diode": "cm_feedback", "xcm_sink": "cm_sink",
+        "xcm_diode": "cm_feedback", "xcm_sink": "cm_sink", "xtrim_p": "first_p", "xtrim_n": "first_n",
+        "xload_diode": "load_bias", "xload_feed": "load_feed", "xdummy_feed": "load_feed", "xrelease": "load_bias",
     }
 
     # output drivers, sharing one source strip
@@ -34,23 +35,42 @@ def core_cell(layout):
     drive.taps("vss", 20.0)
     rows.append(drive)
 
-    # first-stage loads and common-mode amplifier loads, mirrored
+    # first-stage loads, a cross-coupled quad over two rows, their bias diode beside the lower half
     y = drive.top() + 1.0 + 0.55 + 0.75 + TRACK
-    loads = Row(cell, devices, y, 1.0, ["cm_feedback", "cm_sink"],
-                ["first_p", "vss", "first_n", "cm_feedback", "cm_sink"], False)
-    w = island_width(10, 3.0)
-    loads.island(symmetric(w, 2.0), 1.0, 3.0,
-                 ["first_p", "vss"] * 4 + ["cm_feedback", "vss", "cm_feedback"],
-                 ["cm_feedback"] * 10, ["xload_p"] * 7 + ["xcm_diode"] * 3, drains, tap="vss")
-    loads.island(1.0, 1.0, 3.0,
-                 ["cm_sink", "vss", "cm_sink"] + ["vss", "first_n"] * 4,
-                 ["cm_sink"] * 3 + ["cm_feedback"] * 7, ["xcm_sink"] * 3 + ["xload_n"] * 7, drains, tap="vss")
-    loads.taps("vss", 1.0)
-    rows.append(loads)
+    loads1 = Row(cell, devices, y, LOAD_W, ["load_bias"], ["first_p", "vss", "first_n", "load_bias"], False)
+    w = island_width(2, LOAD_L)
+    loads1.island(-w / 2, LOAD_W, LOAD_L, ["first_p", "vss", "first_n"], ["load_bias"] * 2,
+                  ["xload_p", "xload_n"], drains, tap="vss")
+    loads1.island(w / 2 + 2.0, LOAD_W, LOAD_L, ["vss", "load_bias"], ["load_bias"], ["xload_diode"], drains,
+                  tap="vss")
+    loads1.taps("vss", LOAD_W)
+    rows.append(loads1)
+
+    y = loads1.top() + 1.0 + 0.55 + 0.75 + TRACK
+    loads2 = Row(cell, devices, y, LOAD_W, ["load_bias"], ["first_n", "vss", "first_p"], False)
+    loads2.island(-w / 2, LOAD_W, LOAD_L, ["first_n", "vss", "first_p"], ["load_bias"] * 2,
+                  ["xload_n", "xload_p"], drains, tap="vss")
+    loads2.taps("vss", LOAD_W)
+    rows.append(loads2)
+
+    # common-mode correction beside the common-mode amplifier's diodes
+    gate_nets = ["cm_feedback", "cm_sink"]
+    y = loads2.top() + 1.0 + 0.55 + 0.75 + TRACK * (len(gate_nets) - 1) + TRACK
+    trims = Row(cell, devices, y, TRIM_W, gate_nets, ["first_p", "vss", "first_n", "cm_feedback", "cm_sink"], False)
+    cm_w = island_width(2, 12.0)
+    trim_w = island_width(1, 12.0)
+    trims.island(-cm_w / 2, 1.0, 12.0, ["cm_feedback", "vss", "cm_sink"], ["cm_feedback", "cm_sink"],
+                 ["xcm_diode", "xcm_sink"], drains, tap="vss")
+    trims.island(-cm_w / 2 - 2.0 - trim_w, TRIM_W, 12.0, ["first_p", "vss"], ["cm_feedback"], ["xtrim_p"],
+                 drains, tap="vss")
+    trims.island(cm_w / 2 + 2.0, TRIM_W, 12.0, ["vss", "first_n"], ["cm_feedback"], ["xtrim_n"], drains,
+                 tap="vss")
+    trims.taps("vss", TRIM_W)
+    rows.append(trims)
 
     # input pair, first row ABBA between the two halves of the tail
     gate_nets = ["inp", "inn", "vdd", "ib"]
-    y = loads.top() + 1.0 + 0.55 + 0.75 + TRACK * (len(gate_nets) - 1) + TRACK
+    y = trims.top() + 1.0 + 0.55 + 0.75 + TRACK * (len(gate_nets) - 1) + TRACK
     pair1 = Row(cell, devices, y, 16.5, gate_nets, ["tail", "first_p", "first_n", "vdd"], True)
     pair_w = island_width(6, 3.0)
     tail_w = island_width(6, 4.0)
@@ -64,25 +84,29 @@ def core_cell(layout):
     pair1.taps("vdd", 8.0)
     rows.append(pair1)
 
-    # input pair, second row BAAB between the common-mode amplifier halves
+    # input pair, second row BAAB between the common-mode amplifier halves; the load bias feed
+    # and its release beside them
     gate_nets = ["inp", "inn", "vdd", "ib", "sense", "vcm"]
-    strip_nets = ["tail", "first_p", "first_n", "cm_tail", "cm_feedback", "cm_sink", "vdd"]
+    strip_nets = ["tail", "first_p", "first_n", "cm_tail", "cm_feedback", "cm_sink", "load_feed", "load_bias",
+                  "vdd"]
     y = pair1.top() + 1.0 + 0.55 + 0.75 + TRACK * (len(gate_nets) - 1) + TRACK
     pair2 = Row(cell, devices, y, 16.5, gate_nets, strip_nets, True)
     pair2.island(-pair_w / 2, 16.5, 3.0,
                  ["vdd", "first_n", "tail", "first_p", "tail", "first_n", "vdd"],
                  ["vdd", "inn", "inp", "inp", "inn", "vdd"],
                  ["xdummy_n", "xinput_n", "xinput_p", "xinput_p", "xinput_n", "xdummy_n"], drains, lvt=True, tap="vdd")
-    cm_w = island_width(1, 4.0)
-    cmt_w = island_width(3, 4.0)
+    cm_w = island_width(1, 2.0)
+    feed_w = island_width(3, 4.0)
     x = -pair_w / 2 - 2.0 - cm_w
-    pair2.island(x, 8.0, 4.0, ["cm_feedback", "cm_tail"], ["sense"], ["xcm_sense"], drains, lvt=True)
-    pair2.island(x - 2.0 - cmt_w, 8.0, 4.0, ["vdd", "cm_tail", "vdd", "cm_tail"], ["ib"] * 3,
-                 ["xcm_tail"] * 3, drains, tap="vdd")
+    pair2.island(x, 16.0, 2.0, ["cm_feedback", "cm_tail"], ["sense"], ["xcm_sense"], drains, lvt=True)
+    pair2.island(x - 2.0 - feed_w, 8.0, 4.0, ["vdd", "load_feed", "vdd", "cm_tail"], ["ib"] * 3,
+                 ["xload_feed", "xload_feed", "xcm_tail"], drains, tap="vdd")
     x = pair_w / 2 + 2.0
-    pair2.island(x, 8.0, 4.0, ["cm_tail", "cm_sink"], ["vcm"], ["xcm_reference"], drains, lvt=True)
-    pair2.island(x + cm_w + 2.0, 8.0, 4.0, ["cm_tail", "vdd", "cm_tail", "vdd"], ["ib"] * 3,
-                 ["xcm_tail"] * 3, drains, tap="vdd")
+    pair2.island(x, 16.0, 2.0, ["cm_tail", "cm_sink"], ["vcm"], ["xcm_reference"], drains, lvt=True)
+    x += cm_w + 2.0
+    x = pair2.island(x, 8.0, 4.0, ["cm_tail", "vdd", "load_feed", "vdd"], ["ib", "ib", "vdd"],
+                     ["xcm_tail", "xload_feed", "xdummy_feed"], drains, tap="vdd")
+    pair2.island(x + 2.0, 8.0, 4.0, ["load_feed", "load_bias"], ["sense"], ["xrelease"], drains, lvt=True)
     pair2.taps("vdd", 8.0)
     rows.append(pair2)
 
@@ -106,8 +130,9 @@ def core_cell(layout):
     rows.append(mirror1)
 
     # n-well over every pfet row
-    left = min(row.left for row in rows[2:]) - 0.605 - 0.205 - 0.5
-    right = max(row.right for row in rows[2:]) + 0.605 + 0.205 + 0.5
+    wells = [row for row in rows if row.pmos]
+    left = min(row.left for row in wells) - 0.605 - 0.205 - 0.5
+    right = max(row.right for row in wells) + 0.605 + 0.205 + 0.5
     cell.box("nwell", left, pair1.y0 - 1.0, right, mirror1.y0 + 8.0 + 1.3)
 
     # risers on met3 joining the tracks of one net across rows
@@ -115,7 +140,7 @@ def core_cell(layout):
     risers = [("tail", 0.0), ("inp", -1.0), ("inn", 1.0), ("vdd", -2.0), ("vdd", 2.0),
               ("first_p", -3.0), ("first_n", 3.0), ("ib", -4.0), ("ib", 4.0),
               ("outp", -5.0), ("outn", 5.0), ("cm_feedback", -6.0), ("cm_sink", 6.0),
-              ("vss", -7.0), ("vss", 7.0)]
+              ("vss", -7.0), ("vss", 7.0), ("load_bias", 8.0)]
     for net, x in risers:
         ys = []
         for row in rows:
@@ -180,6 +205,10 @@ def core_cell(layout):
         cell.pin("met2", net, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
     return cell, devices
 
+
+# first-stage loads and their common-mode correction
+LOAD_W, LOAD_L = 1.5, 20.0
+TRIM_W = 1.05
 
 # nulling resistor, 30.8 kOhm at tt
 NULL_LENGTH = 30.0
