@@ -74,7 +74,7 @@ JOBS ?= 4
 CROSSINGS_CONFIG := crossings/sundew.toml
 CROSSINGS_OUT := $(BUILD)/crossings
 CROSSINGS_CASES := ss_1v62_85c ff_1v62_85c ff_1v98_m20c ff_passives_high ss_passives_low tt_1v62 tt_1v98
-CROSSINGS_BENCHES := opamp comparator refdiv bias capbank replica code_edges ac nearest stab startup track code_step
+CROSSINGS_BENCHES := opamp comparator refdiv bias capbank replica code_edges ac noise nearest stab startup track code_step
 ss_1v62_85c.corner := slow_cold --at temp=85
 ff_1v62_85c.corner := fast_hot --at vdd=1.62
 ff_1v98_m20c.corner := fast_hot --at temp=-20
