@@ -17,6 +17,8 @@ from sundew.measure import (  # noqa: E402
     harmonic_ratios,
     im3_dbc,
     integrated_noise,
+    noise_devices,
+    noise_shares,
     split_sweeps,
     stopband_step_errors,
     thd_db,
@@ -40,6 +42,16 @@ CODES = 32
 # the code steps in the stopband are read at the sweep's last point, where both biquads are far
 # past their f0 at every code: at code 0 at fast_hot the cutoff is about 234 kHz
 STOPBAND_HZ = 1e6
+
+# blocks of the noise breakdown: (figure, kinds of instance, path in the filter), first match
+# wins; the bench's own source resistance is kept apart from the rest of the IP
+NOISE_GROUPS = [
+    ("op1", None, "xf.x1.xop."),
+    ("op2", None, "xf.x2.xop."),
+    ("res1", "r", "xf.x1.xnet."),
+    ("res2", "r", "xf.x2.xnet."),
+    ("source", "r", "rin"),
+]
 
 CIRCUIT = """\
 * filter with its bias and common-mode reference
@@ -117,6 +129,9 @@ MODES = {
 noise v(outp, outn) vdm dec 40 1 200k
 setplot previous
 wrdata noise.txt inoise_spectrum
+* each device's output noise over the specification's band, for the breakdown
+noise v(outp, outn) vdm dec 40 1k 100k 1
+print all > noise_devices.txt
 """,
     "thd": """\
 meas ac tone_gain find hmag at = {freq}
@@ -299,6 +314,13 @@ def main(mode):
             data = np.loadtxt(work / "noise.txt")
             vn = integrated_noise(data[:, 0], data[:, 1])
             print(f"vn_in_uvrms = {vn * 1e6:.2f}")
+            total, devices = noise_devices((work / "noise_devices.txt").read_text())
+            shares = noise_shares(total, devices, NOISE_GROUPS)
+            print(f"note: output noise 1 to 100 kHz {total * 1e6:.1f} uVrms; shares of its power: op1 and op2 the "
+                  "biquads' op-amps, res1 and res2 their resistors, source the bench's 1 kOhm a side")
+            for label, share in shares.items():
+                print(f"noise_share_{label}_pct = {share * 100:.2f}")
+            print(f"noise_share_opamps_pct = {(shares['op1'] + shares['op2']) * 100:.2f}")
         elif mode == "thd":
             data = np.loadtxt(work / "thd.txt")
             ratios = harmonic_ratios(data[:, 0], data[:, 1], THD_TONE_HZ, cycles=4)

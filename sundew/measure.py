@@ -200,6 +200,75 @@ def integrated_noise(freq, density, f_low=1e3, f_high=100e3):
     return float(np.sqrt(total))
 
 
+NOISE_TOTAL = "onoise_total"
+
+
+def _noise_instance(name):
+    """(letter, path) of the instance that an integrated output noise vector names."""
+    rest = name[len(NOISE_TOTAL) + 1:]
+    match = re.fullmatch(r"([a-z])\.(.+)", rest)
+    return (match.group(1), match.group(2)) if match else (rest[:1], rest)
+
+
+def noise_devices(text):
+    """Integrated output noise (V rms) of the whole and of each device, from `print all` on the
+    integrated plot of an ngspice noise analysis run with a summary.
+
+    ngspice prints each device's total and then each of its generators under the device's name
+    with a suffix (.1overf, .id, _thermal and so on); only the totals are kept, keyed by the
+    instance's letter and path.
+    """
+    values = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith(NOISE_TOTAL):
+            continue
+        match = re.fullmatch(r"(onoise_total\S*)\s*=\s*(\S+)", line)
+        if not match:
+            raise MeasureError(f"unreadable noise line: {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"unreadable noise value: {line!r}") from None
+        if not np.isfinite(value) or value < 0:
+            raise MeasureError(f"bad noise value: {line!r}")
+        values[match.group(1)] = value
+    total = values.pop(NOISE_TOTAL, None)
+    if total is None or total <= 0:
+        raise MeasureError("the noise output holds no positive onoise_total")
+    devices = {}
+    for name, value in values.items():
+        owner = re.fullmatch(r"(.+)[._][^._]+", name)
+        if owner and owner.group(1) in values:
+            continue
+        devices[_noise_instance(name)] = value
+    if not devices:
+        raise MeasureError("the noise output holds no device")
+    return total, devices
+
+
+def noise_shares(total, devices, groups, tolerance=1e-3):
+    """Share of the output noise power of each group of devices, and of the rest.
+
+    groups lists (label, kinds, prefix): a device falls in the first group whose prefix begins
+    its path and whose kinds hold its letter (None for any kind). The devices' powers must add up
+    to the total's, as the powers of uncorrelated generators do.
+    """
+    labels = [label for label, _, _ in groups]
+    if "rest" in labels or len(set(labels)) != len(labels):
+        raise MeasureError("group labels must be unique and other than 'rest'")
+    power = total ** 2
+    summed = sum(value ** 2 for value in devices.values()) / power
+    if abs(summed - 1) > tolerance:
+        raise MeasureError(f"the devices' noise powers add up to {summed:.4f} of the total")
+    shares = dict.fromkeys(labels + ["rest"], 0.0)
+    for (kind, path), value in devices.items():
+        label = next((label for label, kinds, prefix in groups
+                      if path.startswith(prefix) and (kinds is None or kind in kinds)), "rest")
+        shares[label] += value ** 2 / power
+    return shares
+
+
 def unit_step_errors(values, name="code sweep", trend="the figure does not rise with code"):
     """Each step between adjacent codes of a figure that rises linearly with code, against one
     unit of the word, less one, in LSB.

@@ -527,3 +527,73 @@ def test_held_drift_order_and_reference():
 def test_held_drift_garbled_or_missing(temps, cutoffs):
     with pytest.raises(measure.MeasureError):
         measure.held_drift(temps, cutoffs)
+
+
+# integrated noise as ngspice prints it: each device's total, then its generators under suffixes
+NOISE_PRINT = """\
+inoise_total = 5.0e-05
+onoise_total = 1.3e-05
+onoise_total.m.xf.x1.xop.xcore.x5.msky130_fd_pr__nfet_01v8 = 3.0e-06
+onoise_total.m.xf.x1.xop.xcore.x5.msky130_fd_pr__nfet_01v8.1overf = 1.8e-06
+onoise_total.m.xf.x1.xop.xcore.x5.msky130_fd_pr__nfet_01v8.id = 2.4e-06
+onoise_total.m.xf.x2.xop.xcore.x5.msky130_fd_pr__nfet_01v8 = 4.0e-06
+onoise_total.m.xf.x2.xop.xcore.x5.msky130_fd_pr__nfet_01v8.id = 4.0e-06
+onoise_total_r.xf.x1.xnet.xr1p1.xa.rbody = 1.2e-05
+onoise_total_r.xf.x1.xnet.xr1p1.xa.rbody_1overf = 0.0e+00
+onoise_total_r.xf.x1.xnet.xr1p1.xa.rbody_thermal = 1.2e-05
+onoise_total_rinp = 0.0e+00
+onoise_total_rinp_thermal = 0.0e+00
+"""
+NOISE_GROUPS = [("op1", None, "xf.x1.xop."), ("op2", None, "xf.x2.xop."), ("res1", "r", "xf.x1.xnet.")]
+
+
+def test_noise_devices_keeps_totals_only():
+    total, devices = measure.noise_devices(NOISE_PRINT)
+    assert total == 1.3e-05
+    assert devices == {
+        ("m", "xf.x1.xop.xcore.x5.msky130_fd_pr__nfet_01v8"): 3.0e-06,
+        ("m", "xf.x2.xop.xcore.x5.msky130_fd_pr__nfet_01v8"): 4.0e-06,
+        ("r", "xf.x1.xnet.xr1p1.xa.rbody"): 1.2e-05,
+        ("r", "rinp"): 0.0,
+    }
+
+
+def test_noise_shares_known():
+    # 3, 4 and 12 uV add up to 13 uV in power: 9, 16 and 144 parts of 169
+    shares = measure.noise_shares(*measure.noise_devices(NOISE_PRINT), NOISE_GROUPS)
+    assert shares == pytest.approx({"op1": 9 / 169, "op2": 16 / 169, "res1": 144 / 169, "rest": 0.0}, abs=1e-12)
+
+
+def test_noise_shares_first_group_and_kind():
+    total, devices = measure.noise_devices(NOISE_PRINT)
+    # a group of resistors alone leaves biquad1's op-amp device to the rest; the first match wins
+    shares = measure.noise_shares(total, devices, [("res1", "r", "xf.x1."), ("all", None, "xf.")])
+    assert shares == pytest.approx({"res1": 144 / 169, "all": 25 / 169, "rest": 0.0}, abs=1e-12)
+
+
+@pytest.mark.parametrize("text", [
+    NOISE_PRINT.replace("onoise_total = 1.3e-05", "onoise_total = 1.4e-05"),
+    "".join(line + "\n" for line in NOISE_PRINT.splitlines() if "xr1p1" not in line),
+])
+def test_noise_shares_not_adding_up(text):
+    with pytest.raises(measure.MeasureError):
+        measure.noise_shares(*measure.noise_devices(text), NOISE_GROUPS)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    NOISE_PRINT.replace("onoise_total = 1.3e-05\n", ""),
+    NOISE_PRINT.replace("= 4.0e-06\n", "= four\n", 1),
+    NOISE_PRINT.replace("= 3.0e-06", "3.0e-06"),
+    NOISE_PRINT.replace("= 3.0e-06", "= -3.0e-06"),
+    "onoise_total = 1.3e-05\n",
+])
+def test_noise_devices_garbled_or_missing(text):
+    with pytest.raises(measure.MeasureError):
+        measure.noise_devices(text)
+
+
+def test_noise_shares_labels():
+    total, devices = measure.noise_devices(NOISE_PRINT)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_shares(total, devices, [("rest", None, "xf.")])
