@@ -76,6 +76,20 @@ DRAWS_COLUMNS = ("draw", "r_scale", "c_scale", "vos_cmp_mv", "vos_rep_mv", "code
 AGREE_COLUMNS = ("code", "fc_transistor_khz", "fc_model_khz", "err_pct")
 WAVE_COLUMNS = ("time", "rst_n", "cmp_clk", "rep_rst", "cmp_q", "done", "r4", "r3", "r2", "r1", "r0",
                 "rep_outp", "rep_outn")
+# bench noise's breakdown of the output noise power from 1 to 100 kHz
+NOISE_FIGURES = (
+    ("Input-referred noise, 1 to 100 kHz", "vn_in_uvrms", "uVrms", 1),
+    ("Share of the output noise power, biquad1's op-amp", "noise_share_op1_pct", "%", 1),
+    ("Share, biquad2's op-amp", "noise_share_op2_pct", "%", 1),
+    ("Share, both op-amps", "noise_share_opamps_pct", "%", 1),
+    ("Share, biquad1's resistors", "noise_share_res1_pct", "%", 1),
+    ("Share, biquad2's resistors", "noise_share_res2_pct", "%", 1),
+    ("Share, the bench's 1 kOhm source a side", "noise_share_source_pct", "%", 2),
+    ("Share, the rest (bias, vcm, hold buffer, switches)", "noise_share_rest_pct", "%", 2),
+)
+# the figure of merit's order and the tone of the THD sweep
+FILTER_ORDER = 4
+THD_TONE_HZ = 20e3
 STEP_AT_US = 90.0
 # bench code_step's settling band, 1 % of the tone's 0.3 V peak
 CODE_STEP_BAND_MV = 3.0
@@ -840,6 +854,60 @@ def corner_table(root, bench, entries):
     return lines
 
 
+def dynamic_range_db(swing_vpp, gain, noise_vrms):
+    """Input tone's rms over the input-referred noise, in dB, for a differential output swing
+    (twice the fundamental's amplitude) and the filter's gain at the tone."""
+    values = np.array([swing_vpp, gain, noise_vrms], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise DatasheetError(f"dynamic range: swing {swing_vpp}, gain {gain} and noise {noise_vrms} must be positive")
+    tone_rms = swing_vpp / 2 / gain / np.sqrt(2)
+    return float(20 * np.log10(tone_rms / noise_vrms))
+
+
+def figure_of_merit(power_w, order, cutoff_hz, range_db):
+    """P / (N fc DR) in joules, with the dynamic range as a power ratio."""
+    values = np.array([power_w, order, cutoff_hz], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0) or not np.isfinite(range_db):
+        raise DatasheetError(f"figure of merit: power {power_w}, order {order} and cutoff {cutoff_hz} must be positive")
+    return float(power_w / (order * cutoff_hz * 10 ** (range_db / 10)))
+
+
+def dynamic_lines(root, thd_points, thd_path, corners):
+    """Dynamic range and figure of merit at tt from the THD sweep and benches noise, ac and cal."""
+    found = crossing(thd_points, THD_LIMIT_DB)
+    if not found:
+        return ["THD stayed under -55 dB at every level of the sweep, so the sweep gives no dynamic range and "
+                "no figure of merit."]
+    runs = dict(corner_runs(root, "noise"))
+    noise = figures(runs["tt"])
+    cal = figures(dict(corner_runs(root, "cal"))["tt"])
+    for bench, found_figures, name in (("noise", noise, "vn_in_uvrms"), ("cal", cal, "idd_ua"), ("cal", cal, "fc_khz")):
+        if name not in found_figures:
+            raise DatasheetError(f"bench {bench} printed no {name} at tt")
+    freq, magnitude = read_response(dict(corner_runs(root, "ac"))["tt"])
+    gain = float(np.exp(np.interp(np.log(THD_TONE_HZ), np.log(freq), np.log(magnitude))))
+    level, swing = found
+    range_db = dynamic_range_db(swing, gain, noise["vn_in_uvrms"] * 1e-6)
+    tone_mv = swing / 2 / gain / np.sqrt(2) * 1e3
+    power = cal["idd_ua"] * 1e-6 * corners["tt"]["vdd"]
+    cutoff = cal["fc_khz"] * 1e3
+    merit = figure_of_merit(power, FILTER_ORDER, cutoff, range_db)
+    return [
+        "| Figure | Value | From |",
+        "|---|---|---|",
+        f"| Output swing where THD of the 20 kHz tone reaches -55 dB | {swing:.2f} Vpp differential "
+        f"({level:+.1f} dB against the specification's tone) | `{thd_path}` |",
+        f"| Gain at 20 kHz | {20 * np.log10(gain):.2f} dB | bench ac, tt |",
+        f"| That tone at the input | {tone_mv:.1f} mVrms | |",
+        f"| Input-referred noise, 1 to 100 kHz | {noise['vn_in_uvrms']:.2f} uVrms | bench noise, tt |",
+        f"| Dynamic range | {range_db:.1f} dB | |",
+        f"| Supply power after calibration | {power * 1e6:.1f} uW ({cal['idd_ua']:.1f} uA at "
+        f"{corners['tt']['vdd']:g} V) | bench cal, tt |",
+        f"| Cutoff after calibration | {cal['fc_khz']:.2f} kHz | bench cal, tt |",
+        f"| Figure of merit P / (N fc DR), N = {FILTER_ORDER} | {merit * 1e15:.3f} fJ | |",
+    ]
+
+
 def model_lines(root, corners):
     """Model agreement at each corner and the spread of model_mc's draws."""
     lines = ["| Corner | Codes compared | Largest difference (%) | Residual (LSB) |", "|---|---|---|---|"]
@@ -1082,6 +1150,9 @@ def build(args):
     else:
         thd_lines.append("THD stayed under -55 dB at every level of the sweep.")
     text = fill(text, "thd", thd_lines, f"from `{args.thd}`")
+    text = fill(text, "noise", corner_table(runs, "noise", NOISE_FIGURES), f"from `{runs}/spec/noise`")
+    text = fill(text, "dynamic", dynamic_lines(runs, thd_points, args.thd, corners),
+                f"from `{args.thd}` and `{runs}/spec/noise`, `ac` and `cal` at tt")
     text = fill(text, "runs", runs_lines(runs, args.drawn, crossings, args.thd),
                 "from the run folders named below")
     text = fill(text, "model", model, f"from `{runs}/spec/model_agree` and `{runs}/spec/model_mc`")

@@ -452,3 +452,32 @@ def test_row_limit():
     assert datasheet.row_limit(rows, "pm_hold") == 55.0
     with pytest.raises(DatasheetError):
         datasheet.row_limit(rows, "code_steps")
+
+
+# dynamic range and figure of merit
+
+def test_dynamic_range_known():
+    # 2 Vpp out is a 1 V peak, 0.707 Vrms at unity gain and a quarter of it at a gain of 4
+    assert datasheet.dynamic_range_db(2.0, 1.0, 1e-3) == pytest.approx(20 * np.log10(1e3 / np.sqrt(2)), abs=1e-9)
+    assert datasheet.dynamic_range_db(2.0, 4.0, 1e-3) == pytest.approx(20 * np.log10(250 / np.sqrt(2)), abs=1e-9)
+    assert datasheet.dynamic_range_db(2.0, 1.0, 2e-3) == pytest.approx(20 * np.log10(500 / np.sqrt(2)), abs=1e-9)
+
+
+def test_figure_of_merit_known():
+    # 100 uW, fourth order, 100 kHz and 60 dB (a power ratio of 1e6): 1e-4 / (4 * 1e5 * 1e6)
+    assert datasheet.figure_of_merit(1e-4, 4, 1e5, 60.0) == pytest.approx(2.5e-16, rel=1e-12)
+    assert datasheet.figure_of_merit(1e-4, 4, 1e5, 63.0) == pytest.approx(2.5e-16 / 10 ** 0.3, rel=1e-12)
+
+
+@pytest.mark.parametrize("swing, gain, noise", [(0.0, 4.0, 1e-4), (2.0, -4.0, 1e-4), (2.0, 4.0, 0.0),
+                                                (float("nan"), 4.0, 1e-4)])
+def test_dynamic_range_garbled(swing, gain, noise):
+    with pytest.raises(DatasheetError):
+        datasheet.dynamic_range_db(swing, gain, noise)
+
+
+@pytest.mark.parametrize("power, order, cutoff, range_db", [(0.0, 4, 1e5, 60.0), (1e-4, 0, 1e5, 60.0),
+                                                            (1e-4, 4, -1e5, 60.0), (1e-4, 4, 1e5, float("nan"))])
+def test_figure_of_merit_garbled(power, order, cutoff, range_db):
+    with pytest.raises(DatasheetError):
+        datasheet.figure_of_merit(power, order, cutoff, range_db)

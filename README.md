@@ -286,9 +286,12 @@ capacitors). `make gds` writes build/gds/opamp_core.gds and build/gds/opamp_sens
 
 The pfet_01v8_lvt input pair is common-centroid in two rows, ABBA over BAAB, with an off dummy at
 each end of each row. The halves of the tail sit beside the first row and the common-mode amplifier
-beside the second. The first-stage loads, the common-mode amplifier and its loads are mirrored about
-the pair's axis, and the output current sources with the bias diode fill the two rows above. The
-output drivers share one source strip below the loads, between the two Miller arrays (30 unit
+beside the second, with the feed of the loads' bias and its release at that row's ends. The
+first-stage loads (w = 1.5, l = 20) are a cross-coupled quad over two rows, AB over BA, with their
+bias diode beside the lower row, and the common-mode correction and the common-mode amplifier's
+diodes are mirrored about the pair's axis in the row above them. The output current sources with
+the bias diode fill the two rows at the top. The output drivers share one source strip below the
+loads, between the two Miller arrays (30 unit
 cap_mim_m3_1 cells each) and their straight res_high_po nulling resistors. Each sense resistor is
 12 straight segments in series, below the two bypass arrays of 16 unit cells. Wiring is met2
 tracks above and below each row, met1 risers to them, and met3 risers that join the rows.

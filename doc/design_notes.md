@@ -1086,3 +1086,61 @@ it sat unpowered: ngspice's parameter pass turned the call's node vdd, past abou
 node, into the parameter {vdd}. A subcircuit with 96 ports and vdd last worked, one with 100 did
 not, and one with 200 ports and vdd first did (decks run in ngspice on this machine). A long
 subcircuit must take its supply among its first ports.
+
+## Op-amp noise and the common-mode loop
+
+At tt the first-stage NMOS loads (w = 1, l = 3, seven fingers a side, 3.5 uA) made 33 % of the
+filter's output noise power from 1 to 100 kHz, mostly flicker, and the large PMOS pair 3 %
+(finding D7 of the design review). Their gates were the common-mode amplifier's diode node, so
+larger loads put their gate area into every common-mode loop: at w = 4, l = 12 the margins at
+fast_hot fell to 4 to 12 degrees (finding R1). The Low Power Baseband Circuits section of Low
+Power RF Integrated Circuits: Principles and Practice scales every device of the first stage for
+flicker noise. Here the loads are split from the common-mode correction instead:
+
+| Device | Size | Current | Gate |
+|---|---|---|---|
+| xload_p, xload_n | w = 1.5, l = 20, two fingers | 3 uA | load_bias, fixed |
+| xload_diode | w = 1.5, l = 20, one finger | 1.5 uA from three 0.5 uA PMOS units (xload_feed) | load_bias |
+| xtrim_p, xtrim_n | w = 1.05, l = 12 | 0.5 uA | cm_feedback |
+| xcm_diode, xcm_sink | w = 1, l = 12 | 0.5 uA | own drain |
+| xcm_sense, xcm_reference | pfet_01v8_lvt, w = 16, l = 2 | 0.5 uA | sense, vcm |
+
+The loads are long and narrow (W/L 0.15 a side), since in the kit's models their channel noise,
+which follows gm, weighed as much as their flicker noise once they were long: at w = 4, l = 12 and
+W/L 2 they still gave 13.5 % of the noise power, six sevenths of it channel noise. cm_feedback now
+carries 48 um2 of gate, against 51 um2 before. The common-mode tail fell from 3 to 1 uA and the
+feed takes 1.5 uA, so the op-amp draws 31.5 uA against 32 uA.
+
+The correction's 0.5 uA sets the common-mode loop's gain, about seven times lower than before.
+The loop's crossover in bench opamp_cm fell from 2.96 to 0.72 MHz at tt and its margin is 65 to
+77 degrees at the corners. Its dc gain left the output common mode 5.3, 6.0 and 8.6 mV below vcm at
+tt, slow_cold and fast_hot (schematic op-amp, bench noise's operating point), close to the
+filter benches' 10 mV check. The loads lose about 20 nA to their drain at 0.62 V against their
+diode's 0.98 V, and the feed loses to its lower source-drain voltage, so the correction had to
+carry about 4 % more than the common-mode amplifier gives it at balance. The trims are 5 % wider
+than the diodes and the pair is wide for gm; on the extraction the output common mode sits 1.3,
+-0.9 and -1.6 mV from vcm.
+
+With fixed loads the stuck state of finding F5 came back: once the input pair is cut off, the
+pull-ups' 0.5 uA cannot outdraw 3 uA of fixed load, and bench opamp at slow_cold held its outputs
+at vdd. A pfet_01v8_lvt in series with the feed, its gate on the sense node, cascodes the feed at
+vcm and cuts the loads' bias once the output common mode comes within a threshold of vdd; bench
+startup (outputs held at either rail) and bench opamp settle at the three corners. Its first size,
+w = 8, l = 2, left ngspice's operating point to fall back to a transient one at slow_cold (bench
+opamp on the extraction, whose op-amp with its bias cut then read -18 uA from an unsettled state),
+in 10 of 12 orders of the netlist's devices. At w = 4, l = 4 none of 60 orders fell back, but the
+feed kept 0.15 V at slow_cold and the output common mode moved to -5.9 mV there; at w = 8, l = 4
+none of 48 orders fell back and the feed keeps 0.19 V.
+
+Loads biased from two more input devices beside the pair, feeding the bias diode, were tried on
+the schematic: they follow the pair's current, so the correction would carry only the pull-ups'
+current. They were dropped, because with the outputs at vss the pair and these devices leave
+saturation together and a unity-gain buffer at slow_cold stayed there (outputs at 5 mV).
+
+On the extraction (`signoff sim` at the three corners) the input-referred noise is 68.3, 64.1 and
+72.2 uVrms against 87.4, 81.8 and 92.3 uVrms, and the op-amps give 17.4 % of the output noise
+power at tt against 48 %. The lowest loop margins are 61.8 degrees (replica, differential,
+fast_hot, code 0, against 62.9) and 62.7 degrees (replica, common mode, fast_hot, code 31, against
+a lowest of 61.2 for biquad2). The drawn core grew from 12,140 to 13,845 um2: the loads are a
+cross-coupled quad over two rows, their diode beside the lower row; the feed shares the pair's
+second row with the common-mode tail, and the release sits at that row's end.
