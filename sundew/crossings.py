@@ -58,6 +58,11 @@ def parse_printed(text):
         found = RUN_LINE.match(line)
         if found:
             _, corner, settings, mismatch, figures = found.groups()
+            if figures.startswith("the command of bench "):
+                # a run that stopped with an error; its row is printed as not measured
+                runs.append({"corner": corner, "at": {}, "mismatch": bool(mismatch), "figures": {},
+                             "error": figures})
+                continue
             values = {}
             for item in figures.split(", "):
                 name, _, value = item.partition("=")

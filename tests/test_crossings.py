@@ -85,3 +85,12 @@ def test_miss_reaches_the_document(tmp_path):
     assert "| hot | ss | 1.62 | 85 | high | slow_cold at temp=85.0 | schematic |" in text
     assert "lowest phase margin was 60.3 degrees (pm_bq1_dm_deg, code 31, hot)" in text
     assert "mismatch samples 97.10 kHz (hot) to 99.50 kHz (hot)" in text
+
+
+def test_failed_run_has_no_figures():
+    text = ("code_step fast_passives_high: the command of bench code_step exited with 1: note: code 3, largest "
+            "output common-mode error 2.18 mV; see command.log\n"
+            "row code_step, not measured: 1 of 1 runs gave no value\n")
+    runs, verdicts, _ = crossings.parse_printed(text)
+    assert len(runs) == 1 and runs[0]["figures"] == {} and runs[0]["corner"] == "fast_passives_high"
+    assert verdicts["code_step"][0] == "not measured"

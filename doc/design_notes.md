@@ -1144,3 +1144,26 @@ fast_hot, code 0, against 62.9) and 62.7 degrees (replica, common mode, fast_hot
 a lowest of 61.2 for biquad2). The drawn core grew from 12,140 to 13,845 um2: the loads are a
 cross-coupled quad over two rows, their diode beside the lower row; the feed shares the pair's
 second row with the common-mode tail, and the release sits at that row's end.
+
+## Noise rows
+
+Row noise_held holds the input-referred noise at 80 uVrms at the three corners. The corners give
+68.3, 64.1 and 72.2 uVrms and the crossings 56.6 to 80.3 uVrms (ff with high passives at 85 C and
+1.62 V the highest, `make crossings` on 1890dab, doc/crossings.md), so the limit leaves 11 % over
+fast_hot, as much as the crossings reach above it. Every figure of the earlier first stage (87.4,
+81.8 and 92.3 uVrms) lies above it. Row noise_opamp_share holds both op-amps' share of the output
+noise power at 20 % at tt (17.4 % on the extraction), so that the resistors keep setting the noise.
+
+## Start-up with fixed loads
+
+The loads' bias stands on the feed, the release and a diode of 0.95 V gate voltage at fast_hot,
+so during a supply ramp it comes up about 0.3 V of supply later than the input pair. In between
+the pair drives the first stage up and the outputs down to vss, and once the loads are biased only
+the correction's 0.5 uA beyond balance pulls the first stage back. In bench code_step at the
+crossing of ff, 1.62 V and 85 C with high passives the outputs left vss 12.5 us into the run
+(the supply is full at 10 us), where the earlier op-amp followed vcm throughout; the start-up
+residual at the reference window (55.5 us) read 0.23 and 0.38 mV against the bench's 0.30 mV
+check, so that case stopped with an error and code_step was not measured there. Row startup
+still holds at every corner and crossing (9.7 to 11.5 us against 20). The case is listed in
+signoff/pending; a larger correction range at start-up, without more current in normal operation,
+is the open fix.
