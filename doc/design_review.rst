@@ -355,3 +355,25 @@ buses for the filter and the replica. The findings below are those that this sta
      - bench ``code_step`` and its measurement in ``sundew/measure.py``, with a test on a
        synthetic step of 1.84 % and -1.05 degrees (``tests/test_code_step.py``); the code's own
        move at the calibrated code is printed by the bench (5.75 mV at tt)
+   * - D7
+     - The op-amp's noise was set by its smallest devices: at tt its first-stage NMOS loads
+       (w = 1, l = 3) gave 33 % of the output noise power, mostly flicker, and the large PMOS
+       pair 3 %.
+     - minor
+     - Loads long and narrow (w = 1.5, l = 20, W/L 0.15 a side) on a fixed bias; small devices
+       beside them take the common-mode correction (design notes, "Op-amp noise and the
+       common-mode loop").
+     - bench ``noise``, which prints each block's share of the output noise power from
+       ngspice's per-device noise (``sundew/measure.py``, tests in ``tests/test_measure.py``);
+       project rows ``noise_held`` (80 uVrms at the three corners) and ``noise_opamp_share``
+       (20 % at tt); see the datasheet's noise section for the figures of the final CI run
+   * - R1 (noise)
+     - D7's fix with larger loads on the common-mode amplifier's diode node put 681 um2 of gate
+       into every common-mode loop: margins of 4 to 12 degrees at fast_hot, code 0.
+     - major
+     - The loads' gates are a fixed bias out of the common-mode loop; cm_feedback carries 48 um2.
+       A release on the sense node keeps outputs from sticking at vdd with the fixed loads.
+     - rows ``pm_bq1_cm``, ``pm_bq2_cm`` and ``pm_rep_cm`` with the differential ones (bench
+       ``stab``, codes 0 and 31, three corners, in the same run as the noise rows); the seven
+       crossings (``make crossings`` on 1890dab), lowest margin 59.9 degrees; row ``startup``
+       (outputs held at either rail)
