@@ -24,7 +24,7 @@ as the die's temperature moves, and a manual mode takes the code from pins.
 
 ## Results
 
-The figures below come from the CI run on commit 30a3a67, `bash .ci/run` on a clean clone, which makes
+The figures below come from the CI run on commit 325c4ba, `bash .ci/run` on a clean clone, which makes
 `signoff run` on every configuration in signoff/: sundew.toml, and opamp.toml, capbank.toml and
 comparator.toml for the drawn blocks. In every bench the drawn cells are their extraction: the
 three op-amps (both biquads and the replica), the eight capacitor banks and the comparator. The
@@ -37,36 +37,38 @@ The corners are those of the specification's Rows section: tt (1.8 V, 27 C), slo
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Cutoff after calibration | 94 to 106 kHz | 98.46 | 99.72 | 98.58 | cal |
-| Cutoff, 16 mismatch samples | 94 to 106 kHz | 98.31 to 102.15 | 99.57 to 99.93 | 98.45 to 101.45 | cal |
+| Cutoff after calibration | 94 to 106 kHz | 98.49 | 99.76 | 98.60 | cal |
+| Cutoff, 16 mismatch samples | 94 to 106 kHz | 98.36 to 102.24 | 99.61 to 99.91 | 98.47 to 101.53 | cal |
 | Code found by calibration | | 12 | 6 | 20 | cal |
 | Calibration's code less the filter's nearest code | 0 codes | 0 | 0 | 0 | nearest |
-| Calibration residual on the transistors | -0.5 to 0.5 LSB | -0.013 | -0.038 | -0.003 | nearest |
+| Calibration residual on the transistors | -0.5 to 0.5 LSB | -0.026 | -0.049 | -0.012 | nearest |
 | Code frozen after reset release | at most 40 us | 26.50 | 26.50 | 26.50 | cal |
-| Supply current after calibration | at most 180 uA | 72.9 | | | cal |
-| Gain at 10 kHz | 11 to 13 dB | 12.00 | 12.00 | 11.99 | ac |
+| Supply current after calibration | at most 180 uA | 71.8 | | | cal |
+| Gain at 10 kHz | 11 to 13 dB | 12.00 | 12.01 | 11.99 | ac |
 | Attenuation at 1 MHz | at least 40 dB | 81.0 | 80.8 | 80.7 | ac |
-| Worst code step against one unit, 32 codes, at -3 dB | at most 0.05 LSB | 0.0111 | 0.0082 | 0.0136 | ac |
-| Worst code step against one unit, 32 codes, at 1 MHz | at most 0.05 LSB | 0.0107 | 0.0098 | 0.0128 | ac |
-| Passband deviation from the ideal Butterworth at the measured cutoff | at most 0.1 dB | 0.0178 | 0.0224 | 0.0447 | ac |
-| Input-referred noise, 1 to 100 kHz | at most 150 uVrms | 87.4 | 81.8 | 92.3 | noise |
-| THD, 20 kHz, 0.6 Vpp differential out | at most -55 dB | -106.6 | -108.4 | -104.1 | thd |
-| IM3, 400 and 750 kHz tones (stretch) | at most -60 dBc | -136.0 | | | im3 |
-| Lowest phase margin, biquad1 DM / CM | at least 55 deg | 99.9 / 80.9 | 77.1 / 87.9 | 97.1 / 73.6 | stab |
-| Lowest phase margin, biquad2 DM / CM | at least 55 deg | 79.3 / 69.5 | 83.0 / 77.3 | 72.4 / 61.2 | stab |
-| Lowest phase margin, replica DM / CM | at least 55 deg | 72.0 / 78.2 | 75.4 / 87.5 | 62.9 / 68.2 | stab |
+| Worst code step against one unit, 32 codes, at -3 dB | at most 0.05 LSB | 0.0110 | 0.0082 | 0.0135 | ac |
+| Worst code step against one unit, 32 codes, at 1 MHz | at most 0.05 LSB | 0.0111 | 0.0103 | 0.0132 | ac |
+| Passband deviation from the ideal Butterworth at the measured cutoff | at most 0.1 dB | 0.0155 | 0.0239 | 0.0430 | ac |
+| Input-referred noise, 1 to 100 kHz | at most 150 uVrms | 68.3 | 64.1 | 72.2 | noise |
+| Input-referred noise held (project row) | at most 80 uVrms | 68.3 | 64.1 | 72.2 | noise |
+| Both op-amps' share of the output noise power | at most 20 % | 17.4 | | | noise |
+| THD, 20 kHz, 0.6 Vpp differential out | at most -55 dB | -108.0 | -109.8 | -104.0 | thd |
+| IM3, 400 and 750 kHz tones (stretch) | at most -60 dBc | -136.1 | | | im3 |
+| Lowest phase margin, biquad1 DM / CM | at least 55 deg | 99.4 / 72.8 | 76.0 / 76.4 | 96.5 / 67.6 | stab |
+| Lowest phase margin, biquad2 DM / CM | at least 55 deg | 78.7 / 69.1 | 82.1 / 73.2 | 71.5 / 63.2 | stab |
+| Lowest phase margin, replica DM / CM | at least 55 deg | 71.1 / 68.8 | 74.5 / 73.1 | 61.8 / 62.7 | stab |
 | Lowest phase margin, hold buffer of the open c2 plates | at least 55 deg | 89.9 | 89.9 | 90.1 | stab |
-| Output common modes, vcm and the hold node settled after the supply ramp | at most 20 us | 10.32 | 10.97 | 9.86 | startup |
+| Output common modes, vcm and the hold node settled after the supply ramp | at most 20 us | 10.38 | 11.02 | 9.86 | startup |
 | Gate voltage both switches of a branch share in a code step, under the channel | at least 0 V | 0.477 | 0.546 | 0.430 | code_edges |
 | Code change on recalibration after a 20 us reset | 0 codes | 0 | 0 | 0 | recal |
 | Code frozen after the second reset release | at most 40 us | 26.50 | 26.50 | 26.50 | recal |
 | Filter code change through a background search, tracking | 0 codes | 0 | 0 | 0 | track |
-| THD over the tone period that holds a background search and its wake-up | at most -55 dB | -79.0 | -74.5 | -79.4 | track |
-| Steepest slope of a held code's cutoff over temperature | at most 0.0616 %/K | 0.0567 | 0.0567 | 0.0567 | drift |
-| Largest deviation after a one-code step under a 20 kHz tone, manual mode (unmet) | at most 8.14 mV | 29.26 | 36.21 | 22.95 | code_step |
-| Model against transistors, cutoff at equal code | at most 3 % | 0.92 | 0.78 | 1.07 | model_agree |
-| Model calibration residual | -0.5 to 0.5 LSB | +0.10 | -0.04 | +0.26 | model_agree |
-| Model cutoff over 500 draws (stretch) | within 6 % | 2.62 | | | model_mc |
+| THD over the tone period that holds a background search and its wake-up | at most -55 dB | -83.1 | -81.2 | -83.7 | track |
+| Steepest slope of a held code's cutoff over temperature | at most 0.0616 %/K | 0.0568 | 0.0568 | 0.0569 | drift |
+| Largest deviation after a one-code step under a 20 kHz tone, manual mode (unmet) | at most 8.14 mV | 29.24 | 36.19 | 22.95 | code_step |
+| Model against transistors, cutoff at equal code | at most 3 % | 0.88 | 0.75 | 1.05 | model_agree |
+| Model calibration residual | -0.5 to 0.5 LSB | +0.08 | -0.05 | +0.25 | model_agree |
+| Model cutoff over 500 draws (stretch) | within 6 % | 2.49 | | | model_mc |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown logic outputs after reset, Icarus | 0 | 0 | | | logic |
 | Routing violations, stock flow | 0 | 0 | | | flow |
@@ -128,16 +130,20 @@ on schematic banks (5.72 and 5.99 mV at the carry) but made the whole circuit se
 than the CI budget allows, so row code_step stands unmet in `signoff/pending` and
 signoff/sundew.toml ends in SIGNOFF OPEN (design notes, "Code step under a tone").
 
-The same benches and every block's shortest bench were run at the crossings of the supply,
-temperature, process and passive ranges, on the drawn cells' extraction (`make crossings` on
-c4a42ad, whose cal cases ran the logic of b21c0dd, the same in one-shot and manual mode), and
-`doc/crossings.md` gives every figure. Every row but code_step held there, with cutoffs from
-97.00 to 102.18 kHz over codes 3 to 24, calibration on the filter's nearest code at every case,
-the lowest loop margin 60.9 degrees and the THD over a background search at worst -66.2 dB; code_step
-read 20.8 to 40.5 mV. The op-amp's GBW falls to about 6.5 MHz at 85 C with slow devices or high
-passives, under the 8 MHz of the plan's budget, while its margin and every row still hold.
+The same benches and every block's shortest bench, bench noise among them, were run at the
+crossings of the supply, temperature, process and passive ranges, on the drawn cells' extraction
+(`make crossings` on 1890dab, the op-amp with fixed first-stage loads), and `doc/crossings.md`
+gives every figure. Every row but code_step held there, with cutoffs from 96.95 to 102.26 kHz over
+codes 3 to 25, calibration on the filter's nearest code at every case, the lowest loop margin 59.9
+degrees, noise from 56.6 to 80.3 uVrms and the THD over a background search at worst -73.4 dB;
+code_step read 20.8 to 38.2 mV. At ff, 1.62 V and 85 C with high passives bench code_step stopped
+with an error and was not measured, because the op-amp's outputs leave vss later after the supply
+ramp and the start-up residual exceeded the bench's check on its reference window (design notes,
+"Start-up with fixed loads"); the case stands in `signoff/pending`. The op-amp's GBW falls to
+about 6.5 MHz at 85 C with slow devices or high passives, under the 8 MHz of the plan's budget,
+while its margin and every row still hold.
 Every row of the specification is met, the three configurations of the drawn blocks end in
-SIGNOFF PASS, and signoff/sundew.toml in SIGNOFF OPEN with code_step as its one open item.
+SIGNOFF PASS, and signoff/sundew.toml in SIGNOFF OPEN with code_step as its one open row.
 `signoff/pending`, which CI prints, lists what is not met: row code_step, and the CI's CPU time
 (Run time, below).
 
@@ -526,7 +532,11 @@ testbench, took 597 s and 3,703 s (user 3,562 s, system 141 s), 61.7 CPU-minutes
 between the two, 15 %, is more than the room left under 75 by the slower one, so the budget stays
 listed in `signoff/pending`. Benches
 track, drift and code_step and the larger logic added 8 to 15 CPU-minutes to those jobs.
-`make crossings JOBS=6` took about 31 minutes of wall time, most of it bench code_step's seven
+On commit 325c4ba, after the op-amp's first stage was redrawn and bench noise gained its
+per-device breakdown, a clean-clone CI job and one on b779507, run side by side on another
+8-processor machine of this kind, took 8,024 s and 7,575 s of CPU time (133.7 and 126.2
+CPU-minutes, 2,087 and 1,979 s of wall time): 5.9 % more. Bench noise took 31 s of CPU at tt
+against 22 s. `make crossings JOBS=6` took about 31 minutes of wall time, most of it bench code_step's seven
 cases one after another and the cal cases with their mismatch samples.
 
 ## Repository
