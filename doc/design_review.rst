@@ -377,3 +377,9 @@ buses for the filter and the replica. The findings below are those that this sta
        ``stab``, codes 0 and 31, three corners, in the same run as the noise rows); the seven
        crossings (``make crossings`` on 1890dab), lowest margin 59.9 degrees; row ``startup``
        (outputs held at either rail)
+   * - D8
+     - Both biquads named their nested resistor segments pair and pair3; a netlist gathered into
+       one list gave biquad2 biquad1's lengths.
+     - minor
+     - Each biquad's segments carry names of their own.
+     - ``tests/test_cell_names.py``
