@@ -10,14 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from sundew.netlist import elements
+from sundew.netlist import NetlistError, elements
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "cell_names"
-
-
-class DefinitionError(ValueError):
-    pass
 
 
 def definitions(path):
@@ -32,19 +28,19 @@ def definitions(path):
         words = line.split()
         if words[0] == ".subckt":
             if len(words) < 2:
-                raise DefinitionError(f"{path.name}: .subckt without a name")
+                raise NetlistError(f"{path.name}: .subckt without a name")
             open_.append((words[1], [" ".join(words[2:])]))
         elif words[0] == ".ends":
             if not open_:
-                raise DefinitionError(f"{path.name}: .ends with no subcircuit open")
+                raise NetlistError(f"{path.name}: .ends with no subcircuit open")
             name, body = open_.pop()
             if len(words) > 1 and words[1] != name:
-                raise DefinitionError(f"{path.name}: .ends {words[1]} closes {name}")
+                raise NetlistError(f"{path.name}: .ends {words[1]} closes {name}")
             found.append((name, tuple(body)))
         elif open_:
             open_[-1][1].append(line)
     if open_:
-        raise DefinitionError(f"{path.name}: {open_[-1][0]} has no .ends")
+        raise NetlistError(f"{path.name}: {open_[-1][0]} has no .ends")
     return found
 
 
@@ -85,5 +81,5 @@ def test_nested_body_kept_apart_from_its_parent():
     ("open_at_end.spice", "fifth has no .ends"),
 ])
 def test_unbalanced_definitions_fail(case, message):
-    with pytest.raises(DefinitionError, match=message):
+    with pytest.raises(NetlistError, match=message):
         definitions(CASES / case)
